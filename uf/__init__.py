@@ -1,0 +1,1 @@
+"""ultraflat-supply: dual-rail precharge cells for IHP SG13G2."""

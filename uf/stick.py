@@ -1,0 +1,196 @@
+"""The stick format: one cell's layout plan, one statement a line.
+
+    cell uf_dp2lp_or2_1
+    width 40                  # sites of 0.48 um
+    p VDD P1 m1 P2 Y1 | ...   # PMOS row, left to right: net, device, net, ...; '|' is one empty column
+    n B N1 Y1 N2 B_N ...      # NMOS row; a row starts at column 1
+    gate 4 B_N                # the PMOS and NMOS gates of column 4 are one GatPoly line of net B_N
+    track 3 X 2 11            # Metal1 track slot 3 carries net X from column 2 to column 11
+    pin Q 14 5                # pin shape of Q at column 14, track slot 5
+
+Device names refer to the cell's Hdl21 module, which alone holds W, L and fingers. A row alternates
+diffusion nets and devices; neighbouring devices share the diffusion net between them. Several
+'p' (or 'n') lines continue one row. '#' starts a comment. Errors name the file and line.
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class StickError(ValueError):
+    """A stick file that cannot be read; the message names the file and line."""
+
+
+@dataclass(frozen=True)
+class Item:
+    kind: str      # 'net' or 'device'
+    name: str
+    column: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Track:
+    slot: int
+    net: str
+    first: int
+    last: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Gate:
+    column: int
+    net: str
+    line: int
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    column: int
+    slot: int
+    line: int
+
+
+@dataclass
+class Stick:
+    path: str
+    cell: str = None
+    width: int = None
+    rows: dict = field(default_factory=lambda: {"p": [], "n": []})
+    gates: list = field(default_factory=list)
+    tracks: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    _next: dict = field(default_factory=lambda: {"p": 1, "n": 1})
+    _expect: dict = field(default_factory=lambda: {"p": "net", "n": "net"})
+
+    def where(self, line):
+        return f"{self.path}:{line}"
+
+    def item(self, row, column):
+        for it in self.rows[row]:
+            if it.column == column:
+                return it
+        return None
+
+    def devices(self):
+        return [it for r in ("p", "n") for it in self.rows[r] if it.kind == "device"]
+
+
+def _int(text, path, line, what):
+    if not re.fullmatch(r"-?\d+", text):
+        raise StickError(f"{path}:{line}: {what} must be a whole number, not '{text}'")
+    return int(text)
+
+
+def _name(text, path, line, what):
+    if not NAME.match(text):
+        raise StickError(f"{path}:{line}: {what} '{text}' is not a name")
+    return text
+
+
+def parse(path, devices=None):
+    """Read a stick file. With `devices` (names of the module's devices), an unknown one fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise StickError(f"{path}:0: cannot read stick file ({err.strerror})") from err
+    st = Stick(path=str(path))
+    seen = {}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        head, args = words[0], words[1:]
+        where = f"{path}:{number}"
+        if head == "cell":
+            if len(args) != 1:
+                raise StickError(f"{where}: 'cell' takes one name")
+            st.cell = _name(args[0], path, number, "cell")
+        elif head == "width":
+            if len(args) != 1:
+                raise StickError(f"{where}: 'width' takes one number of sites")
+            st.width = _int(args[0], path, number, "width")
+            if st.width < 2:
+                raise StickError(f"{where}: width must be at least 2 sites")
+        elif head in ("p", "n"):
+            _row(st, head, args, number, seen, devices)
+        elif head == "gate":
+            if len(args) != 2:
+                raise StickError(f"{where}: 'gate' takes a column and a net")
+            st.gates.append(Gate(_int(args[0], path, number, "column"),
+                                 _name(args[1], path, number, "net"), number))
+        elif head == "track":
+            if len(args) != 4:
+                raise StickError(f"{where}: 'track' takes a slot, a net and two columns")
+            slot = _int(args[0], path, number, "slot")
+            net = _name(args[1], path, number, "net")
+            a = _int(args[2], path, number, "column")
+            b = _int(args[3], path, number, "column")
+            if b < a:
+                raise StickError(f"{where}: track columns run left to right, {a} > {b}")
+            st.tracks.append(Track(slot, net, a, b, number))
+        elif head == "pin":
+            if len(args) != 3:
+                raise StickError(f"{where}: 'pin' takes a net, a column and a slot")
+            st.pins.append(Pin(_name(args[0], path, number, "net"),
+                               _int(args[1], path, number, "column"),
+                               _int(args[2], path, number, "slot"), number))
+        else:
+            raise StickError(f"{where}: unknown statement '{head}'")
+    if st.cell is None:
+        raise StickError(f"{path}:0: no 'cell' statement")
+    if st.width is None:
+        raise StickError(f"{path}:0: no 'width' statement")
+    for r in ("p", "n"):
+        if st.rows[r] and st._expect[r] == "device":
+            last = st.rows[r][-1]
+            raise StickError(f"{path}:{last.line}: row {r} ends on device {last.name}; a row ends on a net")
+    _check_columns(st)
+    return st
+
+
+def _row(st, row, tokens, number, seen, devices):
+    where = f"{st.path}:{number}"
+    for tok in tokens:
+        if tok == "|":
+            if st.rows[row] and st.rows[row][-1].kind == "device":
+                prev = st.rows[row][-1]
+                raise StickError(f"{where}: break right after device {prev.name}; a diffusion run ends on a net")
+            # a break ends the diffusion and leaves its column empty
+            st._next[row] += 1
+            st._expect[row] = "net"
+            continue
+        _name(tok, st.path, number, "token")
+        kind = st._expect[row]
+        if kind == "device":
+            if tok in seen:
+                raise StickError(f"{where}: device {tok} is drawn twice (first at line {seen[tok]})")
+            if devices is not None and tok not in devices:
+                raise StickError(f"{where}: unknown device {tok}: the cell's module has no such device")
+            seen[tok] = number
+        st.rows[row].append(Item(kind, tok, st._next[row], number))
+        st._next[row] += 1
+        st._expect[row] = "device" if kind == "net" else "net"
+
+
+def _check_columns(st):
+    last = st.width - 1
+    for r in ("p", "n"):
+        for it in st.rows[r]:
+            if not 1 <= it.column <= last:
+                raise StickError(f"{st.where(it.line)}: {it.name} falls on column {it.column}, "
+                                 f"outside columns 1..{last} of a {st.width}-site cell")
+    for t in st.tracks:
+        if not (1 <= t.first and t.last <= last):
+            raise StickError(f"{st.where(t.line)}: track of {t.net} runs outside columns 1..{last}")
+    for g in st.gates:
+        if not 1 <= g.column <= last:
+            raise StickError(f"{st.where(g.line)}: gate column {g.column} outside columns 1..{last}")
+    for p in st.pins:
+        if not 1 <= p.column <= last:
+            raise StickError(f"{st.where(p.line)}: pin {p.net} at column {p.column} outside columns 1..{last}")

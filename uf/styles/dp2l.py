@@ -1,0 +1,119 @@
+"""DP2L: differential pass-transistor precharge logic.
+
+Topologies rebuilt from the text of the DP2L study (Improved Design of Constant
+Power Consumption Circuit Based on Differential Pass-transistor Precharge
+Logic), sections 2 to 4; its figures are not in the copy. Devices carry the
+paper's names, with suffix _N in the complementary half.
+"""
+
+import hdl21 as h
+from hdl21.prefix import MICRO
+from ihp_hdl21.pdk_data import IhpMosParams
+from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+
+# Subckt port order of every two-input DP2L cell.
+PORTS_2IN = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
+
+# Devices common to both halves of the published OR: (name, kind, d, g, s).
+# Nets x, y1, y2, m1, m3, m5, q take the half's suffix.
+_PUBLISHED_COMMON = [
+    ("N5", "nmos", "X", "A", "Y1"),
+    ("N6", "nmos", "X", "A_N", "Y2"),
+    ("P1", "pmos", "m1", "B", "VDD"),
+    ("P2", "pmos", "Y1", "B_N", "m1"),
+    ("P3", "pmos", "m3", "B", "VDD"),
+    ("P4", "pmos", "Y2", "B_N", "m3"),
+    ("P5", "pmos", "m5", "A", "VDD"),
+    ("P6", "pmos", "X", "A_N", "m5"),
+    ("INV_P", "pmos", "Q", "X", "VDD"),
+    ("INV_N", "nmos", "Q", "X", "VSS"),
+]
+
+# N1-N4 hold X until the B pair evaluates. They differ between halves only in
+# the rail of B that each passes.
+_PUBLISHED_PASS_OR = [  # Y1 = 0 once B evaluates; Y2 = B_N
+    ("N1", "nmos", "Y1", "B_N", "B"),
+    ("N2", "nmos", "Y1", "B", "B_N"),
+    ("N3", "nmos", "Y2", "B_N", "B_N"),
+    ("N4", "nmos", "Y2", "B", "B_N"),
+]
+_PUBLISHED_PASS_NOR = [  # Y1 = 1 once B evaluates; Y2 = B
+    ("N1", "nmos", "Y1", "B_N", "B_N"),
+    ("N2", "nmos", "Y1", "B", "B"),
+    ("N3", "nmos", "Y2", "B_N", "B"),
+    ("N4", "nmos", "Y2", "B", "B"),
+]
+
+_INNER = {"X", "Y1", "Y2", "m1", "m3", "m5", "Q"}
+_BULK = {"nmos": "VSS", "pmos": "VDD"}
+_DEVICE = {"nmos": LV_NMOS, "pmos": LV_PMOS}
+
+
+def mos_params(size):
+    """IhpMosParams from (W um, L um, fingers)."""
+    w_um, l_um, nf = size
+    return IhpMosParams(
+        w=h.Prefixed.new(w_um, MICRO), l=h.Prefixed.new(l_um, MICRO), ng=int(nf), m=1
+    )
+
+
+def _size(sizes, name, kind):
+    """A per-device entry overrides the entry of the device's kind."""
+    return sizes.get(name, sizes[kind])
+
+
+def _new_module(name, ports):
+    module = h.Module(name=name)
+    for port in ports:
+        if port in ("Q", "Q_N"):
+            module.add(h.Output(), name=port)
+        elif port in ("VDD", "VSS"):
+            module.add(h.Port(), name=port)
+        else:
+            module.add(h.Input(), name=port)
+    return module
+
+
+def _add_half(module, rows, suffix, sizes):
+    def net(n):
+        if n in _INNER:
+            n = n + suffix
+        if not hasattr(module, n):
+            module.add(h.Signal(), name=n)
+        return getattr(module, n)
+
+    for name, kind, d, g, s in rows:
+        dev = _DEVICE[kind](mos_params(_size(sizes, name + suffix, kind)))
+        inst = dev(d=net(d), g=net(g), s=net(s), b=net(_BULK[kind]))
+        module.add(inst, name=name + suffix)
+
+
+def _check_sizes(sizes, names):
+    unknown = set(sizes) - {"nmos", "pmos"} - set(names)
+    if unknown:
+        raise ValueError(f"sizes name no device of this cell: {sorted(unknown)}")
+
+
+def _ordered(rows):
+    """Paper order: N1..N6, P1..P6, INV_P, INV_N."""
+    order = ["N1", "N2", "N3", "N4", "N5", "N6",
+             "P1", "P2", "P3", "P4", "P5", "P6", "INV_P", "INV_N"]
+    return sorted(rows, key=lambda row: order.index(row[0]))
+
+
+def or2_published(name, sizes):
+    """Dual-rail OR as published: OR half to Q, NOR half to Q_N.
+
+    OR half: X = NOR(a, b) once both pairs evaluate, Q = !X.
+    NOR half: X_N = OR(a, b) once both pairs evaluate, Q_N = !X_N.
+    In precharge (all inputs 0) the PMOS stacks pull X, Y1, Y2 high and Q, Q_N low.
+    sizes: {"nmos": (W um, L um, fingers), "pmos": (...)}, plus optional
+    per-device entries keyed by device name.
+    """
+    half_or = _ordered(_PUBLISHED_COMMON + _PUBLISHED_PASS_OR)
+    half_nor = _ordered(_PUBLISHED_COMMON + _PUBLISHED_PASS_NOR)
+    _check_sizes(sizes, [r[0] for r in half_or] + [r[0] + "_N" for r in half_nor])
+    module = _new_module(name, PORTS_2IN)
+    _add_half(module, half_or, "", sizes)
+    _add_half(module, half_nor, "_N", sizes)
+    return module

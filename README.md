@@ -1,0 +1,36 @@
+# ultraflat-supply
+
+Dual-rail precharge cells for IHP SG13G2 at 1.2 V, drawn, signed off, characterised and routed in a block, and a study of logic styles whose supply current and delay should not depend on data. The study compares, on the full-adder bit (sum, carry and a XOR b), the improved and the published differential pass-transistor precharge logic (DP2L) of "Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic", SABL with domino output inverters from "Circuit Design of Cryptographic Algorithm Using Hybrid MTJ/CMOS and SABL Structure", WDDL, and the kit's CMOS sg13g2_xor2_1 and sg13g2_xnor2_1. The plan is "ultraflat-supply: architecture".
+
+## Set-up
+
+    make         # the main job: the venv, then every view built so far
+    make test    # the unit tests (pytest); a run that collects no test fails
+
+Other targets: `make cells` (schematics, GDS and LEF), `make signoff`, `make clean`. `make lib` and `make block-ned` are not built yet and say so.
+
+## Tools
+
+ngspice, magic, netgen, klayout, python3 (3.11), GNU make, rsync, patch and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `make signoff` is signed off. `SIGNOFF OPEN` means every failure stands in signoff/pending, with its reason. The kit is found at `$PDK_ROOT` (default /opt/pdk), with `PDK=ihp-sg13g2`.
+
+Hdl21 with ihp-hdl21, KLayout's Python module, numpy and pytest are pinned in pyproject.toml and run from the project's own venv, `.venv`, which make creates.
+
+## Views
+
+| folder | holds | committed |
+|---|---|---|
+| spice/ | schematic netlist of each cell, from cells/<cell>.py | yes |
+| build/gds/ | layout of each cell, from cells/<cell>.stick and cells/<cell>.py | no, always built |
+| lef/ | abstract of each cell, from its GDS | yes |
+| lib/, verilog/ | Liberty and Verilog | not built yet |
+
+## Milestone 1
+
+| cell | state |
+|---|---|
+| uf_dp2lp_or2_1 | built |
+| uf_dp2li_or2_1 | not built yet |
+| uf_dp2li_xor2_1 | not built yet |
+| uf_dr_dff_1 | not built yet |
+
+signoff/pending lists every open item: each unmet figure and failing check, and each cell, block and row of later releases not built yet. CI (`bash .ci/run`) prints it and ends with signoff's verdict line.

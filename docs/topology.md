@@ -1,0 +1,166 @@
+# Topology of the published DP2L OR (uf_dp2lp_or2_1)
+
+Source: the DP2L study, *Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic* (Yao Maoqun, Li Conghui; Journal of Electronics & Information Technology, 2021), sections 2 to 4, read in the Chinese original. Its figures 1, 2 and 4 are not in the copy, so every terminal below comes from the text or is a choice, and each is marked as one or the other. Quotes are kept short and translated.
+
+No simulation was run for this document. Every set and every node state below is derived from the netlist by switch-level reasoning: an NMOS with its gate at 1 and a PMOS with its gate at 0 is "gate-on"; whether it then carries charge depends on its terminals.
+
+## Names
+
+| study | project |
+|---|---|
+| a, ā, b, b̄ | A, A_N, B, B_N |
+| q, q̄ | Q, Q_N |
+| N1 to N6, P1 to P6, inverter | N1 to N6, P1 to P6, INV_P, INV_N; suffix _N in the NOR half |
+| (no net names) | X: inverter input; Y1: node below N5; Y2: node below N6; m1, m3, m5: middle nodes of the precharge stacks |
+
+## What the text fixes
+
+| # | section | quote | translation |
+|---|---|---|---|
+| T1 | 2 | "P1~P6 的6个PMOS管用来实现电路的预充电功能" | the six PMOS P1 to P6 do the precharge |
+| T2 | 2 | "NMOS管N5和N6用来实现该电路的具体逻辑" ... "这两个NMOS管中的一个会被导通, 从而形成一条从输入端到反相器的通路" | N5 and N6 realise the logic; in evaluation one of the two turns on and forms a path from an input to the inverter |
+| T3 | 2 | "余下的NMOS管N1~N4的主要作用是消除提前传播效应" | the remaining NMOS N1 to N4 mainly remove early propagation |
+| T4 | 2 | "反相器是作为输出负载的驱动单元" | the inverter drives the output load |
+| T5 | 2 | "所有PMOS管都被导通, 电源VDD经过反相器之后输出低电平" | in precharge all PMOS are on, and VDD through the inverter gives a low output |
+| T6 | 2 | "N2, N4, N5分别打开, N1, N3, N6保持关闭" | with a=b=1: N2, N4, N5 turn on; N1, N3, N6 stay off |
+| T7 | 2 | "只有N2, N5和反相器构成一条唯一通路, 该条通路将连接N2的b̄信号值输送到反相器" | only N2, N5 and the inverter form the one path; it carries the b̄ value at N2 to the inverter; q = 1 |
+| T8 | 2 | "只需要替换电路最左侧一列的两个输入信号" | other functions need only replace the two input signals of the leftmost column |
+| T9 | 2 | "它由“或”和“或非”单轨预充电逻辑结构组合而成" | the dual-rail OR is an OR half and a NOR half; the OR output drives q, the NOR output q̄ |
+| T10 | 3 | "N2, N5导通，PMOS管P2, P6导通，由于P1, P5断开，则电路将仅对N2, N5两个晶体管放电" | a=b=1: N2, N5 conduct, P2, P6 conduct; since P1, P5 are off, the circuit discharges only N2 and N5 |
+| T11 | 3 | "N3, N6导通，PMOS管P3, P5导通，电路将对这4个管子放电" | a=b=0: N3, N6 conduct, P3, P5 conduct; the circuit discharges these four |
+| T12 | 3 | "输出并没有发生翻转，因此产生的动态功耗即电源端电流非常小" | (figure 3(a), a=b=0) the output does not switch, so the supply current is very small |
+| T13 | 4 | "N2, N5导通, PMOS管P3, P11导通" / "N3, N6导通, PMOS管P5, P9导通" | improved cell: a=b=1: N2, N5, P3, P11; a=b=0: N3, N6, P5, P9 |
+| T14 | 4 | "PMOS管的规格参数全部相同, NMOS管的规格参数也全部相同" | all PMOS of one size, all NMOS of one size |
+
+## OR half, device by device
+
+Output Q = NOT X. X falls (Q rises) when a+b = 1, once both pairs have evaluated.
+
+| device | d | g | s | role | ground |
+|---|---|---|---|---|---|
+| N5 | X | A | Y1 | logic: joins X to the a=1 branch | T2, T6, T7: on at a=b=1 and on the path to the inverter, so gated by a true rail and in series between X and N2 |
+| N6 | X | A_N | Y2 | logic: joins X to the a=0 branch | T2, T6: off at a=b=1, so gated by a complement rail; one of N5/N6 conducts in evaluation, so they share one pair |
+| N1 | Y1 | B_N | B | passes 0 to Y1 when b=0 | gate: T6 (off at a=b=1). Source: not named; chosen by the pass rule below |
+| N2 | Y1 | B | B_N | passes 0 to Y1 when b=1 | gate: T6 (on at a=b=1). Drain Y1: T7 (N2, N5 form the path). Source B_N: T7 (the path carries b̄ from N2) |
+| N3 | Y2 | B_N | B_N | holds Y2 at 1 when b=0 | gate: T6 (off at a=b=1). Source: not named; chosen by the pass rule |
+| N4 | Y2 | B | B_N | passes 0 to Y2 when b=1 | gate: T6 (on at a=b=1); on but off the path (T7), so on the N6 side. Source: not named; chosen by the pass rule |
+| P5 | m5 | A | VDD | precharges X, VDD side | T5 (all PMOS gated by input rails); T10 (off at a=b=1: true rail); T11 (on at a=b=0) |
+| P6 | X | A_N | m5 | precharges X, node side | T10 (on at a=b=1: complement rail) |
+| P1 | m1 | B | VDD | precharges Y1, VDD side | T10 (off at a=b=1: true rail) |
+| P2 | Y1 | B_N | m1 | precharges Y1, node side | T10 (on at a=b=1: complement rail) |
+| P3 | m3 | B | VDD | precharges Y2, VDD side | T11 (on at a=b=0: true rail) |
+| P4 | Y2 | B_N | m3 | precharges Y2, node side | not named; the complement rail by the stack pattern |
+| INV_P | Q | X | VDD | output driver | T4 |
+| INV_N | Q | X | VSS | output driver | T4 |
+
+Choices the text leaves open:
+
+1. **Which pair gates which devices.** The worked examples use a=b=1 and a=b=0, where both pairs read alike, so they fix only whether a device sits on a true or a complement rail. The pair follows from the roles. N1 to N4 stop early propagation (T3), so they must be gated by the pair whose rails feed their sources: were they gated by A, the B rails, at 0 in precharge, would pull Y1 or Y2 low as soon as A evaluated. T7 puts the B pair at the sources (b̄ at N2). So N1 to N4 take the B pair, and N5/N6 the A pair.
+2. **The pass rule.** Chosen: a device gated by a rail passes that rail for a 1 and the other rail for a 0. With the gates fixed, the branch values must make X = NOT(a+b): for a=1, Y1 must be 0 for both values of b; for a=0, Y2 must be NOT b. Hence N1 (on at b=0, must pass 0) takes B, N2 (on at b=1, must pass 0) takes B_N (T7 agrees), N3 (on at b=0, must pass 1) takes B_N, N4 (on at b=1, must pass 0) takes B_N. Y1 = 0 and Y2 = B_N once B has evaluated. T8's "two input signals of the leftmost column" fits a column carrying b and b̄; the text does not say which device taps which, so it does not decide the rule.
+3. **Consequence of the rule: diode-connected devices.** A device that passes its own gate rail has gate and source on one net: N3 here, N1_N, N2_N and N4_N in the NOR half. It can never pull its node down. It conducts only if the node sags below the rail less one NMOS threshold, and then only up to that level. Its node holds 1 as precharged charge.
+4. **Which pair gates each stack.** Chosen: each node's stack takes the pair of the NMOS that can discharge that node (X: A pair; Y1, Y2: B pair). Each stack is then cut by the same pair that opens the node's path to a 0 rail. The text fixes the rail polarity of P1, P2, P3, P5, P6 (T10, T11) but not the pair; P4 is not named at all.
+5. **Which PMOS sits on the VDD side.** The text does not say. Chosen: the true-rail device at VDD in all three stacks (P1, P3, P5), the complement-rail device at the node (P2, P4, P6). The gate-on sets of sections 2 and 3 hold for either order, since they depend only on gates. The order decides which middle node shares charge with its node (table in "Charge per input value"). T10's clause "since P1, P5 are off, the circuit discharges only N2 and N5" reads more naturally with P1 and P5 at the node side. In the chosen order P2 and P6 join m1 and m5 to the falling Y1 and X, so m1 and m5 fall to about one PMOS threshold. Swapping the two devices of each stack gives the other reading.
+
+## NOR half
+
+Output Q_N = NOT X_N, X_N = a+b once both pairs have evaluated. The same fourteen devices with suffix _N on X_N, Y1_N, Y2_N, m1_N, m3_N, m5_N, Q_N, and the same gates. The pass rule, applied to X_N = a+b (Y1_N must be 1, Y2_N must be b), gives the other rail of B at every pass source:
+
+| device | d | g | s | passes |
+|---|---|---|---|---|
+| N1_N | Y1_N | B_N | B_N | 1 at b=0 (diode-connected) |
+| N2_N | Y1_N | B | B | 1 at b=1 (diode-connected) |
+| N3_N | Y2_N | B_N | B | 0 at b=0 |
+| N4_N | Y2_N | B | B | 1 at b=1 (diode-connected) |
+
+T9 names the two halves and their outputs; the text says nothing else about the NOR half. Swapping Q and Q_N gives the NOR cell (T9's next sentence); swapping input and output rails gives the AND used in the milestone-1 block.
+
+## Node states in evaluation
+
+After both pairs evaluate (legal, complementary inputs). "low" is a full discharge; m nodes fall only to about one PMOS threshold.
+
+| a b | OR half low | NOR half low | Q | Q_N |
+|---|---|---|---|---|
+| 0 0 | Y1 | Y2_N, X_N | 0 | 1 |
+| 0 1 | X, Y1, Y2, m1, m3 | none | 1 | 0 |
+| 1 0 | X, Y1, m5 | Y2_N | 1 | 0 |
+| 1 1 | X, Y1, Y2, m1, m3, m5 | none | 1 | 0 |
+
+Q = a+b and Q_N = NOT(a+b) in all four rows.
+
+## Check against section 2's example (a=b=1)
+
+A=1, A_N=0, B=1, B_N=0. Gate-on: N5 (A), N2 and N4 (B). Gate-off: N6 (A_N), N1 and N3 (B_N). This is T6 exactly. The path to the inverter is X, N5, Y1, N2, B_N: it carries b̄ = 0 to the inverter, and Q = 1 (T7). N4 is on but joins Y2 to B_N with N6 off, so it is not on the path, as T7 says ("only N2, N5").
+
+## Check against section 3's sets
+
+Gate-on and gate-off sets of the OR half in the chosen topology, against the text's:
+
+| value | text | gate-on, chosen topology | gate-off, chosen topology | agrees |
+|---|---|---|---|---|
+| a=b=1 | N2, N5 conduct; P2, P6 on; P1, P5 off | N2, N4, N5; P2, P4, P6; INV_P | N1, N3, N6; P1, P3, P5; INV_N | yes: every device the text names on is gate-on, every one it names off is gate-off |
+| a=b=0 | N3, N6 conduct; P3, P5 on | N1, N3, N6; P1, P3, P5; INV_N | N2, N4, N5; P2, P4, P6; INV_P | yes, in the same sense |
+
+The text names subsets. It leaves out N4 and P4 at a=b=1 (though T6 names N4 on), and N1 and P1 at a=b=0. An equality of sets cannot hold for any topology that also satisfies section 2.
+
+By charge carried in evaluation, which is what a simulation sees, the chosen topology disagrees with section 3:
+
+- a=b=1: N2, N4, N5 carry the charge of X, Y1 and Y2; P2, P4, P6 carry the charge of m1, m3, m5. T10 says only N2 and N5. N4 and the PMOS are left out.
+- a=b=0: X, Y2, B_N, m3 and m5 all stay at VDD. N6 (gate A_N = 1, both terminals at VDD) and N3 (gate and source both B_N = 1, drain Y2 at VDD) have no gate-to-source voltage and carry nothing. P3 and P5 are on but m3 and m5 already sit at VDD. Only N1 carries charge, discharging Y1 into B. This holds for any topology that meets section 2: at a=b=0 the OR output is 0, so X and the node N6 joins it to must both be high.
+- T11's "discharges these four" at a=b=0 conflicts with T12 in the same section, which says the supply current at a=b=0 is very small. The chosen topology agrees with T12: one node, Y1, discharges.
+
+So section 3's sets are read as gate-on sets. Its counts of discharged transistors (two at a=b=1, four at a=b=0) cannot be reproduced from the text's own statements. Its conclusion can be: the charge moved depends on the input value.
+
+## Why the cell waits for every input pair
+
+X has no path to a 0 rail except through N5 or N6, which need A or A_N high. Y1 and Y2 reach 0 only through N1 to N4, which need B or B_N high. While the B pair is at 00, P1 to P4 are all on and hold Y1 and Y2 at VDD, so X stays high even with A evaluated. While the A pair is at 00, N5 and N6 are off and P5, P6 hold X at VDD. Q therefore rises only when a+b = 1 and both pairs have evaluated:
+
+    Q   = (A + B) . (A + A_N) . (B + B_N)
+    Q_N = A_N . B_N
+
+A_N . B_N already needs both pairs, so Q_N carries no extra term. This is what N1 to N4 add against early propagation (T3). A plain pass-transistor OR would discharge X through N5 as soon as A = 1.
+
+An earlier B pair does move inner nodes. Y1 always falls; Y2, m1 and m3 fall if b=1, Y2_N if b=0. An earlier A pair moves no node in evaluation: N5 and N6 join X to nodes still held high. The arrival-order row of the project's review table (docs/design-review.md, case 2) takes this up.
+
+## Every rail is 0 in precharge
+
+In precharge every input rail is 0, so every PMOS of both halves is on (T5). X, Y1, Y2 and X_N, Y1_N, Y2_N charge to VDD; N1 to N6 of both halves are off. Both inverters drive 0: Q = Q_N = 0. Both functions are positive in every rail, so all rails at 0 give 0 on both outputs.
+
+Precharge does not wait. If the B pair falls first while A is still 1, P1 and P2 recharge Y1, and X follows through N5 to about VDD less one NMOS threshold, so Q falls before the A pair falls. A=0 goes the same way through N6 and Y2. This is what the function says (a pair at 00 gives Q = 0). It does mean that the precharge delay depends on which pair falls first and on the data, and that X sits one threshold below VDD until its own stack turns on. The logic check (step 7) and the arrival-order runs (docs/design-review.md, case 2) see this state. It has not been simulated.
+
+## Exactly one half discharges X
+
+In evaluation, X falls if and only if a+b = 1 (Y1 = 0 behind N5 when a=1; Y2 = NOT b behind N6 when a=0). X_N falls if and only if a+b = 0 (Y1_N = 1; Y2_N = b). Exactly one of X and X_N falls, so exactly one of Q and Q_N rises: the one-rail invariant of the balance bench.
+
+## Charge per input value (dual-rail cell)
+
+From the node table: every evaluation discharges three full-swing nodes, one of X/X_N, Y1, and one of Y2/Y2_N. These are different nets for different values. The partial middle nodes also change with the value:
+
+| a b | middle nodes pulled low, chosen order | middle nodes pulled low, other order (true rail at the node) |
+|---|---|---|
+| 0 0 | none | m1, m3_N, m5_N |
+| 0 1 | m1, m3 | m5 |
+| 1 0 | m5 | m1, m3_N |
+| 1 1 | m1, m3, m5 | none |
+
+Neither order balances the published cell. That is section 3's point, and the reason for section 4's cell. The size of the effect in this kit is a figure of the balance bench (step 3): not run yet.
+
+The input rails see equal counts: 4 gates on each of A and A_N; 8 gates and 4 source diffusions on each of B and B_N. Whether the drawn cell loads them alike is measured by the input-charge rule (docs/design-review.md, case 1): not run yet.
+
+The planted fault that cuts N1's source acts as follows. At a=1, b=0, Y1 keeps its precharge, X stays high and Q stays 0 where the function says 1. signoff's logic check sees that state.
+
+## The improved cell (section 4)
+
+Section 4 adds the balancing PMOS P7 to P12 to the single-rail OR and gives two sets: a=b=1: N2, N5, P3, P11 conduct; a=b=0: N3, N6, P5, P9 conduct (T13). Its argument is that every evaluation then moves charge through four transistors. All PMOS are on in precharge. All PMOS share one size and all NMOS another (T14). The dual-rail cell is the improved OR half with the improved NOR half (section 4, last paragraph).
+
+One point already conflicts with the published topology. P3 is named gate-on at a=b=0 in section 3 and at a=b=1 in section 4. No device gated by an input rail is on in both states, since every rail changes between them. So either figure 4 renumbers P1 to P6, or P3's gate changes in the improved cell. The text does not say which.
+
+The improved topology, uf_dp2li_or2_1, is derived in a later step (step 4 of the order of work) and is not built yet.
+
+## The topology test
+
+A later test (step 3 of the order of work) simulates the worked examples of sections 2, 3 and 4 and compares the conducting sets with the text's. It does not exist yet. From the derivation above, the comparison it can pass is:
+
+- gate-on: every device the text names as conducting is gate-on, and every device it names off (P1, P5 at a=b=1) is gate-off;
+- charge carried, printed beside the text's set and compared with the expected sets here (OR half, inverter aside): a=b=1: N2, N4, N5, P2, P4, P6; a=b=0: N1 alone. N3 and N6 at a=b=0 carry nothing.
+
+A test that demands equality with the text's sets fails for every topology that satisfies section 2.
