@@ -64,27 +64,41 @@ BOUNDARY = "prBoundary.boundary"
 # --- The project's row geometry, from the rule table ---------------------------------
 @dataclass(frozen=True)
 class Row:
-    """Vertical geometry of a cell row, all in um from the cell's bottom edge."""
+    """Vertical geometry of a cell row, all in um from the cell's bottom edge.
+
+    Built from the bottom up: a GatPoly lane clears the VSS tap Activ by Gat.d, the NMOS end caps
+    clear that lane by Gat.b, the NMOS Activ starts Gat.c above them and holds its contacts on
+    track slot 1; slots follow at the Metal1 pitch; the PMOS contacts sit on the last slot but one,
+    and a second lane runs above the PMOS end caps, clear of the VDD tap Activ.
+    """
     grid: float
-    m1_width: float        # track and stub width
-    slots: tuple           # y of each Metal1 track slot, bottom to top
-    n_cont_slot: int       # slot whose y holds the NMOS diffusion contacts
-    p_cont_slot: int       # slot whose y holds the PMOS diffusion contacts
-    n_act_bottom: float    # NMOS Activ grows up from here by W
-    p_act_top: float       # PMOS Activ grows down from here by W
-    cont: float            # Cont width
-    cont_pad_half: float   # half length of a Metal1 pad over a Cont, along the track
-    poly_pad_half: float   # half side of a GatPoly pad around a Cont
-    endcap: float          # GatPoly extension beyond Activ
-    poly_lane_bottom: tuple  # y range of a GatPoly strap below the NMOS Activ
-    poly_lane_top: tuple     # y range of a GatPoly strap above the PMOS Activ
+    m1_width: float          # track and stub width
+    slots: tuple             # y of each Metal1 track slot, bottom to top
+    n_cont_slot: int         # slot whose y holds the NMOS diffusion contacts
+    p_cont_slot: int         # slot whose y holds the PMOS diffusion contacts
+    n_act_bottom: float      # NMOS Activ grows up from here by W
+    p_act_top: float         # PMOS Activ grows down from here by W
+    cont: float              # Cont width
+    cont_pad_half: float     # half length of a Metal1 pad over a Cont, along the track
+    poly_pad_half: float     # half side of a GatPoly pad around a Cont
+    endcap: float            # GatPoly extension beyond Activ
+    lane_bottom: tuple       # y range of the GatPoly lane below the NMOS end caps
+    lane_top: tuple          # y range of the GatPoly lane above the PMOS end caps
+    via_along: float         # half length of a Metal1 or Metal2 pad around a Via1, along it
+    via_across: float        # half width of that pad
+    via: float               # Via1 width
+    m2_width: float
 
     def gate_slots(self, n_act_top, p_act_bottom):
         """Slots where a poly contact keeps Cnt.e from both Activ rows."""
         r = rules()
         half = self.cont / 2
         return [i for i, y in enumerate(self.slots)
-                if y - half >= n_act_top + r["Cnt.e"] and y + half <= p_act_bottom - r["Cnt.e"]]
+                if y - half >= n_act_top + r["Cnt.e"] - 1e-9 and y + half <= p_act_bottom - r["Cnt.e"] + 1e-9]
+
+
+class TemplateError(RuntimeError):
+    """The kit's rules leave no room for the row as built here."""
 
 
 @lru_cache(maxsize=None)
@@ -93,34 +107,43 @@ def row():
     grid = r.grid
     m1 = max(r["M1.a"], r["Cnt.a"] + 2 * r["M1.c"])
     pitch = m1 + r["M1.b"]
-    first = VSS_RAIL_Y[1] + r["M1.b"] + m1 / 2
+    cont = r["Cnt.a"]
+    lane_bottom = (snap(VSS_TAP_Y[1] + r["Gat.d"], grid), snap(VSS_TAP_Y[1] + r["Gat.d"] + r["Gat.a"], grid))
+    n_act_bottom = snap(lane_bottom[1] + r["Gat.b"] + r["Gat.c"], grid)
+    n_cont_y = snap(n_act_bottom + r["Cnt.c"] + cont / 2, grid)
+    first = n_cont_y - pitch
+    if first - m1 / 2 < VSS_RAIL_Y[1] + r["M1.b"] - 1e-9:
+        raise TemplateError("no Metal1 slot fits between the VSS rail and the NMOS contacts")
     last = VDD_RAIL_Y[0] - r["M1.b"] - m1 / 2
     slots = []
     y = first
     while y <= last + 1e-9:
         slots.append(snap(y, grid))
         y += pitch
-    n_cont_slot = 1
     p_cont_slot = len(slots) - 2
-    cont = r["Cnt.a"]
-    n_act_bottom = snap(slots[n_cont_slot] - cont / 2 - r["Cnt.c"], grid)
     p_act_top = snap(slots[p_cont_slot] + cont / 2 + r["Cnt.c"], grid)
-    endcap = r["Gat.c"]
-    lane = r["Gat.a"]
+    lane_top = (snap(p_act_top + r["Gat.c"] + r["Gat.b"], grid),
+                snap(p_act_top + r["Gat.c"] + r["Gat.b"] + r["Gat.a"], grid))
+    if lane_top[1] > VDD_TAP_Y[0] - r["Gat.d"] + 1e-9:
+        raise TemplateError("the GatPoly lane above the PMOS end caps does not clear the VDD tap")
     return Row(
         grid=grid,
         m1_width=m1,
         slots=tuple(slots),
-        n_cont_slot=n_cont_slot,
+        n_cont_slot=1,
         p_cont_slot=p_cont_slot,
         n_act_bottom=n_act_bottom,
         p_act_top=p_act_top,
         cont=cont,
         cont_pad_half=snap(cont / 2 + r["M1.c1"], grid),
         poly_pad_half=snap(cont / 2 + r["Cnt.d"], grid),
-        endcap=endcap,
-        poly_lane_bottom=None,
-        poly_lane_top=None,
+        endcap=r["Gat.c"],
+        lane_bottom=lane_bottom,
+        lane_top=lane_top,
+        via_along=snap(r["V1.a"] / 2 + r["V1.c1"], grid),
+        via_across=snap(r["V1.a"] / 2 + r["V1.c"], grid),
+        via=r["V1.a"],
+        m2_width=max(r["Mn.a"], r["V1.a"] + 2 * r["Mn.c"]),
     )
 
 

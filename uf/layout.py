@@ -2,13 +2,18 @@
 
     python -m uf.layout CELL      cells/CELL.stick + cells/CELL.py -> build/gds/CELL.gds
 
-It draws what the stick says: Activ runs with shared diffusion, GatPoly over each device with a
-poly contact on a track of its gate net, Cont and Metal1 on every diffusion column that a track,
-a rail, a pin or the other row joins, Metal1 tracks, rails, taps under both rails, NWell, pSD,
-pins with labels and the boundary. W, L and fingers come from the Hdl21 module. A device of the
-module that the stick leaves out is not drawn: completeness is LVS's to judge. The generator
-refuses only what it cannot draw: an unknown device, a gate with no track of its net, and Metal1
-or GatPoly of two nets that touch.
+It draws what the stick says: Activ runs with shared diffusion; GatPoly over each device, out to
+a GatPoly lane or to a poly contact on a track of its gate net; Cont and Metal1 on every diffusion
+column that a track, a rail, a pin, a Metal2 strap or the other row joins; Metal1 tracks and the
+stubs that join them to contacts; Metal2 straps with a Via1 at each end; rails, taps under both
+rails, NWell, pSD, pins with labels and the boundary. W, L and fingers come from the Hdl21 module.
+
+A stub from a contact to a track of its net, or between the two rows, is drawn only where no track
+of another net lies between them in that column; such a connection is made by a Metal2 strap.
+A device of the module that the stick leaves out is not drawn: completeness is LVS's to judge.
+The generator refuses only what it cannot draw: an unknown device, a gate that reaches neither a
+lane nor a track of its net, GatPoly across a diffusion column, and Metal1 or GatPoly of two nets
+that touch.
 """
 import sys
 from collections import defaultdict
@@ -32,33 +37,41 @@ def _dbu(value):
     return int(round(value / DBU))
 
 
+def _box(x1, y1, x2, y2):
+    return db.Box(_dbu(min(x1, x2)), _dbu(min(y1, y2)), _dbu(max(x1, x2)), _dbu(max(y1, y2)))
+
+
 class Drawing:
-    """Shapes of one flat cell, with Metal1 and GatPoly kept per net for the short check."""
+    """Shapes of one flat cell, with Metal1, Metal2 and GatPoly kept per net for the short check."""
+
+    CHECKED = ("Metal1", "Metal2", "GatPoly")
 
     def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
-        self.nets = {"Metal1": defaultdict(db.Region), "GatPoly": defaultdict(db.Region)}
-        self.origin = {}
+        self.nets = {layer: defaultdict(db.Region) for layer in self.CHECKED}
 
     def layer(self, name):
         number, datatype = layers()[name]
         return self.layout.layer(number, datatype)
 
-    def box(self, name, x1, y1, x2, y2, net=None, origin=None):
-        box = db.Box(_dbu(min(x1, x2)), _dbu(min(y1, y2)), _dbu(max(x1, x2)), _dbu(max(y1, y2)))
+    def box(self, name, x1, y1, x2, y2, net=None):
+        box = _box(x1, y1, x2, y2)
         self.cell.shapes(self.layer(name)).insert(box)
-        base = name.split(".")[0]
-        if net is not None and base in self.nets and not name.endswith((".pin", ".text")):
-            self.nets[base][net].insert(box)
-            self.origin[(base, net, box.center().x, box.center().y)] = origin
+        if net is not None and name in self.nets:
+            self.nets[name][net].insert(box)
 
     def label(self, name, text, x, y):
         self.cell.shapes(self.layer(name)).insert(db.Text(text, db.Trans(_dbu(x), _dbu(y))))
 
+    def crowds(self, layer, net, box, space):
+        """True where `box` would come closer than `space` um to `layer` of another net."""
+        probe = db.Region(box).sized(_dbu(space) - 1)
+        return any(not (probe & region).is_empty() for other, region in self.nets[layer].items() if other != net)
+
     def shorts(self):
-        """Pairs of nets whose Metal1 or GatPoly touch or overlap."""
+        """Pairs of nets whose shapes on one layer touch or overlap."""
         found = []
         for layer, per_net in self.nets.items():
             names = sorted(per_net)
@@ -73,198 +86,339 @@ class Drawing:
         return found
 
 
-def draw(stick, devices, name=None):
-    """Draw `stick` with device sizes and gate nets from `devices`; return the Drawing."""
-    r = rules()
-    row = T.row()
-    where = stick.where
-    known = set(devices)
-    for it in stick.devices():
-        if it.name not in known:
-            raise LayoutError(f"{where(it.line)}: unknown device {it.name}: the cell's module has no such device")
-        if devices[it.name].nf != 1:
-            raise LayoutError(f"{where(it.line)}: {it.name} has {devices[it.name].nf} fingers; "
-                              "the stick generator draws one-finger devices only")
-    for key, kind in (("p", "pmos"), ("n", "nmos")):
-        for it in stick.rows[key]:
-            if it.kind == "device" and devices[it.name].kind != kind:
-                raise LayoutError(f"{where(it.line)}: {it.name} is {devices[it.name].kind}, drawn in row {key}")
+class Generator:
+    def __init__(self, stick, devices, name=None):
+        self.stick = stick
+        self.devices = devices
+        self.r = rules()
+        self.row = T.row()
+        self.d = Drawing(name or stick.cell)
+        self.where = stick.where
 
-    d = Drawing(name or stick.cell)
-    width = snap(stick.width * T.SITE, row.grid)
-    x = T.column_x
-    hw = row.m1_width / 2
-    ch = row.cont / 2
-    pad = row.cont_pad_half
-    ppad = row.poly_pad_half
-    slot_y = row.slots
-    ext = snap(ch + r["Cnt.c"], row.grid)   # Activ beyond a contact at a run's end
+    # --- geometry helpers ------------------------------------------------------------------
+    def x(self, column):
+        return T.column_x(column)
 
-    def band(key, w):
+    def y(self, slot):
+        return self.row.slots[slot]
+
+    def band(self, key, w):
+        row = self.row
         if key == "n":
             return row.n_act_bottom, snap(row.n_act_bottom + w, row.grid)
         return snap(row.p_act_top - w, row.grid), row.p_act_top
 
-    n_top = max([band("n", devices[i.name].w_um)[1] for i in stick.rows["n"] if i.kind == "device"],
-                default=row.n_act_bottom)
-    p_bottom = min([band("p", devices[i.name].w_um)[0] for i in stick.rows["p"] if i.kind == "device"],
-                   default=row.p_act_top)
-    gate_slots = row.gate_slots(n_top, p_bottom)
-    cont_slot = {"n": row.n_cont_slot, "p": row.p_cont_slot}
-
-    for t in stick.tracks:
-        if not 0 <= t.slot < len(slot_y):
-            raise LayoutError(f"{where(t.line)}: slot {t.slot} does not exist; slots are 0..{len(slot_y) - 1}")
-
-    # --- Activ runs ------------------------------------------------------------------
-    for key in ("p", "n"):
-        items = {it.column: it for it in stick.rows[key]}
-        for it in stick.rows[key]:
-            if it.kind != "device":
-                continue
-            w = devices[it.name].w_um
-            y1, y2 = band(key, w)
-            left, right = x(it.column - 1), x(it.column + 1)
-            if it.column - 1 not in items or items[it.column - 1].kind != "net":
-                raise LayoutError(f"{where(it.line)}: device {it.name} has no net on its left")
-            if it.column - 2 not in items:
-                left -= ext
-            if it.column + 2 not in items:
-                right += ext
-            d.box("Activ", left, y1, right, y2)
-
-    # --- which diffusion columns are joined by metal --------------------------------------
-    def spans(net, column, slot=None):
-        return [t for t in stick.tracks
+    def tracks_of(self, net, column, slot=None):
+        return [t for t in self.stick.tracks
                 if t.net == net and t.first <= column <= t.last and (slot is None or t.slot == slot)]
 
-    pins_at = {(p.net, p.column) for p in stick.pins}
-    rail = {"n": "VSS", "p": "VDD"}
-    other = {"n": "p", "p": "n"}
+    def blocked(self, net, column, low, high):
+        """A track of another net lies strictly between slots low and high in this column."""
+        return any(t.net != net and t.first <= column <= t.last and low < t.slot < high for t in self.stick.tracks)
 
-    def diffusion_items(key):
-        runs = {it.column for it in stick.rows[key] if it.kind == "device"}
-        return [it for it in stick.rows[key]
-                if it.kind == "net" and (it.column - 1 in runs or it.column + 1 in runs)]
+    def m1_pad(self, net, column, slot, half_along=None):
+        """Metal1 over a Cont on a slot, its end caps along the track."""
+        half = half_along or self.row.cont_pad_half
+        hw = self.row.m1_width / 2
+        x, y = self.x(column), self.y(slot)
+        self.d.box("Metal1", x - half, y - hw, x + half, y + hw, net)
 
-    contacted = {}
-    for key in ("p", "n"):
-        for it in diffusion_items(key):
-            twin = stick.item(other[key], it.column)
-            joined = (it.name == rail[key] or spans(it.name, it.column)
-                      or (twin is not None and twin.kind == "net" and twin.name == it.name)
-                      or (it.name, it.column) in pins_at)
-            if joined:
-                contacted[(key, it.column)] = it
+    def m1_stub(self, net, column, y1, y2):
+        hw = self.row.m1_width / 2
+        x = self.x(column)
+        self.d.box("Metal1", x - hw, min(y1, y2) - hw, x + hw, max(y1, y2) + hw, net)
 
-    for (key, column), it in contacted.items():
-        cy = slot_y[cont_slot[key]]
-        d.box("Cont", x(column) - ch, cy - ch, x(column) + ch, cy + ch)
-        d.box("Metal1", x(column) - pad, cy - hw, x(column) + pad, cy + hw, it.name, it.line)
-        if it.name == rail[key]:
-            if key == "n":
-                d.box("Metal1", x(column) - hw, T.VSS_RAIL_Y[1] - hw, x(column) + hw, cy, it.name, it.line)
+    def cont(self, x, y):
+        h = self.row.cont / 2
+        self.d.box("Cont", x - h, y - h, x + h, y + h)
+
+    def via_pad(self, net, column, slot, prefer):
+        """Metal1 pad of a Via1 (or a pin) on a slot: it overhangs the track on one side, the side
+        whose neighbouring slot is free near this column; `prefer` is tried first (+1 up, -1 down)."""
+        row = self.row
+        hw = row.m1_width / 2
+        # tall enough for the Via1 enclosure and for the least Metal1 area (M1.d) on its own
+        tall = max(2 * row.via_across, self.r["M1.d"] / (2 * row.via_along))
+        over = snap(tall - row.m1_width + row.grid / 2, row.grid)
+        x, y = self.x(column), self.y(slot)
+        space = self.r["M1.b"]
+        options = []
+        for side in (prefer, -prefer):
+            if side > 0:
+                box = _box(x - row.via_along, y - hw, x + row.via_along, y + hw + over)
             else:
-                d.box("Metal1", x(column) - hw, cy, x(column) + hw, T.VDD_RAIL_Y[0] + hw, it.name, it.line)
-        twin = contacted.get((other[key], column))
-        if key == "n" and twin is not None and twin.name == it.name:
-            d.box("Metal1", x(column) - hw, cy, x(column) + hw, slot_y[cont_slot["p"]], it.name, it.line)
+                box = _box(x - row.via_along, y - hw - over, x + row.via_along, y + hw)
+            options.append(box)
+            if not self.d.crowds("Metal1", net, box, space):
+                return box, side
+        return options[0], prefer
 
-    # --- tracks and the stubs that join them ----------------------------------------------
-    for t in stick.tracks:
-        ty = slot_y[t.slot]
-        d.box("Metal1", x(t.first) - pad, ty - hw, x(t.last) + pad, ty + hw, t.net, t.line)
-        for column in range(t.first, t.last + 1):
-            for key in ("n", "p"):
-                it = contacted.get((key, column))
-                if it is not None and it.name == t.net and t.slot != cont_slot[key]:
-                    cy = slot_y[cont_slot[key]]
-                    d.box("Metal1", x(column) - hw, min(cy, ty), x(column) + hw, max(cy, ty), t.net, t.line)
+    # --- drawing ------------------------------------------------------------------------
+    def check_devices(self):
+        known = set(self.devices)
+        for it in self.stick.devices():
+            if it.name not in known:
+                raise LayoutError(f"{self.where(it.line)}: unknown device {it.name}: the cell's module has no such device")
+            dev = self.devices[it.name]
+            if dev.nf != 1:
+                raise LayoutError(f"{self.where(it.line)}: {it.name} has {dev.nf} fingers; "
+                                  "the stick generator draws one-finger devices only")
+        for key, kind in (("p", "pmos"), ("n", "nmos")):
+            for it in self.stick.rows[key]:
+                if it.kind == "device" and self.devices[it.name].kind != kind:
+                    raise LayoutError(f"{self.where(it.line)}: {it.name} is {self.devices[it.name].kind}, "
+                                      f"drawn in row {key}")
+        nslots = len(self.row.slots)
+        for it in self.stick.tracks + self.stick.pins + self.stick.risers:
+            if not 0 <= it.slot < nslots:
+                raise LayoutError(f"{self.where(it.line)}: slot {it.slot} does not exist; slots are 0..{nslots - 1}")
+        for s in self.stick.straps:
+            if not (0 <= s.low and s.high < nslots):
+                raise LayoutError(f"{self.where(s.line)}: slot out of 0..{nslots - 1}")
 
-    # --- gates ------------------------------------------------------------------------
-    joined = {}
-    for g in stick.gates:
-        joined[g.column] = g
-    for column in sorted({it.column for it in stick.devices()}):
-        pair = {key: stick.item(key, column) for key in ("p", "n")}
-        pair = {k: it for k, it in pair.items() if it is not None and it.kind == "device"}
-        if column in joined and len(pair) == 2:
-            g = joined[column]
-            for key, it in pair.items():
-                if devices[it.name].g != g.net:
-                    raise LayoutError(f"{where(g.line)}: gate column {column} joins {g.net}, "
-                                      f"but {it.name}'s gate is {devices[it.name].g}")
-            _gate(d, stick, devices, pair, column, g.net, gate_slots, spans, band, row, where)
-        else:
-            for key, it in pair.items():
-                _gate(d, stick, devices, {key: it}, column, devices[it.name].g, gate_slots, spans, band, row, where)
+    def activ(self):
+        ext = snap(self.row.cont / 2 + self.r["Cnt.c"], self.row.grid)
+        for key in ("p", "n"):
+            items = {it.column: it for it in self.stick.rows[key]}
+            for it in self.stick.rows[key]:
+                if it.kind != "device":
+                    continue
+                y1, y2 = self.band(key, self.devices[it.name].w_um)
+                left, right = self.x(it.column - 1), self.x(it.column + 1)
+                if it.column - 2 not in items:
+                    left -= ext
+                if it.column + 2 not in items:
+                    right += ext
+                self.d.box("Activ", left, y1, right, y2)
 
-    # --- pins, rails, taps, wells, implants, boundary ----------------------------------------
-    pin_along = snap(r["V1.a"] / 2 + r["V1.c1"], row.grid)
-    pin_across = snap(r["V1.a"] / 2 + r["V1.c"], row.grid)
-    for p in stick.pins:
-        if not 0 <= p.slot < len(slot_y):
-            raise LayoutError(f"{where(p.line)}: slot {p.slot} does not exist")
-        on_track = spans(p.net, p.column, p.slot)
-        on_contact = any(it.name == p.net and slot_y[cont_slot[key]] == slot_y[p.slot]
-                         for (key, column), it in contacted.items() if column == p.column)
-        if not (on_track or on_contact):
-            raise LayoutError(f"{where(p.line)}: pin {p.net} at column {p.column} slot {p.slot} "
-                              "lies on no track or contact of its net")
-        px, py = x(p.column), slot_y[p.slot]
-        for layer in ("Metal1", "Metal1.pin"):
-            d.box(layer, px - pin_along, py - pin_across, px + pin_along, py + pin_across, p.net, p.line)
-        d.label("Metal1.text", p.net, px, py)
+    def contacts(self):
+        """Cont and Metal1 on every diffusion column joined by metal; rail stubs; straps between rows."""
+        st, row = self.stick, self.row
+        cont_slot = {"n": row.n_cont_slot, "p": row.p_cont_slot}
+        rail = {"n": "VSS", "p": "VDD"}
+        other = {"n": "p", "p": "n"}
+        strapped = {(s.net, s.column) for s in st.straps}
+        pins = {(p.net, p.column) for p in st.pins}
+        self.contacted = {}
+        for key in ("p", "n"):
+            runs = {it.column for it in st.rows[key] if it.kind == "device"}
+            for it in st.rows[key]:
+                if it.kind != "net" or not (it.column - 1 in runs or it.column + 1 in runs):
+                    continue
+                twin = st.item(other[key], it.column)
+                if (it.name == rail[key] or self.tracks_of(it.name, it.column)
+                        or (twin is not None and twin.kind == "net" and twin.name == it.name)
+                        or (it.name, it.column) in strapped or (it.name, it.column) in pins):
+                    self.contacted[(key, it.column)] = it
+        for (key, column), it in self.contacted.items():
+            slot = cont_slot[key]
+            self.cont(self.x(column), self.y(slot))
+            self.m1_pad(it.name, column, slot)
+            if it.name == rail[key]:
+                end = T.VSS_RAIL_Y[1] if key == "n" else T.VDD_RAIL_Y[0]
+                self.m1_stub(it.name, column, self.y(slot), end)
+            twin = self.contacted.get((other[key], column))
+            if (key == "n" and twin is not None and twin.name == it.name
+                    and not self.blocked(it.name, column, row.n_cont_slot, row.p_cont_slot)):
+                self.m1_stub(it.name, column, self.y(row.n_cont_slot), self.y(row.p_cont_slot))
 
-    for net, (y1, y2) in (("VSS", T.VSS_RAIL_Y), ("VDD", T.VDD_RAIL_Y)):
-        for layer in ("Metal1", "Metal1.pin"):
-            d.box(layer, 0, y1, width, y2, net)
-        d.label("Metal1.text", net, snap(width / 2, row.grid), snap((y1 + y2) / 2, row.grid))
-    for (y1, y2), cy in ((T.VSS_TAP_Y, T.VSS_TAP_CONT_Y), (T.VDD_TAP_Y, T.VDD_TAP_CONT_Y)):
-        d.box("Activ", 0, y1, width, y2)
-        for k in range(stick.width):
-            cx = T.TAP_CONT_X0 + k * T.SITE
-            d.box("Cont", cx, cy, cx + row.cont, cy + row.cont)
-    d.box("NWell", -T.NWELL_X_EXT, T.NWELL_Y[0], width + T.NWELL_X_EXT, T.NWELL_Y[1])
-    d.box("pSD", -T.PSD_X_EXT, T.PSD_PMOS_Y[0], width + T.PSD_X_EXT, T.PSD_PMOS_Y[1])
-    d.box("pSD", -T.PSD_X_EXT, T.PSD_TAP_Y[0], width + T.PSD_X_EXT, T.PSD_TAP_Y[1])
-    d.box(T.BOUNDARY, 0, 0, width, T.HEIGHT)
+    def tracks(self):
+        row = self.row
+        cont_slot = {"n": row.n_cont_slot, "p": row.p_cont_slot}
+        hw, pad = row.m1_width / 2, row.cont_pad_half
+        for t in self.stick.tracks:
+            ty = self.y(t.slot)
+            self.d.box("Metal1", self.x(t.first) - pad, ty - hw, self.x(t.last) + pad, ty + hw, t.net)
+            for column in range(t.first, t.last + 1):
+                for key in ("n", "p"):
+                    it = self.contacted.get((key, column))
+                    cs = cont_slot[key]
+                    if it is None or it.name != t.net or t.slot == cs:
+                        continue
+                    if not self.blocked(t.net, column, min(cs, t.slot), max(cs, t.slot)):
+                        self.m1_stub(t.net, column, self.y(cs), ty)
 
-    shorts = d.shorts()
-    if shorts:
-        layer, a, b, sx, sy = shorts[0]
-        raise LayoutError(f"{stick.path}: {layer} of nets {a} and {b} touch near ({sx:.3f}, {sy:.3f}) um"
-                          + (f"; {len(shorts) - 1} more" if len(shorts) > 1 else ""))
-    return d
+    def lane_of(self, net, column):
+        for lane in self.stick.lanes:
+            if lane.net == net and lane.first <= column <= lane.last:
+                return lane
+        return None
+
+    def gates(self):
+        st = self.stick
+        joined = {g.column: g for g in st.gates}
+        for column in sorted({it.column for it in st.devices()}):
+            pair = {key: st.item(key, column) for key in ("p", "n")}
+            pair = {k: it for k, it in pair.items() if it is not None and it.kind == "device"}
+            if column in joined and len(pair) == 2:
+                g = joined[column]
+                for it in pair.values():
+                    if self.devices[it.name].g != g.net:
+                        raise LayoutError(f"{self.where(g.line)}: gate column {column} joins {g.net}, "
+                                          f"but {it.name}'s gate is {self.devices[it.name].g}")
+                self.gate(pair, column, g.net)
+            else:
+                for key, it in pair.items():
+                    self.gate({key: it}, column, self.devices[it.name].g)
+
+    def crossing(self, key, column, net, line):
+        """GatPoly may cross row `key` at this column only where it is empty or a gate of `net`."""
+        it = self.stick.item(key, column)
+        if it is None:
+            return
+        if it.kind == "device" and self.devices[it.name].g == net:
+            return
+        raise LayoutError(f"{self.where(line)}: GatPoly of {net} at column {column} would cross "
+                          f"{it.kind} {it.name} in row {key}")
+
+    def gate(self, pair, column, net):
+        row = self.row
+        first = next(iter(pair.values()))
+        l_half = self.devices[first.name].l_um / 2
+        x = self.x(column)
+        ys = []
+        for key, it in pair.items():
+            y1, y2 = self.band(key, self.devices[it.name].w_um)
+            ys += [y1 - row.endcap, y2 + row.endcap]
+        lane = self.lane_of(net, column)
+        if lane is not None:
+            if lane.side == "bottom":
+                if "n" not in pair:
+                    self.crossing("n", column, net, first.line)
+                ys.append(row.lane_bottom[0])
+            else:
+                if "p" not in pair:
+                    self.crossing("p", column, net, first.line)
+                ys.append(row.lane_top[1])
+        candidates = [t for t in self.tracks_of(net, column) if t.slot in self.gate_slots]
+        if candidates:
+            if set(pair) == {"n"}:
+                track = min(candidates, key=lambda t: t.slot)
+            elif set(pair) == {"p"}:
+                track = max(candidates, key=lambda t: t.slot)
+            else:
+                track = candidates[0]
+            ty = self.y(track.slot)
+            ys += [ty - row.poly_pad_half, ty + row.poly_pad_half]
+            self.poly_contact(net, column, track.slot)
+        elif lane is None:
+            names = ", ".join(it.name for it in pair.values())
+            raise LayoutError(f"{self.where(first.line)}: gate of {names} (net {net}) at column {column} reaches "
+                              f"neither a lane nor a track of {net} at slots {self.gate_slots}")
+        self.d.box("GatPoly", x - l_half, min(ys), x + l_half, max(ys), net)
+
+    def poly_contact(self, net, column, slot):
+        ph = self.row.poly_pad_half
+        x, y = self.x(column), self.y(slot)
+        self.d.box("GatPoly", x - ph, y - ph, x + ph, y + ph, net)
+        self.cont(x, y)
+        self.m1_pad(net, column, slot)
+
+    def lanes(self):
+        row = self.row
+        half = self.r["Gat.a"] / 2
+        for lane in self.stick.lanes:
+            y1, y2 = row.lane_bottom if lane.side == "bottom" else row.lane_top
+            self.d.box("GatPoly", self.x(lane.first) - half, y1, self.x(lane.last) + half, y2, lane.net)
+        for rs in self.stick.risers:
+            lane = self.lane_of(rs.net, rs.column)
+            if lane is None:
+                raise LayoutError(f"{self.where(rs.line)}: riser of {rs.net} at column {rs.column} meets no lane of it")
+            if rs.slot not in self.gate_slots:
+                raise LayoutError(f"{self.where(rs.line)}: a poly contact on slot {rs.slot} would crowd the Activ; "
+                                  f"slots {self.gate_slots} serve")
+            self.crossing("n" if lane.side == "bottom" else "p", rs.column, rs.net, rs.line)
+            y = self.y(rs.slot)
+            end = row.lane_bottom[0] if lane.side == "bottom" else row.lane_top[1]
+            x = self.x(rs.column)
+            self.d.box("GatPoly", x - half, min(end, y), x + half, max(end, y), rs.net)
+            self.poly_contact(rs.net, rs.column, rs.slot)
+
+    def straps(self):
+        """Metal2 straps: a Via1 on each end slot, its Metal1 pad turned toward the free side."""
+        row = self.row
+        m2_half = row.m2_width / 2
+        for s in self.stick.straps:
+            x = self.x(s.column)
+            ends = []
+            h = row.via / 2
+            for slot, prefer in ((s.low, +1), (s.high, -1)):
+                pad, side = self.via_pad(s.net, s.column, slot, prefer)
+                self.d.cell.shapes(self.d.layer("Metal1")).insert(pad)
+                self.d.nets["Metal1"][s.net].insert(pad)
+                # the via sits V1.c inside the pad's edge on the track, so it stays on the grid
+                edge = self.y(slot) - row.m1_width / 2 if side > 0 else self.y(slot) + row.m1_width / 2
+                cy = edge + side * (self.r["V1.c"] + h)
+                self.d.box("Via1", x - h, cy - h, x + h, cy + h)
+                ends.append(cy)
+            # End caps along the strap: the rule table has no Metal2 end cap key, so the Via1 end cap
+            # of Metal1 (V1.c1) serves; the kit's rule document gives M2.c1 the same value.
+            cap = row.via / 2 + self.r["V1.c1"]
+            self.d.box("Metal2", x - m2_half, ends[0] - cap, x + m2_half, ends[1] + cap, s.net)
+
+    def pins(self):
+        row = self.row
+        cont_slot = {"n": row.n_cont_slot, "p": row.p_cont_slot}
+        for p in self.stick.pins:
+            on_track = self.tracks_of(p.net, p.column, p.slot)
+            on_contact = any(it.name == p.net and cont_slot[key] == p.slot
+                             for (key, column), it in self.contacted.items() if column == p.column)
+            twin = (self.contacted.get(("n", p.column)), self.contacted.get(("p", p.column)))
+            on_strap = (all(t is not None and t.name == p.net for t in twin)
+                        and row.n_cont_slot <= p.slot <= row.p_cont_slot)
+            if not (on_track or on_contact or on_strap):
+                raise LayoutError(f"{self.where(p.line)}: pin {p.net} at column {p.column} slot {p.slot} "
+                                  "lies on no track, contact or strap of its net")
+            box, _ = self.via_pad(p.net, p.column, p.slot, +1)
+            for layer in ("Metal1", "Metal1.pin"):
+                self.d.cell.shapes(self.d.layer(layer)).insert(box)
+            self.d.nets["Metal1"][p.net].insert(box)
+            self.d.label("Metal1.text", p.net, self.x(p.column), self.y(p.slot))
+
+    def frame(self):
+        """Rails with their pins, taps under both rails, NWell, pSD and the boundary."""
+        width = snap(self.stick.width * T.SITE, self.row.grid)
+        for net, (y1, y2) in (("VSS", T.VSS_RAIL_Y), ("VDD", T.VDD_RAIL_Y)):
+            self.d.box("Metal1", 0, y1, width, y2, net)
+            self.d.box("Metal1.pin", 0, y1, width, y2)
+            self.d.label("Metal1.text", net, snap(width / 2, self.row.grid), snap((y1 + y2) / 2, self.row.grid))
+        for (y1, y2), cy in ((T.VSS_TAP_Y, T.VSS_TAP_CONT_Y), (T.VDD_TAP_Y, T.VDD_TAP_CONT_Y)):
+            self.d.box("Activ", 0, y1, width, y2)
+            for k in range(self.stick.width):
+                cx = T.TAP_CONT_X0 + k * T.SITE
+                self.d.box("Cont", cx, cy, cx + self.row.cont, cy + self.row.cont)
+        self.d.box("NWell", -T.NWELL_X_EXT, T.NWELL_Y[0], width + T.NWELL_X_EXT, T.NWELL_Y[1])
+        self.d.box("pSD", -T.PSD_X_EXT, T.PSD_PMOS_Y[0], width + T.PSD_X_EXT, T.PSD_PMOS_Y[1])
+        self.d.box("pSD", -T.PSD_X_EXT, T.PSD_TAP_Y[0], width + T.PSD_X_EXT, T.PSD_TAP_Y[1])
+        self.d.box(T.BOUNDARY, 0, 0, width, T.HEIGHT)
+
+    def draw(self):
+        self.check_devices()
+        st = self.stick
+        n_top = max([self.band("n", self.devices[i.name].w_um)[1] for i in st.rows["n"] if i.kind == "device"],
+                    default=self.row.n_act_bottom)
+        p_bottom = min([self.band("p", self.devices[i.name].w_um)[0] for i in st.rows["p"] if i.kind == "device"],
+                       default=self.row.p_act_top)
+        self.gate_slots = self.row.gate_slots(n_top, p_bottom)
+        self.activ()
+        self.contacts()
+        self.tracks()
+        self.gates()
+        self.lanes()
+        self.frame()
+        self.straps()
+        self.pins()
+        shorts = self.d.shorts()
+        if shorts:
+            layer, a, b, sx, sy = shorts[0]
+            raise LayoutError(f"{st.path}: {layer} of nets {a} and {b} touch near ({sx:.3f}, {sy:.3f}) um"
+                              + (f"; {len(shorts) - 1} more" if len(shorts) > 1 else ""))
+        return self.d
 
 
-def _gate(d, stick, devices, pair, column, net, gate_slots, spans, band, row, where):
-    """GatPoly of one column: over each device of `pair`, out to one poly contact on a track of `net`."""
-    x = T.column_x(column)
-    first = next(iter(pair.values()))
-    l_half = devices[first.name].l_um / 2
-    candidates = [t for t in spans(net, column) if t.slot in gate_slots]
-    if not candidates:
-        names = ", ".join(it.name for it in pair.values())
-        raise LayoutError(f"{where(first.line)}: gate of {names} (net {net}) at column {column} reaches no track "
-                          f"of {net} at slots {gate_slots}")
-    if set(pair) == {"n"}:
-        track = min(candidates, key=lambda t: t.slot)
-    elif set(pair) == {"p"}:
-        track = max(candidates, key=lambda t: t.slot)
-    else:
-        track = candidates[0]
-    ty = row.slots[track.slot]
-    ys = [ty - row.poly_pad_half, ty + row.poly_pad_half]
-    for key, it in pair.items():
-        y1, y2 = band(key, devices[it.name].w_um)
-        ys += [y1 - row.endcap, y2 + row.endcap]
-    d.box("GatPoly", x - l_half, min(ys), x + l_half, max(ys), net, first.line)
-    d.box("GatPoly", x - row.poly_pad_half, ty - row.poly_pad_half, x + row.poly_pad_half, ty + row.poly_pad_half,
-          net, first.line)
-    d.box("Cont", x - row.cont / 2, ty - row.cont / 2, x + row.cont / 2, ty + row.cont / 2)
-    pad = row.cont_pad_half
-    d.box("Metal1", x - pad, ty - row.m1_width / 2, x + pad, ty + row.m1_width / 2, net, track.line)
+def draw(stick, devices, name=None):
+    """Draw `stick` with device sizes and gate nets from `devices`; return the Drawing."""
+    return Generator(stick, devices, name).draw()
 
 
 def build(cell, stick_path=None, out=None):

@@ -7,6 +7,9 @@
     gate 4 B_N                # the PMOS and NMOS gates of column 4 are one GatPoly line of net B_N
     track 3 X 2 11            # Metal1 track slot 3 carries net X from column 2 to column 11
     pin Q 14 5                # pin shape of Q at column 14, track slot 5
+    lane bottom A_N 8 46      # GatPoly lane below the NMOS row carries A_N from column 8 to 46
+    riser A_N 26 5            # GatPoly from A_N's lane up to a poly contact on slot 5 at column 26
+    m2 Y1 11 1 6              # Metal2 strap at column 11 from slot 1 to slot 6, a Via1 at each end
 
 Device names refer to the cell's Hdl21 module, which alone holds W, L and fingers. A row alternates
 diffusion nets and devices; neighbouring devices share the diffusion net between them. Several
@@ -55,6 +58,32 @@ class Pin:
     line: int
 
 
+@dataclass(frozen=True)
+class Lane:
+    side: str      # 'bottom' or 'top'
+    net: str
+    first: int
+    last: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Riser:
+    net: str
+    column: int
+    slot: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Strap:
+    net: str
+    column: int
+    low: int
+    high: int
+    line: int
+
+
 @dataclass
 class Stick:
     path: str
@@ -64,6 +93,9 @@ class Stick:
     gates: list = field(default_factory=list)
     tracks: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    lanes: list = field(default_factory=list)
+    risers: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
     _next: dict = field(default_factory=lambda: {"p": 1, "n": 1})
     _expect: dict = field(default_factory=lambda: {"p": "net", "n": "net"})
 
@@ -140,6 +172,28 @@ def parse(path, devices=None):
             st.pins.append(Pin(_name(args[0], path, number, "net"),
                                _int(args[1], path, number, "column"),
                                _int(args[2], path, number, "slot"), number))
+        elif head == "lane":
+            if len(args) != 4 or args[0] not in ("bottom", "top"):
+                raise StickError(f"{where}: 'lane' takes bottom or top, a net and two columns")
+            a = _int(args[2], path, number, "column")
+            b = _int(args[3], path, number, "column")
+            if b < a:
+                raise StickError(f"{where}: lane columns run left to right, {a} > {b}")
+            st.lanes.append(Lane(args[0], _name(args[1], path, number, "net"), a, b, number))
+        elif head == "riser":
+            if len(args) != 3:
+                raise StickError(f"{where}: 'riser' takes a net, a column and a slot")
+            st.risers.append(Riser(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
+                                   _int(args[2], path, number, "slot"), number))
+        elif head == "m2":
+            if len(args) != 4:
+                raise StickError(f"{where}: 'm2' takes a net, a column and two slots")
+            lo = _int(args[2], path, number, "slot")
+            hi = _int(args[3], path, number, "slot")
+            if hi <= lo:
+                raise StickError(f"{where}: m2 slots run bottom to top, {lo} >= {hi}")
+            st.straps.append(Strap(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
+                                   lo, hi, number))
         else:
             raise StickError(f"{where}: unknown statement '{head}'")
     if st.cell is None:
@@ -147,7 +201,7 @@ def parse(path, devices=None):
     if st.width is None:
         raise StickError(f"{path}:0: no 'width' statement")
     for r in ("p", "n"):
-        if st.rows[r] and st._expect[r] == "device":
+        if st.rows[r] and st.rows[r][-1].kind == "device":
             last = st.rows[r][-1]
             raise StickError(f"{path}:{last.line}: row {r} ends on device {last.name}; a row ends on a net")
     _check_columns(st)
@@ -194,3 +248,9 @@ def _check_columns(st):
     for p in st.pins:
         if not 1 <= p.column <= last:
             raise StickError(f"{st.where(p.line)}: pin {p.net} at column {p.column} outside columns 1..{last}")
+    for lane in st.lanes:
+        if not (1 <= lane.first and lane.last <= last):
+            raise StickError(f"{st.where(lane.line)}: lane of {lane.net} runs outside columns 1..{last}")
+    for it in st.risers + st.straps:
+        if not 1 <= it.column <= last:
+            raise StickError(f"{st.where(it.line)}: {it.net} at column {it.column} outside columns 1..{last}")

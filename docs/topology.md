@@ -72,6 +72,8 @@ Output Q_N = NOT X_N, X_N = a+b once both pairs have evaluated. The same fourtee
 | N3_N | Y2_N | B_N | B | 0 at b=0 |
 | N4_N | Y2_N | B | B | 1 at b=1 (diode-connected) |
 
+uf/styles/dp2l.py holds these terminals for both halves (_PUBLISHED_COMMON, _PUBLISHED_PASS_OR, _PUBLISHED_PASS_NOR); read against the two tables here, every device agrees.
+
 T9 names the two halves and their outputs; the text says nothing else about the NOR half. Swapping Q and Q_N gives the NOR cell (T9's next sentence); swapping input and output rails gives the AND used in the milestone-1 block.
 
 ## Node states in evaluation
@@ -105,7 +107,7 @@ The text names subsets. It leaves out N4 and P4 at a=b=1 (though T6 names N4 on)
 By charge carried in evaluation, which is what a simulation sees, the chosen topology disagrees with section 3:
 
 - a=b=1: N2, N4, N5 carry the charge of X, Y1 and Y2; P2, P4, P6 carry the charge of m1, m3, m5. T10 says only N2 and N5. N4 and the PMOS are left out.
-- a=b=0: X, Y2, B_N, m3 and m5 all stay at VDD. N6 (gate A_N = 1, both terminals at VDD) and N3 (gate and source both B_N = 1, drain Y2 at VDD) have no gate-to-source voltage and carry nothing. P3 and P5 are on but m3 and m5 already sit at VDD. Only N1 carries charge, discharging Y1 into B. This holds for any topology that meets section 2: at a=b=0 the OR output is 0, so X and the node N6 joins it to must both be high.
+- a=b=0: X, Y2, B_N, m3 and m5 all stay at VDD. N6 (gate A_N = 1, both terminals at VDD) and N3 (gate and source both B_N = 1, drain Y2 at VDD) have no gate-to-source voltage and carry nothing. P3 and P5 are on but m3 and m5 already sit at VDD. Only N1 carries charge, discharging Y1 into B. That N6 carries nothing holds for any topology that meets section 2: at a=b=0 the OR output is 0, so X and the node N6 joins it to must both be high.
 - T11's "discharges these four" at a=b=0 conflicts with T12 in the same section, which says the supply current at a=b=0 is very small. The chosen topology agrees with T12: one node, Y1, discharges.
 
 So section 3's sets are read as gate-on sets. Its counts of discharged transistors (two at a=b=1, four at a=b=0) cannot be reproduced from the text's own statements. Its conclusion can be: the charge moved depends on the input value.
@@ -125,7 +127,7 @@ An earlier B pair does move inner nodes. Y1 always falls; Y2, m1 and m3 fall if 
 
 In precharge every input rail is 0, so every PMOS of both halves is on (T5). X, Y1, Y2 and X_N, Y1_N, Y2_N charge to VDD; N1 to N6 of both halves are off. Both inverters drive 0: Q = Q_N = 0. Both functions are positive in every rail, so all rails at 0 give 0 on both outputs.
 
-Precharge does not wait. If the B pair falls first while A is still 1, P1 and P2 recharge Y1, and X follows through N5 to about VDD less one NMOS threshold, so Q falls before the A pair falls. A=0 goes the same way through N6 and Y2. This is what the function says (a pair at 00 gives Q = 0). It does mean that the precharge delay depends on which pair falls first and on the data, and that X sits one threshold below VDD until its own stack turns on. The logic check (step 7) and the arrival-order runs (docs/design-review.md, case 2) see this state. It has not been simulated.
+Precharge does not wait. If the B pair falls first while A is still 1, P1 and P2 recharge Y1, and X follows through N5 to about VDD less one NMOS threshold, so Q falls before the A pair falls. A=0 goes the same way through N6 and Y2. This is what the function says (a pair at 00 gives Q = 0). It does mean that the precharge delay depends on which pair falls first and on the data, and that X sits one threshold below VDD until its own stack turns on. The logic check (step 7) and the arrival-order runs (docs/design-review.md, case 2) can reach this state. It has not been simulated.
 
 ## Exactly one half discharges X
 
@@ -146,7 +148,7 @@ Neither order balances the published cell. That is section 3's point, and the re
 
 The input rails see equal counts: 4 gates on each of A and A_N; 8 gates and 4 source diffusions on each of B and B_N. Whether the drawn cell loads them alike is measured by the input-charge rule (docs/design-review.md, case 1): not run yet.
 
-The planted fault that cuts N1's source acts as follows. At a=1, b=0, Y1 keeps its precharge, X stays high and Q stays 0 where the function says 1. signoff's logic check sees that state.
+The planted fault that cuts N1's source acts as follows. At a=1, b=0, Y1 keeps its precharge, X stays high and Q stays 0 where the function says 1. signoff's logic check drives that input state.
 
 ## The improved cell (section 4)
 
@@ -158,7 +160,7 @@ The improved topology, uf_dp2li_or2_1, is derived in a later step (step 4 of the
 
 ## The topology test
 
-A later test (step 3 of the order of work) simulates the worked examples of sections 2, 3 and 4 and compares the conducting sets with the text's. It does not exist yet. From the derivation above, the comparison it can pass is:
+A later test (step 3 of the order of work) simulates the worked examples (sections 2 and 3 for this cell; section 4's once the improved cell is built) and compares the conducting sets with the text's. It does not exist yet. From the derivation above, the comparison it can pass is:
 
 - gate-on: every device the text names as conducting is gate-on, and every device it names off (P1, P5 at a=b=1) is gate-off;
 - charge carried, printed beside the text's set and compared with the expected sets here (OR half, inverter aside): a=b=1: N2, N4, N5, P2, P4, P6; a=b=0: N1 alone. N3 and N6 at a=b=0 carry nothing.
