@@ -16,13 +16,15 @@ VENV_STAMP := .venv/installed.stamp
 CELLS = uf_dp2lp_or2_1
 
 GENERATORS := $(wildcard uf/*.py uf/styles/*.py tech/*.py)
-SPICE := $(CELLS:%=spice/%.spice)
+# Generators write to build/; `make views` copies the small text views to the committed spice/
+# and lef/, and signoff's [[rebuilt]] check compares the committed ones with a fresh build.
+SPICE := $(CELLS:%=build/views/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=lef/%.lef)
+LEF := $(CELLS:%=build/views/lef/%.lef)
 
-.PHONY: all venv test cells signoff lib block-ned clean
+.PHONY: all venv test cells views signoff lib block-ned clean
 
-all: venv cells
+all: venv cells views
 
 venv: $(VENV_STAMP)
 
@@ -37,9 +39,9 @@ test: $(VENV_STAMP)
 cells: $(SPICE) $(GDS) $(LEF)
 
 # Every view depends on the venv too: the pinned Hdl21 and KLayout versions shape what is written.
-spice/%.spice: cells/%.py $(GENERATORS) $(VENV_STAMP)
+build/views/spice/%.spice: cells/%.py $(GENERATORS) $(VENV_STAMP)
 	@mkdir -p $(@D)
-	$(PY) -m uf.netlist $*
+	$(PY) -m uf.netlist $* $@
 	test -s $@
 
 build/gds/%.gds: cells/%.stick cells/%.py $(GENERATORS) $(VENV_STAMP)
@@ -47,10 +49,16 @@ build/gds/%.gds: cells/%.stick cells/%.py $(GENERATORS) $(VENV_STAMP)
 	$(PY) -m uf.layout $*
 	test -s $@
 
-lef/%.lef: build/gds/%.gds $(GENERATORS) $(VENV_STAMP)
+build/views/lef/%.lef: build/gds/%.gds $(GENERATORS) $(VENV_STAMP)
 	@mkdir -p $(@D)
-	$(PY) -m uf.lef $*
+	$(PY) -m uf.lef $* $@
 	test -s $@
+
+# The committed views: copies of the built ones, each headed by its generator.
+views: cells
+	@mkdir -p spice lef
+	cp $(SPICE) spice/
+	cp $(LEF) lef/
 
 signoff: cells
 	signoff run signoff/uf_r1.toml

@@ -1,6 +1,6 @@
 """Layout generator: draws a cell's stick on the template with klayout.db.
 
-    python -m uf.layout CELL      cells/CELL.stick + cells/CELL.py -> build/gds/CELL.gds
+    python -m uf.layout CELL [OUT]    cells/CELL.stick + cells/CELL.py -> build/gds/CELL.gds
 
 It draws what the stick says: Activ runs with shared diffusion; GatPoly over each device, out to
 a GatPoly lane or to a poly contact on a track of its gate net; Cont and Metal1 on every diffusion
@@ -438,15 +438,15 @@ def build(cell, stick_path=None, out=None):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python -m uf.layout CELL", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python -m uf.layout CELL [OUT]", file=sys.stderr)
         return 2
     try:
-        out = build(argv[0])
+        out = build(argv[0], out=argv[1] if len(argv) == 2 else None)
     except (LayoutError, ValueError, OSError) as err:
         print(f"uf.layout: {err}", file=sys.stderr)
         return 1
-    print(f"uf.layout: wrote {out.relative_to(ROOT)}")
+    print(f"uf.layout: wrote {out}")
     return 0
 
 

@@ -1,6 +1,6 @@
 """LEF abstract of a drawn cell, read from its GDS.
 
-    python -m uf.lef CELL      build/gds/CELL.gds + cells/CELL.py -> lef/CELL.lef
+    python -m uf.lef CELL [OUT]    build/gds/CELL.gds + cells/CELL.py -> build/views/lef/CELL.lef
 
 SIZE from the boundary, SITE and SYMMETRY from the template, one PIN per labelled Metal1.pin
 shape: its PORT is every Metal1 piece that touches the pin shape, as in the kit's LEF. Every
@@ -130,22 +130,22 @@ def build(cell, gds=None, out=None):
     missing = [p for p in module.PORTS if f"  PIN {p}\n" not in text]
     if missing:
         raise LefError(f"{gds}: ports {', '.join(missing)} of {cell} have no labelled pin")
-    out = Path(out) if out else ROOT / "lef" / f"{cell}.lef"
+    out = Path(out) if out else ROOT / "build" / "views" / "lef" / f"{cell}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python -m uf.lef CELL", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python -m uf.lef CELL [OUT]", file=sys.stderr)
         return 2
     try:
-        out = build(argv[0])
+        out = build(argv[0], out=argv[1] if len(argv) == 2 else None)
     except (LefError, ValueError, OSError) as err:
         print(f"uf.lef: {err}", file=sys.stderr)
         return 1
-    print(f"uf.lef: wrote {out.relative_to(ROOT)}")
+    print(f"uf.lef: wrote {out}")
     return 0
 
 

@@ -127,11 +127,16 @@ def write_spice(cellmod, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write spice/CELL.spice from cells/CELL.py.")
+    parser = argparse.ArgumentParser(
+        description="Write the schematic SPICE of cells/CELL.py to build/views/spice/CELL.spice "
+                    "(make views copies it to the committed spice/).")
     parser.add_argument("cell")
+    parser.add_argument("out", nargs="?", help="output path instead of build/views/spice/CELL.spice")
     args = parser.parse_args(argv)
-    path = write_spice(load_cell(args.cell), ROOT / "spice" / f"{args.cell}.spice")
-    print(path.relative_to(ROOT))
+    out = Path(args.out) if args.out else ROOT / "build" / "views" / "spice" / f"{args.cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    path = write_spice(load_cell(args.cell), out)
+    print(f"uf.netlist: wrote {path}")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ Four cases, filed as an issue. The reviewers simulated nothing. Every figure in 
 | 3 | Liberty holds only the slowest arcs, so hold is optimistic | yes | 7 (characteriser, Liberty), 9 (STA of the block) | not built yet | rv2:hold_fastest_arc |
 | 4 | precharge delay may depend on data while skew_pre reads 0 | yes | 2 (figure), 3 (bench), 4 and 5 (rows) | not built yet | rv2:precharge_spread |
 
-Proposed rows for signoff/pending:
+Their rows in signoff/pending:
 
     rv2:input_charge      not built yet: NED and NSD count the cell's own VDD only; input-charge figures in the metrics (step 2) and the balance bench (step 3)
     rv2:arrival_order     not built yet: the balance bench drives every pair at once; early-pair runs in the balance bench (step 3)

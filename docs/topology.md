@@ -1,6 +1,6 @@
 # Topology of the published DP2L OR (uf_dp2lp_or2_1)
 
-Source: the DP2L study, *Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic* (Yao Maoqun, Li Conghui; Journal of Electronics & Information Technology, 2021), sections 2 to 4, read in the Chinese original. Its figures 1, 2 and 4 are not in the copy, so every terminal below comes from the text or is a choice, and each is marked as one or the other. Quotes are kept short and translated.
+Source: the DP2L study, *Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic* (Yao Maoqun, Li Conghui; Journal of Electronics & Information Technology, 2021), sections 2 to 4, read in the original. Its figures 1, 2 and 4 are not in the copy, so every terminal below comes from the text or is a choice, and each is marked as one or the other. The text is cited in English translation.
 
 No simulation was run for this document. Every set and every node state below is derived from the netlist by switch-level reasoning: an NMOS with its gate at 1 and a PMOS with its gate at 0 is "gate-on"; whether it then carries charge depends on its terminals.
 
@@ -15,22 +15,22 @@ No simulation was run for this document. Every set and every node state below is
 
 ## What the text fixes
 
-| # | section | quote | translation |
-|---|---|---|---|
-| T1 | 2 | "P1~P6 的6个PMOS管用来实现电路的预充电功能" | the six PMOS P1 to P6 do the precharge |
-| T2 | 2 | "NMOS管N5和N6用来实现该电路的具体逻辑" ... "这两个NMOS管中的一个会被导通, 从而形成一条从输入端到反相器的通路" | N5 and N6 realise the logic; in evaluation one of the two turns on and forms a path from an input to the inverter |
-| T3 | 2 | "余下的NMOS管N1~N4的主要作用是消除提前传播效应" | the remaining NMOS N1 to N4 mainly remove early propagation |
-| T4 | 2 | "反相器是作为输出负载的驱动单元" | the inverter drives the output load |
-| T5 | 2 | "所有PMOS管都被导通, 电源VDD经过反相器之后输出低电平" | in precharge all PMOS are on, and VDD through the inverter gives a low output |
-| T6 | 2 | "N2, N4, N5分别打开, N1, N3, N6保持关闭" | with a=b=1: N2, N4, N5 turn on; N1, N3, N6 stay off |
-| T7 | 2 | "只有N2, N5和反相器构成一条唯一通路, 该条通路将连接N2的b̄信号值输送到反相器" | only N2, N5 and the inverter form the one path; it carries the b̄ value at N2 to the inverter; q = 1 |
-| T8 | 2 | "只需要替换电路最左侧一列的两个输入信号" | other functions need only replace the two input signals of the leftmost column |
-| T9 | 2 | "它由“或”和“或非”单轨预充电逻辑结构组合而成" | the dual-rail OR is an OR half and a NOR half; the OR output drives q, the NOR output q̄ |
-| T10 | 3 | "N2, N5导通，PMOS管P2, P6导通，由于P1, P5断开，则电路将仅对N2, N5两个晶体管放电" | a=b=1: N2, N5 conduct, P2, P6 conduct; since P1, P5 are off, the circuit discharges only N2 and N5 |
-| T11 | 3 | "N3, N6导通，PMOS管P3, P5导通，电路将对这4个管子放电" | a=b=0: N3, N6 conduct, P3, P5 conduct; the circuit discharges these four |
-| T12 | 3 | "输出并没有发生翻转，因此产生的动态功耗即电源端电流非常小" | (figure 3(a), a=b=0) the output does not switch, so the supply current is very small |
-| T13 | 4 | "N2, N5导通, PMOS管P3, P11导通" / "N3, N6导通, PMOS管P5, P9导通" | improved cell: a=b=1: N2, N5, P3, P11; a=b=0: N3, N6, P5, P9 |
-| T14 | 4 | "PMOS管的规格参数全部相同, NMOS管的规格参数也全部相同" | all PMOS of one size, all NMOS of one size |
+| # | section | what the text says, in translation |
+|---|---|---|
+| T1 | 2 | the six PMOS P1 to P6 do the precharge |
+| T2 | 2 | N5 and N6 realise the logic; in evaluation one of the two turns on and forms a path from an input to the inverter |
+| T3 | 2 | the remaining NMOS N1 to N4 mainly remove early propagation |
+| T4 | 2 | the inverter drives the output load |
+| T5 | 2 | in precharge all PMOS are on, and VDD through the inverter gives a low output |
+| T6 | 2 | with a=b=1: N2, N4, N5 turn on; N1, N3, N6 stay off |
+| T7 | 2 | only N2, N5 and the inverter form the one path; it carries the b̄ value at N2 to the inverter; q = 1 |
+| T8 | 2 | other functions need only replace the two input signals of the leftmost column |
+| T9 | 2 | the dual-rail OR is an OR half and a NOR half; the OR output drives q, the NOR output q̄ |
+| T10 | 3 | a=b=1: N2, N5 conduct, P2, P6 conduct; since P1, P5 are off, the circuit discharges only N2 and N5 |
+| T11 | 3 | a=b=0: N3, N6 conduct, P3, P5 conduct; the circuit discharges these four |
+| T12 | 3 | (figure 3(a), a=b=0) the output does not switch, so the supply current is very small |
+| T13 | 4 | improved cell: a=b=1: N2, N5, P3, P11; a=b=0: N3, N6, P5, P9 |
+| T14 | 4 | all PMOS of one size, all NMOS of one size |
 
 ## OR half, device by device
 
