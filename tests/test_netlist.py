@@ -58,10 +58,6 @@ def test_subckt_ports_in_port_order(cell):
         assert f"x{name}" in lines, name
 
 
-def test_committed_view_is_current(cell):
-    assert (ROOT / "spice" / f"{CELL}.spice").read_text() == spice_text(cell)
-
-
 def test_missing_cell_names_it():
     with pytest.raises(FileNotFoundError, match="uf_no_such_cell"):
         load_cell("uf_no_such_cell")

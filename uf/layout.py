@@ -23,6 +23,7 @@ import klayout.db as db
 
 from tech import template as T
 from tech.rules import layers, rules, snap
+from uf.cli import run
 from uf.stick import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -438,16 +439,7 @@ def build(cell, stick_path=None, out=None):
 
 
 def main(argv):
-    if len(argv) not in (1, 2):
-        print("usage: python -m uf.layout CELL [OUT]", file=sys.stderr)
-        return 2
-    try:
-        out = build(argv[0], out=argv[1] if len(argv) == 2 else None)
-    except (LayoutError, ValueError, OSError) as err:
-        print(f"uf.layout: {err}", file=sys.stderr)
-        return 1
-    print(f"uf.layout: wrote {out}")
-    return 0
+    return run("layout", build, (LayoutError, ValueError, OSError), argv)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ import klayout.db as db
 
 from tech import template as T
 from tech.rules import layers
+from uf.cli import run
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -137,16 +138,7 @@ def build(cell, gds=None, out=None):
 
 
 def main(argv):
-    if len(argv) not in (1, 2):
-        print("usage: python -m uf.lef CELL [OUT]", file=sys.stderr)
-        return 2
-    try:
-        out = build(argv[0], out=argv[1] if len(argv) == 2 else None)
-    except (LefError, ValueError, OSError) as err:
-        print(f"uf.lef: {err}", file=sys.stderr)
-        return 1
-    print(f"uf.lef: wrote {out}")
-    return 0
+    return run("lef", build, (LefError, ValueError, OSError), argv)
 
 
 if __name__ == "__main__":

@@ -124,6 +124,14 @@ def _name(text, path, line, what):
     return text
 
 
+def _span(first, last, path, line, what):
+    a = _int(first, path, line, "column")
+    b = _int(last, path, line, "column")
+    if b < a:
+        raise StickError(f"{path}:{line}: {what} columns run left to right, {a} > {b}")
+    return a, b
+
+
 def parse(path, devices=None):
     """Read a stick file. With `devices` (names of the module's devices), an unknown one fails."""
     path = Path(path)
@@ -161,30 +169,19 @@ def parse(path, devices=None):
                 raise StickError(f"{where}: 'track' takes a slot, a net and two columns")
             slot = _int(args[0], path, number, "slot")
             net = _name(args[1], path, number, "net")
-            a = _int(args[2], path, number, "column")
-            b = _int(args[3], path, number, "column")
-            if b < a:
-                raise StickError(f"{where}: track columns run left to right, {a} > {b}")
+            a, b = _span(args[2], args[3], path, number, "track")
             st.tracks.append(Track(slot, net, a, b, number))
-        elif head == "pin":
+        elif head in ("pin", "riser"):
             if len(args) != 3:
-                raise StickError(f"{where}: 'pin' takes a net, a column and a slot")
-            st.pins.append(Pin(_name(args[0], path, number, "net"),
-                               _int(args[1], path, number, "column"),
-                               _int(args[2], path, number, "slot"), number))
+                raise StickError(f"{where}: '{head}' takes a net, a column and a slot")
+            kind, found = (Pin, st.pins) if head == "pin" else (Riser, st.risers)
+            found.append(kind(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
+                              _int(args[2], path, number, "slot"), number))
         elif head == "lane":
             if len(args) != 4 or args[0] not in ("bottom", "top"):
                 raise StickError(f"{where}: 'lane' takes bottom or top, a net and two columns")
-            a = _int(args[2], path, number, "column")
-            b = _int(args[3], path, number, "column")
-            if b < a:
-                raise StickError(f"{where}: lane columns run left to right, {a} > {b}")
+            a, b = _span(args[2], args[3], path, number, "lane")
             st.lanes.append(Lane(args[0], _name(args[1], path, number, "net"), a, b, number))
-        elif head == "riser":
-            if len(args) != 3:
-                raise StickError(f"{where}: 'riser' takes a net, a column and a slot")
-            st.risers.append(Riser(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
-                                   _int(args[2], path, number, "slot"), number))
         elif head == "m2":
             if len(args) != 4:
                 raise StickError(f"{where}: 'm2' takes a net, a column and two slots")

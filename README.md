@@ -7,7 +7,7 @@ Dual-rail precharge cells for IHP SG13G2 at 1.2 V, drawn, signed off, characteri
     make         # the main job: the venv, then every view built so far
     make test    # the unit tests (pytest); a run that collects no test fails
 
-Other targets: `make cells` (schematics, GDS and LEF), `make signoff`, `make clean`. `make lib` and `make block-ned` are not built yet and say so.
+Other targets: `make cells` (schematics, GDS and LEF under build/), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make clean`. `make lib` and `make block-ned` are not built yet and say so.
 
 ## Tools
 
@@ -19,10 +19,14 @@ Hdl21 with ihp-hdl21, KLayout's Python module, numpy and pytest are pinned in py
 
 | folder | holds | committed |
 |---|---|---|
-| spice/ | schematic netlist of each cell, from cells/<cell>.py | yes |
-| build/gds/ | layout of each cell, from cells/<cell>.stick and cells/<cell>.py | no, always built |
-| lef/ | abstract of each cell, from its GDS | yes |
+| spice/ | schematic netlist of each cell, from cells/<cell>.py (uf/netlist.py) | yes; signoff's rebuilt check compares it with build/views/spice/ |
+| build/gds/ | layout of each cell, from cells/<cell>.stick and cells/<cell>.py (uf/layout.py) | no, always built |
+| lef/ | abstract of each cell, from its GDS (uf/lef.py) | yes; compared with build/views/lef/ |
 | lib/, verilog/ | Liberty and Verilog | not built yet |
+
+## Cell sources
+
+Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place with device sizes), its ports, the function of each output rail, the legal input states, the precharge condition and the complementary inner node pairs. cells/<cell>.stick is its layout plan: device columns on the 0.48 um site grid, shared diffusion, joined gate columns, Metal1 tracks on nine slots, GatPoly lanes above and below the rows, Metal2 straps and pins (statement by statement in uf/stick.py). tech/template.py fixes the row from the kit's sg13g2_stdcell and rule table.
 
 ## Milestone 1
 
