@@ -63,7 +63,10 @@ class Layers:
 
     def __init__(self, kit=KIT, path=None):
         self.path = Path(path) if path else kit_file(LAYER_MAP, kit)
-        text = self.path.read_text()
+        try:
+            text = self.path.read_text()
+        except (OSError, ValueError) as err:
+            raise KitError(f"{self.path}: no readable layer map ({err})") from err
         self.table = {
             m.group(1): (int(m.group(2)), int(m.group(3)))
             for m in re.finditer(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)", text)

@@ -43,7 +43,10 @@ def _rects(region, dbu):
 def abstract(gds, cell_name, outputs):
     """Return the LEF text of `cell_name` in `gds`; `outputs` are its output pin names."""
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as err:
+        raise LefError(f"{gds}: not a readable GDS ({err})") from err
     cell = ly.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds}: no cell {cell_name}")

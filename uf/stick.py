@@ -139,6 +139,9 @@ def parse(path, devices=None):
         text = path.read_text()
     except OSError as err:
         raise StickError(f"{path}:0: cannot read stick file ({err.strerror})") from err
+    except UnicodeDecodeError as err:
+        line = path.read_bytes()[:err.start].count(b"\n") + 1
+        raise StickError(f"{path}:{line}: not UTF-8 text ({err.reason})") from err
     st = Stick(path=str(path))
     seen = {}
     for number, raw in enumerate(text.splitlines(), start=1):

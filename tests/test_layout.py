@@ -1,0 +1,94 @@
+"""The layout generator (uf/layout.py): uf_dp2lp_or2_1 drawn from its stick, an incomplete stick
+drawn as it stands, and the sticks it must refuse."""
+import dataclasses
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from tech import template as T
+from tech.rules import layers
+from uf.layout import LayoutError, build, draw
+from uf.netlist import ROOT, devices, load_cell
+from uf.stick import parse
+
+CELL = "uf_dp2lp_or2_1"
+STICK = ROOT / "cells" / f"{CELL}.stick"
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def devs():
+    return devices(load_cell(CELL))
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.find_layer(*layers()[name])))
+
+
+def gates(layout, cell):
+    """Transistor gates: GatPoly over Activ, one merged region per gate."""
+    return (region(layout, cell, "Activ") & region(layout, cell, "GatPoly")).merged().count()
+
+
+def test_cell_draws_with_boundary_and_one_gate_per_device(tmp_path, devs):
+    gds = build(CELL, out=tmp_path / f"{CELL}.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    assert [c.name for c in ly.top_cells()] == [CELL]
+    cell = ly.top_cell()
+    width = parse(STICK).width
+    box = region(ly, cell, T.BOUNDARY).bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert box.width() * ly.dbu == pytest.approx(width * T.SITE)
+    assert box.height() * ly.dbu == pytest.approx(T.HEIGHT)
+    n_devices = len(parse(STICK).devices())
+    assert n_devices == len(devs) == 28
+    assert gates(ly, cell) == n_devices
+
+
+def test_stick_without_p1_draws_27_gates(devs):
+    stick = parse(CASES / "layout_no_p1.stick", devices=set(devs))
+    assert "P1" not in {it.name for it in stick.devices()}
+    drawing = draw(stick, devs)
+    assert gates(drawing.layout, drawing.cell) == 27
+
+
+def test_gate_without_track_or_lane_names_line(devs):
+    path = CASES / "layout_gate_no_track.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:4: gate of INV_N (net X)")):
+        draw(parse(path), devs)
+
+
+def test_inverter_draws(devs):
+    drawing = draw(parse(CASES / "layout_inverter.stick"), devs)
+    assert gates(drawing.layout, drawing.cell) == 2
+
+
+@pytest.mark.parametrize("case", ["layout_metal1_short", "layout_metal1_touch"])
+def test_metal1_of_two_nets_overlapping_names_both(devs, case):
+    # short: X and Q over the same columns; touch: layout_inverter.stick with X one column longer
+    path = CASES / f"{case}.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}: Metal1 of nets Q and X touch")):
+        draw(parse(path), devs)
+
+
+@pytest.mark.parametrize("widths", [(0.50, 0.80), (0.80, 0.50)])
+@pytest.mark.parametrize("row, names", [("n", ("N1", "N2")), ("p", ("P1", "P2"))])
+def test_widest_device_sets_gate_slots(devs, row, names, widths):
+    path = CASES / f"layout_gate_slots_{row}.stick"
+    draw(parse(path), devs)  # both 0.50 um: the poly contacts fit
+    sized = dict(devs)
+    for name, w in zip(names, widths):
+        sized[name] = dataclasses.replace(devs[name], w_um=w)
+    # whichever comes first, the 0.80 um device moves the contacts' slot out of reach
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:5: gate of {names[0]}")):
+        draw(parse(path), sized)
+
+
+def test_two_finger_device_fails(devs):
+    two = dict(devs)
+    two["N5"] = dataclasses.replace(devs["N5"], nf=2)
+    with pytest.raises(LayoutError, match="N5 has 2 fingers"):
+        draw(parse(STICK), two)

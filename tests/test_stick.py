@@ -1,0 +1,101 @@
+"""The stick parser (uf/stick.py): what a good stick reads as, and the errors of a bad one.
+
+Each bad case in tests/cases/ marks its offending line with '# error'; the StickError must name
+the file and that line.
+"""
+import re
+from pathlib import Path
+
+import pytest
+
+from uf.stick import StickError, parse
+
+CASES = Path(__file__).parent / "cases"
+
+
+def error_line(path):
+    lines = path.read_text().splitlines()
+    return next(i for i, text in enumerate(lines, start=1) if text.rstrip().endswith("# error"))
+
+
+def test_good_stick_reads():
+    st = parse(CASES / "stick_good.stick", devices={"P1", "P2", "P3", "N1", "N2"})
+    assert (st.cell, st.width) == ("uf_case", 12)
+    p = [(it.kind, it.name, it.column) for it in st.rows["p"]]
+    assert p == [("net", "VDD", 1), ("device", "P1", 2), ("net", "m1", 3),
+                 ("device", "P2", 4), ("net", "Y1", 5),
+                 ("net", "Y1", 7), ("device", "P3", 8), ("net", "VDD", 9)]
+    # the second 'p' line continues the row: P2 is on the next line, one column on
+    assert st.item("p", 3).line + 1 == st.item("p", 4).line
+    assert st.item("p", 6) is None
+    n = [(it.kind, it.name, it.column) for it in st.rows["n"]]
+    assert n == [("net", "Y1", 1), ("device", "N1", 2), ("net", "VSS", 3),
+                 ("net", "VSS", 5), ("device", "N2", 6), ("net", "Y1", 7)]
+    assert [it.name for it in st.devices()] == ["P1", "P2", "P3", "N1", "N2"]
+    assert [(g.column, g.net) for g in st.gates] == [(2, "A")]
+    assert [(t.slot, t.net, t.first, t.last) for t in st.tracks] == [(3, "X", 2, 9)]
+    assert [(p.net, p.column, p.slot) for p in st.pins] == [("Q", 9, 4)]
+    assert [(l.side, l.net, l.first, l.last) for l in st.lanes] == [("bottom", "A_N", 3, 7), ("top", "A", 2, 8)]
+    assert [(r.net, r.column, r.slot) for r in st.risers] == [("A_N", 5, 3)]
+    assert [(s.net, s.column, s.low, s.high) for s in st.straps] == [("Y1", 5, 1, 6)]
+
+
+def test_items_on_last_column_read():
+    st = parse(CASES / "stick_edge.stick")
+    last = st.width - 1
+    assert st.rows["p"][-1].column == st.rows["n"][-1].column == last
+    assert st.tracks[0].first == 1
+    for it in (st.gates[0], st.pins[0], st.risers[0], st.straps[0]):
+        assert it.column == last
+    assert st.tracks[0].last == st.lanes[0].last == last
+    assert (st.straps[0].low, st.straps[0].high) == (3, 4)
+
+
+BAD = {
+    "stick_bad_statement.stick": "unknown statement 'wire'",
+    "stick_bad_track_column.stick": "column must be a whole number, not 'nine'",
+    "stick_bad_track_order.stick": "left to right",
+    "stick_bad_device_unknown.stick": "unknown device N9",
+    "stick_bad_device_twice.stick": "device N1 is drawn twice",
+    "stick_bad_row_ends_on_device.stick": "ends on device N2",
+    "stick_bad_break_after_device.stick": "break right after device N2",
+    "stick_bad_m2_order.stick": "bottom to top",
+    "stick_bad_m2_one_slot.stick": "bottom to top",
+    "stick_past_row.stick": "N4 falls on column 8",
+    "stick_past_track.stick": "outside columns 1..7",
+    "stick_past_track_left.stick": "outside columns 1..7",
+    "stick_past_gate.stick": "gate column 8 outside",
+    "stick_past_pin.stick": "pin Q at column 8 outside",
+    "stick_past_lane.stick": "lane of A runs outside",
+    "stick_past_riser.stick": "A at column 8 outside",
+    "stick_past_m2.stick": "Y1 at column 8 outside",
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_stick_names_file_and_line(name):
+    path = CASES / name
+    with pytest.raises(StickError) as err:
+        parse(path, devices={"N1", "N2", "N3", "N4"})
+    message = str(err.value)
+    assert message.startswith(f"{path}:{error_line(path)}: "), message
+    assert BAD[name] in message
+
+
+def test_missing_file_names_it(tmp_path):
+    path = tmp_path / "absent.stick"
+    with pytest.raises(StickError, match=re.escape(str(path))):
+        parse(path)
+
+
+def test_stick_not_utf8_names_file():
+    # a micro sign typed in Latin-1 in a comment
+    path = CASES / "stick_bad_latin1.stick"
+    with pytest.raises(StickError, match=re.escape(str(path))):
+        parse(path)
+
+
+def test_stick_without_cell_fails():
+    path = CASES / "stick_bad_no_cell.stick"
+    with pytest.raises(StickError, match=re.escape(f"{path}:0: no 'cell'")):
+        parse(path)
