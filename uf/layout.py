@@ -117,9 +117,9 @@ class Generator:
         """A track of another net lies strictly between slots low and high in this column."""
         return any(t.net != net and t.first <= column <= t.last and low < t.slot < high for t in self.stick.tracks)
 
-    def m1_pad(self, net, column, slot, half_along=None):
+    def m1_pad(self, net, column, slot):
         """Metal1 over a Cont on a slot, its end caps along the track."""
-        half = half_along or self.row.cont_pad_half
+        half = self.row.cont_pad_half
         hw = self.row.m1_width / 2
         x, y = self.x(column), self.y(slot)
         self.d.box("Metal1", x - half, y - hw, x + half, y + hw, net)
