@@ -84,8 +84,8 @@ class Row:
     endcap: float            # GatPoly extension beyond Activ
     lane_bottom: tuple       # y range of the GatPoly lane below the NMOS end caps
     lane_top: tuple          # y range of the GatPoly lane above the PMOS end caps
-    via_along: float         # half length of a Metal1 or Metal2 pad around a Via1, along it
-    via_across: float        # half width of that pad
+    via_along: float         # half length of a Metal1 pad around a Via1, along it
+    via_across: float        # half width of that pad (its Via1 enclosure across)
     via: float               # Via1 width
     m2_width: float
 

@@ -58,7 +58,10 @@ class Drawing:
         return self.layout.layer(number, datatype)
 
     def box(self, name, x1, y1, x2, y2, net=None):
-        box = _box(x1, y1, x2, y2)
+        self.shape(name, _box(x1, y1, x2, y2), net)
+
+    def shape(self, name, box, net=None):
+        """Insert a box in dbu; on a checked layer it also joins its net's region."""
         self.cell.shapes(self.layer(name)).insert(box)
         if net is not None and name in self.nets:
             self.nets[name][net].insert(box)
@@ -345,8 +348,7 @@ class Generator:
             h = row.via / 2
             for slot, prefer in ((s.low, +1), (s.high, -1)):
                 pad, side = self.via_pad(s.net, s.column, slot, prefer)
-                self.d.cell.shapes(self.d.layer("Metal1")).insert(pad)
-                self.d.nets["Metal1"][s.net].insert(pad)
+                self.d.shape("Metal1", pad, s.net)
                 # the via sits V1.c inside the pad's edge on the track, so it stays on the grid
                 edge = self.y(slot) - row.m1_width / 2 if side > 0 else self.y(slot) + row.m1_width / 2
                 cy = edge + side * (self.r["V1.c"] + h)
@@ -371,9 +373,8 @@ class Generator:
                 raise LayoutError(f"{self.where(p.line)}: pin {p.net} at column {p.column} slot {p.slot} "
                                   "lies on no track, contact or strap of its net")
             box, _ = self.via_pad(p.net, p.column, p.slot, +1)
-            for layer in ("Metal1", "Metal1.pin"):
-                self.d.cell.shapes(self.d.layer(layer)).insert(box)
-            self.d.nets["Metal1"][p.net].insert(box)
+            self.d.shape("Metal1", box, p.net)
+            self.d.shape("Metal1.pin", box)
             self.d.label("Metal1.text", p.net, self.x(p.column), self.y(p.slot))
 
     def frame(self):
