@@ -1,4 +1,4 @@
-# ultraflat-supply: views of the dual-rail precharge cells, as the plan's Flow lists them.
+# ultraflat-supply views and checks
 
 SHELL := bash
 .SHELLFLAGS := -euo pipefail -c
@@ -9,6 +9,13 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
 PY := .venv/bin/python
+
+# pick the venv's interpreter
+# The pinned hdl21, ihp-hdl21 and klayout wheels need Python 3.11 or 3.12; the system python3 can be newer.
+PYTHON_VERSIONS := 3.11 3.12
+VENV_PYTHON ?= $(shell for p in python3.11 python3; do \
+    v=$$($$p -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null) || continue; \
+    case " $(PYTHON_VERSIONS) " in (*" $$v "*) command -v $$p; exit 0;; esac; done)
 # A stamp, not .venv/bin/python: that is a link to the base interpreter, whose date make would read.
 VENV_STAMP := .venv/installed.stamp
 
@@ -22,14 +29,25 @@ SPICE := $(CELLS:%=build/views/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef)
 
-.PHONY: all venv test cells views signoff lib block-ned clean
+.PHONY: all venv venv-python test cells views signoff lib block-ned clean
 
 all: venv cells views
 
 venv: $(VENV_STAMP)
 
+# Prints the interpreter the venv is made with, or fails naming the versions it needs.
+venv-python:
+	@if [ -z "$(VENV_PYTHON)" ]; then \
+	  found=$$(python3 -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null || echo missing); \
+	  echo "make: needs Python 3.11 or 3.12 (the pinned hdl21, ihp-hdl21 and klayout); python3.11 is not on PATH" \
+	       "and python3 is $$found. Install python3.11 or set VENV_PYTHON=/path/to/python3.11." >&2; \
+	  exit 1; \
+	fi
+	@echo "$(VENV_PYTHON) $$($(VENV_PYTHON) -c 'import sys; print("%d.%d.%d" % sys.version_info[:3])')"
+
 $(VENV_STAMP): pyproject.toml
-	python3 -m venv .venv && .venv/bin/pip install -q -e .
+	$(MAKE) -s venv-python
+	$(VENV_PYTHON) -m venv .venv && .venv/bin/pip install -q -e .
 	touch $@
 
 # pytest exits 5 when it collected no test: a run that ran no test is no pass.
