@@ -1,0 +1,200 @@
+Design review
+=============
+
+This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
+review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
+changes after the first cell. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it.
+
+The severities are the project's reading of each finding. *Blocks milestone 1* means no
+configuration could pass. *Wrong figure* means a cell is passed or failed on a figure that does
+not say what it claims. *Stale view* means a committed view can disagree with its sources.
+*Budget* means CI cannot end within 60 minutes on a 2-core machine.
+
+The states are *answered* (the covering test or run exists and does what the row asks),
+*partly answered* (the part still missing is named), *open* (the covering part is a later step of
+the order of work) and *not built yet* (the part concerned does not exist, and a row stands in
+signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 9 26 24 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - The improved adder needed uf_dp2li_xor3_1 and uf_dp2li_maj3_1, no block held
+       uf_dp2lp_or2_1, and ``--release`` refuses while release-2 rows are open.
+     - blocks milestone 1
+     - Milestone 1 is judged by signoff/uf_r1.toml and its locked limits. block/add2_dp2l uses
+       release-1 cells only. Release-2 and -3 items stand in signoff/pending under r2: and r3:.
+     - signoff run of uf_r1 with routed passing; the r2: and r3: rows
+     - partly answered: configuration and rows stand; the routed block is step 9
+   * - DR2
+     - 10 minutes serial plus 30 pooled on 8 cores is 130 minutes on 2 cores.
+     - budget
+     - .ci/run prints wall and children's CPU minutes per stage and a budget line of serial wall
+       plus CPU/2, at most 60 minutes (R1). Each issue that adds CI work rehearses under
+       ``taskset -c 0,1``.
+     - .ci/run's budget line, which fails CI when over; closing notes
+     - answered for today's CI
+   * - DR3
+     - About 400 transistors for 129 cycles cost 30 to 60 minutes a corner and gigabytes at a
+       1 ps step.
+     - budget
+     - Block NED runs outside CI as ``make block-ned``, saving supplies and pins only.
+       doc/blocks/<block>.md names the command, commit and netlist SHA-256.
+     - doc/blocks/add2_dp2l.md
+     - open: step 9
+   * - DR4
+     - 11 cells characterised in CI are 132 minutes on 2 cores, and a layout change would leave
+       Liberty stale.
+     - budget, stale view
+     - Replaced by R2 and R4: characterisation runs in CI on every landing at a 10 ps step, with the
+       slowest and fastest side states found at the table centre before one sweep. No cache.
+     - CI's characterisation stage
+     - open: step 7
+   * - DR5
+     - Steps 1, 2, 6 and 9 were several issues each.
+     - budget
+     - The order of work was cut into issues of about three hours.
+     - the order of work
+     - answered
+   * - DR6
+     - uf_dp2li_xor2_1 with Q_N 3 ps slower prints -3 ps, which signoff fails as met only by being
+       negative. i(VDD) of a supplying source is negative.
+     - wrong figure
+     - Bounded skews are magnitudes per edge (skew_eval_ps, skew_pre_ps). E = -VDD times the
+       integral of i(VDD), held positive.
+     - metrics cases with each rail slower, and of E's sign
+     - open: step 2
+   * - DR7
+     - Shared-diffusion inner nodes carry 0 fF of wiring (0/0), and unequal drain junctions on Q and
+       Q_N read 1.00.
+     - wrong figure
+     - C is the net's total extracted capacitance: wiring, junction and gate, with the kit's model
+       values. A missing net or a C that is not positive fails.
+     - uf/checks.py cases (hand case, missing net, zero C); the lengthen_qn_metal1 fault
+     - open: steps 4 and 8
+   * - DR8
+     - Binary order never runs 11 to 00 or 10 to 01, and the noise floor counted history.
+     - wrong figure
+     - A de Bruijn history part runs every ordered change once. The floor comes from repeats 2 to 4
+       of a value, and a history figure is printed beside it.
+     - test of the sequence generator; metrics; the balance bench
+     - open: steps 2 and 3
+   * - DR9
+     - The register evaluates before any CLK fall has loaded S: a one-rail violation at every
+       corner.
+     - wrong figure
+     - Every bench opens with a precharge half-cycle (a CLK fall after D is set), left out of every
+       figure.
+     - the balance bench; the register's bench
+     - open: steps 3 and 6
+   * - DR10
+     - uf_sabl_maj3_1 with A=B=1 and C at 00 gives Q=1 in ngspice and 0 in a blanket Verilog rule.
+       A legal key of (A ^ A_N) & (B ^ B_N) never simulates a pair at 00.
+     - wrong figure
+     - Each cell file states one function per rail as its transistors behave. The legal key forbids
+       only a pair with both rails high.
+     - test that Liberty and Verilog agree over every legal state; signoff's logic check
+     - partly answered: uf_dp2lp_or2_1 states its functions and legal key (doc/topology.md); step 7
+       simulates them
+   * - DR11
+     - Rails swapped on an or2-as-and2's inputs give carry = NAND, yet block NED prints. The
+       capture flops may take 0 at fast_1p32V_m40C.
+     - blocks milestone 1
+     - The block bench checks every captured sum and carry and the rail invariants
+       (block_function_errors = 0). CI simulates the routed netlist at gate level and times it at
+       three corners with the register's CLK-fall arcs.
+     - the block bench; CI's gate-level and STA steps
+     - open: steps 7 and 9
+   * - C1
+     - uf_dp2li_xor2_1 loading A's driver with 6 fF and A_N's with 5 fF draws 1.44 fJ more when
+       A=1: 3.6 % of a 40 fJ cell, against a 1 % NED row.
+     - wrong figure
+     - E_in per cycle from the drivers' supplies. The bounded NED and NSD are the larger of the
+       figure on E and on E + E_in, each over the cell's own E.
+     - metrics case (flat 40 fJ, drivers 1.44 fJ apart, ned_pct 3.6); the balance bench
+     - not built yet (rv2:input_charge)
+   * - C2
+     - In s = p^c, c arrives one XOR before p. The case's delays of 60 and 75 ps are a 22 % spread
+       that a bench with every pair at once never shows.
+     - wrong figure
+     - The hold part gives each value one cycle with each pair leading the others by 60 ps, in
+       evaluation and in precharge. The figures name the cycle that gave the worst.
+     - the sequence generator; the balance bench
+     - not built yet (rv2:arrival_order)
+   * - C3
+     - With only the slowest arcs, OpenSTA sees +20 ps of hold slack where the fast side state
+       gives -10 ps (the case's figures).
+     - wrong figure
+     - Each arc is written twice with 'when' conditions, at its slowest and at its fastest legal
+       side state.
+     - the characteriser's OpenSTA test; the block's STA
+     - not built yet (rv2:hold_fastest_arc)
+   * - C4
+     - Q falls 40 ps after 01 and 100 ps after 10, Q_N 40 ps after 00 and 100 ps after 11:
+       skew_pre is 0 while the fall delay moves by 86 % of its mean.
+     - wrong figure
+     - precharge_spread_pct, from the first input rail (or CLK) to fall, at most 10 % for the
+       improved cells and a stretch row for the others. The rows are in the locked specification.
+     - metrics case; the bal\_ benches behind the precharge_spread rows
+     - not built yet (rv2:precharge_spread; rows pending)
+   * - R1
+     - A 90-minute CI on 2 cores passed a 100-minute budget line and breaks the 60-minute
+       requirement.
+     - budget
+     - The budget line holds 60 minutes (45 planned), and the milestone-1 cost table was
+       recomputed.
+     - .ci/run's budget line "of 60", which fails CI when over; closing notes' 2-core rehearsals
+     - answered
+   * - R2
+     - A stick changed and landed leaves a Liberty from the old netlist, which a hash test only
+       flags.
+     - stale view
+     - Characterisation runs in CI on every landing, on signoff extract's netlists. No cache stands
+       in for a run.
+     - CI's characterisation stage
+     - open: step 7
+   * - R3
+     - ngspice-45 starts two OpenMP threads, and the kit's .spiceinit keeps them. Two runs side by
+       side on two cores took 101 to 104 s against 4.2 to 5.6 s with one thread.
+     - budget
+     - Each run folder's .spiceinit is the kit's plus ``set num_threads=1``.
+     - test that a bench run's CPU time is within 1.2 times its wall time
+     - open: step 3
+   * - R4
+     - About 400 points a corner at 0.40 s, the register's searches and a serial fault tail come to
+       about 95 CPU-minutes, 53 to 55 minutes on 2 cores.
+     - budget
+     - Characterisation at a 10 ps step, one bench session a corner, and the fault tail counted in
+       the cost table.
+     - each issue's 2-core rehearsal
+     - open: steps 3 and 7
+   * - R5
+     - With lib/ and verilog/ written in place, [[rebuilt]] compares a file with itself.
+     - stale view
+     - Every view is built under build/. [[rebuilt]] compares the committed folders with it, and
+       ``make views`` copies.
+     - signoff's rebuilt check
+     - partly answered: spice/ and lef/ are compared; lib/ and verilog/ come at step 7
+   * - R6
+     - 3-input cells at 260 cycles, four arrival runs and three corners: release 2 near 145
+       CPU-minutes, 72 minutes on 2 cores.
+     - budget
+     - One session a corner with a hold part and a history part: 41 cycles for 2 inputs, 121 for 3.
+       One 3-input cell is measured before release 2, and remedies are taken in a stated order.
+     - the sequence generator; the release-2 measurement
+     - open: steps 2 and 10
+   * - R7
+     - vmax_inner_v reads X, X_N, Y1 and Y2, which the bench did not save, so every bal\_ row of the
+       cell fails.
+     - wrong figure
+     - The bench saves the cell's inner nets by their extracted names beside the supplies and pins.
+     - the bench's deck test
+     - open: step 3

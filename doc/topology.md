@@ -121,13 +121,13 @@ X has no path to a 0 rail except through N5 or N6, which need A or A_N high. Y1 
 
 A_N . B_N already needs both pairs, so Q_N carries no extra term. This is what N1 to N4 add against early propagation (T3). A plain pass-transistor OR would discharge X through N5 as soon as A = 1.
 
-An earlier B pair does move inner nodes. Y1 always falls; Y2, m1 and m3 fall if b=1, Y2_N if b=0. An earlier A pair moves no node in evaluation: N5 and N6 join X to nodes still held high. The arrival-order row of the project's review table (docs/design-review.md, case 2) takes this up.
+An earlier B pair does move inner nodes. Y1 always falls; Y2, m1 and m3 fall if b=1, Y2_N if b=0. An earlier A pair moves no node in evaluation: N5 and N6 join X to nodes still held high. The arrival-order row of the project's review table (doc/design_review.rst, case C2) takes this up.
 
 ## Every rail is 0 in precharge
 
 In precharge every input rail is 0, so every PMOS of both halves is on (T5). X, Y1, Y2 and X_N, Y1_N, Y2_N charge to VDD; N1 to N6 of both halves are off. Both inverters drive 0: Q = Q_N = 0. Both functions are positive in every rail, so all rails at 0 give 0 on both outputs.
 
-Precharge does not wait. If the B pair falls first while A is still 1, P1 and P2 recharge Y1, and X follows through N5 to about VDD less one NMOS threshold, so Q falls before the A pair falls. A=0 goes the same way through N6 and Y2. This is what the function says (a pair at 00 gives Q = 0). It does mean that the precharge delay depends on which pair falls first and on the data, and that X sits one threshold below VDD until its own stack turns on. The logic check (step 7) and the arrival-order runs (docs/design-review.md, case 2) can reach this state. It has not been simulated.
+Precharge does not wait. If the B pair falls first while A is still 1, P1 and P2 recharge Y1, and X follows through N5 to about VDD less one NMOS threshold, so Q falls before the A pair falls. A=0 goes the same way through N6 and Y2. This is what the function says (a pair at 00 gives Q = 0). It does mean that the precharge delay depends on which pair falls first and on the data, and that X sits one threshold below VDD until its own stack turns on. The logic check (step 7) and the balance bench's cycles with one pair leading (doc/design_review.rst, case C2) can reach this state. It has not been simulated.
 
 ## Exactly one half discharges X
 
@@ -146,7 +146,7 @@ From the node table: every evaluation discharges three full-swing nodes, one of 
 
 Neither order balances the published cell. That is section 3's point, and the reason for section 4's cell. The size of the effect in this kit is a figure of the balance bench (step 3): not run yet.
 
-The input rails see equal counts: 4 gates on each of A and A_N; 8 gates and 4 source diffusions on each of B and B_N. Whether the drawn cell loads them alike is measured by the input-charge rule (docs/design-review.md, case 1): not run yet.
+The input rails see equal counts: 4 gates on each of A and A_N; 8 gates and 4 source diffusions on each of B and B_N. Whether the drawn cell loads them alike is measured by the input-charge rule (doc/design_review.rst, case C1): not run yet.
 
 The planted fault that cuts N1's source acts as follows. At a=1, b=0, Y1 keeps its precharge, X stays high and Q stays 0 where the function says 1. signoff's logic check drives that input state.
 
