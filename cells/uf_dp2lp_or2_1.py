@@ -1,12 +1,12 @@
-"""uf_dp2lp_or2_1: DP2L dual-rail OR as published (the DP2L study, sections 2 and 3)."""
+"""Published DP2L dual-rail OR."""
 
 from uf.styles import dp2l
 
 CELL = "uf_dp2lp_or2_1"
 STYLE = "dp2lp"
 PORTS = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
-# As the transistors behave on legal inputs: X discharges through N5 (A=1) once
-# the B pair evaluates, or through N6, N4 (A_N=1, B=1); X_N through N6_N, N3_N.
+# Functions as the transistors behave on legal inputs. X discharges through N5 (A=1) once
+# the B pair evaluates, or through N6 and N4 (A_N=1, B=1), and X_N through N6_N and N3_N.
 FUNCTIONS = {
     "Q": "(A | B) & (A | A_N) & (B | B_N)",
     "Q_N": "A_N & B_N",
@@ -17,4 +17,6 @@ INNER_PAIRS = [("X", "X_N"), ("Y1", "Y1_N"), ("Y2", "Y2_N")]
 # (W um, L um, fingers): one size for every NMOS, one for every PMOS.
 SIZES = {"nmos": (0.50, 0.13, 1), "pmos": (0.50, 0.13, 1)}
 
+# topology of "Improved Design of Constant Power Consumption Circuit Based on Differential
+# Pass-transistor Precharge Logic", sections 2 and 3
 module = dp2l.or2_published(CELL, SIZES)

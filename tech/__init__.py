@@ -1,1 +1,1 @@
-"""Technology of the library: the kit's rules and layers, and the cell template."""
+"""Library technology."""

@@ -1,10 +1,4 @@
-"""Rule values and layer numbers of IHP SG13G2, read from the kit at run time.
-
-Every width, spacing, enclosure, extension and grid the generator uses comes from the kit's
-DRC rule table (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json); every layer
-number comes from the kit's KLayout layer map (libs.tech/klayout/tech/sg13g2.lyp).
-Nothing here types a rule number.
-"""
+"""Kit rules and layers."""
 import json
 import os
 import re
@@ -12,6 +6,10 @@ from functools import lru_cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+
+# Every width, spacing, enclosure, extension and grid the generators use is read at run time from
+# the kit's DRC rule table, and every layer number from its KLayout layer map. No rule value is
+# typed here.
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.lyp"
 
@@ -47,6 +45,7 @@ class Rules:
         self.table = table
 
     def __getitem__(self, name):
+        # the table spells rule Cnt.f as Cnt_f
         key = name.replace(".", "_")
         value = self.table.get(key)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
@@ -75,6 +74,7 @@ class Layers:
             raise KitError(f"{self.path}: no layers read")
 
     def __getitem__(self, name):
+        # a bare name is the drawing purpose
         if "." not in name:
             name += ".drawing"
         if name not in self.table:

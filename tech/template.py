@@ -1,22 +1,13 @@
-"""The cell template: the one place that fixes where things sit in a cell row.
-
-Each KIT value was read once from sg13g2_stdcell (GDS libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-and LEF libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef) and is fixed here with the kit cell and
-shape it came from; tests/test_template.py reads the kit again and compares.
-
-Taps: the kit has no tap cell. Every kit cell ties its own substrate and well under its rails
-(a p+ Activ strip under VSS, an n+ Activ strip in NWell under VDD), and so does every cell here.
-
-The row geometry below the KIT values is the project's own: Metal1 track slots, the contact
-rows of the NMOS and PMOS diffusion, and the poly contact slots between them. Each is computed
-from the kit's rule table at run time (tech/rules.py), never typed.
-"""
+"""Cell template."""
 from dataclasses import dataclass
 from functools import lru_cache
 
 from tech.rules import rules, snap
 
-# --- Read from the kit -------------------------------------------------------------------
+# Each KIT value was read once from sg13g2_stdcell, the GDS at
+# libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds and the LEF at
+# libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, and is kept with the kit cell and shape it came
+# from. The template tests read the kit again and compare.
 KIT_CELL = "sg13g2_inv_1"
 KIT = {
     # name: (value, kit cell, shape it was read from)
@@ -29,6 +20,8 @@ KIT = {
     "psd_pmos_y": ((1.76, 3.60), "sg13g2_inv_1", "pSD.drawing (-0.07,1.76;1.51,3.6)"),
     "psd_tap_y": ((-0.18, 0.18), "sg13g2_inv_1", "pSD.drawing (-0.07,-0.18;1.51,0.18)"),
     "psd_x_ext": (0.07, "sg13g2_inv_1", "pSD.drawing x from -0.07 to 1.51 on a 1.44 um boundary"),
+    # The kit has no tap cell. Every kit cell ties its own substrate and well under its rails
+    # (a p+ Activ strip under VSS, an n+ Activ strip in NWell under VDD), and so does every cell here.
     "vss_tap_y": ((-0.15, 0.15), "sg13g2_inv_1", "Activ.drawing (0,-0.15;1.44,0.15) under VSS"),
     "vdd_tap_y": ((3.63, 3.93), "sg13g2_inv_1", "Activ.drawing (0,3.63;1.44,3.93) under VDD"),
     "tap_cont_x0": (0.16, "sg13g2_inv_1", "Cont.drawing (0.16,-0.08;0.32,0.08) in the VSS tap, pitch one site"),
@@ -55,22 +48,18 @@ TAP_CONT_X0 = KIT["tap_cont_x0"][0]
 VSS_TAP_CONT_Y = KIT["vss_tap_cont_y"][0]
 VDD_TAP_CONT_Y = KIT["vdd_tap_cont_y"][0]
 
-# Layers by the kit's names (numbers from the kit's layer map, tech/rules.py).
+# layers by kit name, numbered by the kit's layer map
 PIN_PURPOSE = "pin"        # Metal1.pin: pin shapes, as sg13g2_inv_1's
 LABEL_PURPOSE = "text"     # Metal1.text: pin labels, as sg13g2_inv_1's
 BOUNDARY = "prBoundary.boundary"
 
 
-# --- The project's row geometry, from the rule table ---------------------------------
+# The row geometry below is the project's own, not the kit's: the Metal1 track slots, the contact
+# rows of the NMOS and PMOS diffusion and the poly contact slots between them. Every value is
+# computed from the kit's rule table at run time and never typed.
 @dataclass(frozen=True)
 class Row:
-    """Vertical geometry of a cell row, all in um from the cell's bottom edge.
-
-    Built from the bottom up: a GatPoly lane clears the VSS tap Activ by Gat.d, the NMOS end caps
-    clear that lane by Gat.b, the NMOS Activ starts Gat.c above them and holds its contacts on
-    track slot 1; slots follow at the Metal1 pitch; the PMOS contacts sit on the last slot but one,
-    and a second lane runs above the PMOS end caps, clear of the VDD tap Activ.
-    """
+    """Vertical geometry of a cell row, all in um from the cell's bottom edge."""
     grid: float
     m1_width: float          # track and stub width
     slots: tuple             # y of each Metal1 track slot, bottom to top
@@ -108,9 +97,15 @@ def row():
     m1 = max(r["M1.a"], r["Cnt.a"] + 2 * r["M1.c"])
     pitch = m1 + r["M1.b"]
     cont = r["Cnt.a"]
+
+    # Build the row up from the VSS tap. The bottom lane clears the tap Activ by Gat.d and the NMOS
+    # end caps clear that lane by Gat.b. The NMOS Activ starts Gat.c above them and holds its
+    # contacts on slot 1.
     lane_bottom = (snap(VSS_TAP_Y[1] + r["Gat.d"], grid), snap(VSS_TAP_Y[1] + r["Gat.d"] + r["Gat.a"], grid))
     n_act_bottom = snap(lane_bottom[1] + r["Gat.b"] + r["Gat.c"], grid)
     n_cont_y = snap(n_act_bottom + r["Cnt.c"] + cont / 2, grid)
+
+    # place the slots at the Metal1 pitch
     first = n_cont_y - pitch
     if first - m1 / 2 < VSS_RAIL_Y[1] + r["M1.b"] - 1e-9:
         raise TemplateError("no Metal1 slot fits between the VSS rail and the NMOS contacts")
@@ -120,8 +115,12 @@ def row():
     while y <= last + 1e-9:
         slots.append(snap(y, grid))
         y += pitch
+
+    # put the PMOS contacts on the last slot but one
     p_cont_slot = len(slots) - 2
     p_act_top = snap(slots[p_cont_slot] + cont / 2 + r["Cnt.c"], grid)
+
+    # run the top lane above the PMOS end caps
     lane_top = (snap(p_act_top + r["Gat.c"] + r["Gat.b"], grid),
                 snap(p_act_top + r["Gat.c"] + r["Gat.b"] + r["Gat.a"], grid))
     if lane_top[1] > VDD_TAP_Y[0] - r["Gat.d"] + 1e-9:

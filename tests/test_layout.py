@@ -1,5 +1,4 @@
-"""The layout generator (uf/layout.py): uf_dp2lp_or2_1 drawn from its stick, an incomplete stick
-drawn as it stands, and the sticks it must refuse."""
+"""Layout generator tests."""
 import dataclasses
 import re
 from pathlib import Path
@@ -49,6 +48,7 @@ def test_cell_draws_with_boundary_and_one_gate_per_device(tmp_path, devs):
 
 
 def test_stick_without_p1_draws_27_gates(devs):
+    # an incomplete stick is drawn as it stands
     stick = parse(CASES / "layout_no_p1.stick", devices=set(devs))
     assert "P1" not in {it.name for it in stick.devices()}
     drawing = draw(stick, devs)
@@ -68,7 +68,8 @@ def test_inverter_draws(devs):
 
 @pytest.mark.parametrize("case", ["layout_metal1_short", "layout_metal1_touch"])
 def test_metal1_of_two_nets_overlapping_names_both(devs, case):
-    # short: X and Q over the same columns; touch: layout_inverter.stick with X one column longer
+    # The short case runs X and Q over the same columns. The touch case is layout_inverter.stick
+    # with X one column longer.
     path = CASES / f"{case}.stick"
     with pytest.raises(LayoutError, match=re.escape(f"{path}: Metal1 of nets Q and X touch")):
         draw(parse(path), devs)
@@ -78,7 +79,8 @@ def test_metal1_of_two_nets_overlapping_names_both(devs, case):
 @pytest.mark.parametrize("row, names", [("n", ("N1", "N2")), ("p", ("P1", "P2"))])
 def test_widest_device_sets_gate_slots(devs, row, names, widths):
     path = CASES / f"layout_gate_slots_{row}.stick"
-    draw(parse(path), devs)  # both 0.50 um: the poly contacts fit
+    # with both at 0.50 um the poly contacts fit
+    draw(parse(path), devs)
     sized = dict(devs)
     for name, w in zip(names, widths):
         sized[name] = dataclasses.replace(devs[name], w_um=w)

@@ -1,4 +1,4 @@
-"""The LEF abstract (uf/lef.py) of uf_dp2lp_or2_1, checked against the GDS it was read from."""
+"""LEF abstract tests."""
 import re
 
 import klayout.db as db
@@ -55,6 +55,7 @@ def pins(lef):
     return dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", lef, re.S | re.M))
 
 
+# check the abstract against the GDS it was read from
 def test_size_is_boundary(lef, layout):
     box = shapes(layout, T.BOUNDARY).bbox()
     w, h = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", lef).groups())

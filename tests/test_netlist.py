@@ -1,4 +1,4 @@
-"""Schematic of uf_dp2lp_or2_1: devices, sizes, ports and connections."""
+"""Schematic netlist tests."""
 
 import pytest
 
@@ -6,7 +6,8 @@ from uf.netlist import ROOT, devices, load_cell, spice_text
 
 CELL = "uf_dp2lp_or2_1"
 
-# The published DP2L OR (the DP2L study, sections 2 and 3): device -> (d, g, s).
+# The DP2L OR of "Improved Design of Constant Power Consumption Circuit Based on Differential
+# Pass-transistor Precharge Logic", sections 2 and 3, as device -> (d, g, s).
 PUBLISHED_OR2 = {
     "N1": ("Y1", "B_N", "B"), "N2": ("Y1", "B", "B_N"),
     "N3": ("Y2", "B_N", "B_N"), "N4": ("Y2", "B", "B_N"),

@@ -1,5 +1,4 @@
-"""tech/rules.py: rule values and layer numbers read from the kit, and the errors of a missing
-or garbled kit."""
+"""Kit rule and layer tests."""
 import json
 import re
 
@@ -77,5 +76,6 @@ def test_layer_map_without_layers_fails(tmp_path):
 
 def test_layer_numbers():
     assert layers()["Metal1.pin"] == (8, 2)
-    # a bare name is the drawing purpose
+
+    # read a bare name as the drawing purpose
     assert layers()["Metal1"] == layers()["Metal1.drawing"]

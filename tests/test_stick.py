@@ -1,8 +1,4 @@
-"""The stick parser (uf/stick.py): what a good stick reads as, and the errors of a bad one.
-
-Each bad case in tests/cases/ marks its offending line with '# error'; the StickError must name
-the file and that line.
-"""
+"""Stick parser tests."""
 import re
 from pathlib import Path
 
@@ -14,6 +10,10 @@ CASES = Path(__file__).parent / "cases"
 
 
 def error_line(path):
+    """The line that a bad case marks with '# error'.
+
+    The StickError of the case must name the file and that line.
+    """
     lines = path.read_text().splitlines()
     return next(i for i, text in enumerate(lines, start=1) if text.rstrip().endswith("# error"))
 

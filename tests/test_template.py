@@ -1,5 +1,4 @@
-"""tech/template.py against the kit: each KIT value read again from sg13g2_inv_1 (GDS and LEF),
-and the row geometry checked against the kit's rule table."""
+"""Cell template tests."""
 import re
 
 import klayout.db as db
@@ -34,7 +33,7 @@ def lef_pin_rects(macro, pin):
 
 @pytest.fixture(scope="module")
 def kit():
-    """Every KIT value measured again from the kit files, by KIT key."""
+    """Every KIT value measured again from sg13g2_inv_1 in the kit GDS and LEF, by KIT key."""
     ly = db.Layout()
     ly.read(str(kit_file(GDS)))
     cell = ly.cell(T.KIT_CELL)
@@ -119,6 +118,7 @@ def test_kit_value_matches_kit_shape(kit, key):
         assert kit[key] == pytest.approx(value, abs=EPS), shape
 
 
+# check the row geometry against the rule table
 def test_slots_keep_m1_space_from_both_rails():
     r, row = rules(), T.row()
     half = row.m1_width / 2

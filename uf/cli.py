@@ -1,9 +1,9 @@
-"""The command line shared by the view generators: python -m uf.TOOL CELL [OUT]."""
+"""Shared command line of the view generators."""
 import sys
 
 
 def run(tool, build, errors, argv):
-    """Call build(cell, out=...) and report; `errors` are the exceptions that mean a bad input."""
+    """Call build(cell, out=...) and report. `errors` are the exceptions that mean a bad input."""
     if len(argv) not in (1, 2):
         print(f"usage: python -m uf.{tool} CELL [OUT]", file=sys.stderr)
         return 2

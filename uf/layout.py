@@ -1,20 +1,4 @@
-"""Layout generator: draws a cell's stick on the template with klayout.db.
-
-    python -m uf.layout CELL [OUT]    cells/CELL.stick + cells/CELL.py -> build/gds/CELL.gds
-
-It draws what the stick says: Activ runs with shared diffusion; GatPoly over each device, out to
-a GatPoly lane or to a poly contact on a track of its gate net; Cont and Metal1 on every diffusion
-column that a track, a rail, a pin, a Metal2 strap or the other row joins; Metal1 tracks and the
-stubs that join them to contacts; Metal2 straps with a Via1 at each end; rails, taps under both
-rails, NWell, pSD, pins with labels and the boundary. W, L and fingers come from the Hdl21 module.
-
-A stub from a contact to a track of its net, or between the two rows, is drawn only where no track
-of another net lies between them in that column; such a connection is made by a Metal2 strap.
-A device of the module that the stick leaves out is not drawn: completeness is LVS's to judge.
-The generator refuses only what it cannot draw: an unknown device, a gate that reaches neither a
-lane nor a track of its net, GatPoly across a diffusion column, and Metal1 or GatPoly of two nets
-that touch.
-"""
+"""Layout generator."""
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -31,7 +15,9 @@ DBU = 0.001
 
 
 class LayoutError(ValueError):
-    """A stick that cannot be drawn; the message names the stick file and line."""
+    """A stick that cannot be drawn, for example one with an unknown device, a gate that reaches
+    neither a lane nor a track of its net, GatPoly across a diffusion column, or Metal1 or GatPoly
+    of two nets that touch. The message names the stick file and line."""
 
 
 def _dbu(value):
@@ -61,7 +47,7 @@ class Drawing:
         self.shape(name, _box(x1, y1, x2, y2), net)
 
     def shape(self, name, box, net=None):
-        """Insert a box in dbu; on a checked layer it also joins its net's region."""
+        """Insert a box in dbu. On a checked layer it also joins the region of its net."""
         self.cell.shapes(self.layer(name)).insert(box)
         if net is not None and name in self.nets:
             self.nets[name][net].insert(box)
@@ -99,7 +85,7 @@ class Generator:
         self.d = Drawing(name or stick.cell)
         self.where = stick.where
 
-    # --- geometry helpers ------------------------------------------------------------------
+    # geometry helpers
     def x(self, column):
         return T.column_x(column)
 
@@ -117,7 +103,11 @@ class Generator:
                 if t.net == net and t.first <= column <= t.last and (slot is None or t.slot == slot)]
 
     def blocked(self, net, column, low, high):
-        """A track of another net lies strictly between slots low and high in this column."""
+        """A track of another net lies strictly between slots low and high in this column.
+
+        No Metal1 stub is drawn across such a track. The stick joins the two ends with a Metal2
+        strap instead.
+        """
         return any(t.net != net and t.first <= column <= t.last and low < t.slot < high for t in self.stick.tracks)
 
     def m1_pad(self, net, column, slot):
@@ -137,11 +127,15 @@ class Generator:
         self.d.box("Cont", x - h, y - h, x + h, y + h)
 
     def via_pad(self, net, column, slot, prefer):
-        """Metal1 pad of a Via1 (or a pin) on a slot: it overhangs the track on one side, the side
-        whose neighbouring slot is free near this column; `prefer` is tried first (+1 up, -1 down)."""
+        """Metal1 pad of a Via1 (or a pin) on a slot, overhanging the track on one side.
+
+        The pad takes the side whose neighbouring slot is free near this column, trying `prefer`
+        first (+1 up, -1 down).
+        """
         row = self.row
         hw = row.m1_width / 2
-        # tall enough for the Via1 enclosure and for the least Metal1 area (M1.d) on its own
+        # Make the pad tall enough for the Via1 enclosure and, on its own, for the least
+        # Metal1 area (M1.d).
         tall = max(2 * row.via_across, self.r["M1.d"] / (2 * row.via_along))
         over = snap(tall - row.m1_width + row.grid / 2, row.grid)
         x, y = self.x(column), self.y(slot)
@@ -157,9 +151,16 @@ class Generator:
                 return box, side
         return options[0], prefer
 
-    # --- drawing ------------------------------------------------------------------------
+    # drawing steps
     def check_devices(self):
+        """Refuse stick devices that cannot be drawn.
+
+        A device of the module that the stick leaves out is not refused and not drawn, because
+        completeness is for LVS to judge.
+        """
         known = set(self.devices)
+
+        # check each device
         for it in self.stick.devices():
             if it.name not in known:
                 raise LayoutError(f"{self.where(it.line)}: unknown device {it.name}: the cell's module has no such device")
@@ -167,11 +168,15 @@ class Generator:
             if dev.nf != 1:
                 raise LayoutError(f"{self.where(it.line)}: {it.name} has {dev.nf} fingers; "
                                   "the stick generator draws one-finger devices only")
+
+        # match device kind to row
         for key, kind in (("p", "pmos"), ("n", "nmos")):
             for it in self.stick.rows[key]:
                 if it.kind == "device" and self.devices[it.name].kind != kind:
                     raise LayoutError(f"{self.where(it.line)}: {it.name} is {self.devices[it.name].kind}, "
                                       f"drawn in row {key}")
+
+        # check slot numbers
         nslots = len(self.row.slots)
         for it in self.stick.tracks + self.stick.pins + self.stick.risers:
             if not 0 <= it.slot < nslots:
@@ -181,6 +186,7 @@ class Generator:
                 raise LayoutError(f"{self.where(s.line)}: slot out of 0..{nslots - 1}")
 
     def activ(self):
+        """Activ under each device, shared with its neighbour across a diffusion net."""
         ext = snap(self.row.cont / 2 + self.r["Cnt.c"], self.row.grid)
         for key in ("p", "n"):
             items = {it.column: it for it in self.stick.rows[key]}
@@ -196,7 +202,12 @@ class Generator:
                 self.d.box("Activ", left, y1, right, y2)
 
     def contacts(self):
-        """Cont and Metal1 on every diffusion column joined by metal; rail stubs; straps between rows."""
+        """Cont and Metal1 pads, rail stubs and the stubs that join the two rows.
+
+        A diffusion column is contacted when a track of its net passes it, when it is the row's
+        rail net, when the other row has the same net in that column, or when a Metal2 strap or a
+        pin of its net stands on it.
+        """
         st, row = self.stick, self.row
         cont_slot = {"n": row.n_cont_slot, "p": row.p_cont_slot}
         rail = {"n": "VSS", "p": "VDD"}
@@ -204,6 +215,8 @@ class Generator:
         strapped = {(s.net, s.column) for s in st.straps}
         pins = {(p.net, p.column) for p in st.pins}
         self.contacted = {}
+
+        # pick the contacted columns
         for key in ("p", "n"):
             runs = {it.column for it in st.rows[key] if it.kind == "device"}
             for it in st.rows[key]:
@@ -214,6 +227,8 @@ class Generator:
                         or (twin is not None and twin.kind == "net" and twin.name == it.name)
                         or (it.name, it.column) in strapped or (it.name, it.column) in pins):
                     self.contacted[(key, it.column)] = it
+
+        # draw pads and stubs
         for (key, column), it in self.contacted.items():
             slot = cont_slot[key]
             self.cont(self.x(column), self.y(slot))
@@ -227,6 +242,7 @@ class Generator:
                 self.m1_stub(it.name, column, self.y(row.n_cont_slot), self.y(row.p_cont_slot))
 
     def tracks(self):
+        """Metal1 tracks, and stubs down or up to the contacts of their net."""
         row = self.row
         cont_slot = {"n": row.n_cont_slot, "p": row.p_cont_slot}
         hw, pad = row.m1_width / 2, row.cont_pad_half
@@ -249,6 +265,7 @@ class Generator:
         return None
 
     def gates(self):
+        """GatPoly over every device, one line for a joined column."""
         st = self.stick
         joined = {g.column: g for g in st.gates}
         for column in sorted({it.column for it in st.devices()}):
@@ -276,6 +293,7 @@ class Generator:
                           f"{it.kind} {it.name} in row {key}")
 
     def gate(self, pair, column, net):
+        """Draw one gate line, out to a lane of its net or to a poly contact on a track of it."""
         row = self.row
         first = next(iter(pair.values()))
         l_half = self.devices[first.name].l_um / 2
@@ -284,6 +302,8 @@ class Generator:
         for key, it in pair.items():
             y1, y2 = self.band(key, self.devices[it.name].w_um)
             ys += [y1 - row.endcap, y2 + row.endcap]
+
+        # reach a lane
         lane = self.lane_of(net, column)
         if lane is not None:
             if lane.side == "bottom":
@@ -294,6 +314,8 @@ class Generator:
                 if "p" not in pair:
                     self.crossing("p", column, net, first.line)
                 ys.append(row.lane_top[1])
+
+        # reach a track, nearest the row for a lone gate
         candidates = [t for t in self.tracks_of(net, column) if t.slot in self.gate_slots]
         if candidates:
             if set(pair) == {"n"}:
@@ -319,11 +341,14 @@ class Generator:
         self.m1_pad(net, column, slot)
 
     def lanes(self):
+        """GatPoly lanes, and the risers from a lane up or down to a poly contact."""
         row = self.row
         half = self.r["Gat.a"] / 2
         for lane in self.stick.lanes:
             y1, y2 = row.lane_bottom if lane.side == "bottom" else row.lane_top
             self.d.box("GatPoly", self.x(lane.first) - half, y1, self.x(lane.last) + half, y2, lane.net)
+
+        # draw the risers
         for rs in self.stick.risers:
             lane = self.lane_of(rs.net, rs.column)
             if lane is None:
@@ -349,17 +374,18 @@ class Generator:
             for slot, prefer in ((s.low, +1), (s.high, -1)):
                 pad, side = self.via_pad(s.net, s.column, slot, prefer)
                 self.d.shape("Metal1", pad, s.net)
-                # the via sits V1.c inside the pad's edge on the track, so it stays on the grid
+                # Place the via V1.c inside the pad edge on the track, which keeps it on the grid.
                 edge = self.y(slot) - row.m1_width / 2 if side > 0 else self.y(slot) + row.m1_width / 2
                 cy = edge + side * (self.r["V1.c"] + h)
                 self.d.box("Via1", x - h, cy - h, x + h, cy + h)
                 ends.append(cy)
-            # End caps along the strap: the rule table has no Metal2 end cap key, so the Via1 end cap
-            # of Metal1 (V1.c1) serves; the kit's rule document gives M2.c1 the same value.
+            # Use V1.c1 as the Metal2 end cap beyond each via, because the rule table has no key for
+            # it. The kit's layout rules give M2.c1 the same value.
             cap = row.via / 2 + self.r["V1.c1"]
             self.d.box("Metal2", x - m2_half, ends[0] - cap, x + m2_half, ends[1] + cap, s.net)
 
     def pins(self):
+        """Pin shapes and labels, each on a track, a contact or a row-to-row stub of its net."""
         row = self.row
         cont_slot = {"n": row.n_cont_slot, "p": row.p_cont_slot}
         for p in self.stick.pins:
@@ -380,15 +406,21 @@ class Generator:
     def frame(self):
         """Rails with their pins, taps under both rails, NWell, pSD and the boundary."""
         width = snap(self.stick.width * T.SITE, self.row.grid)
+
+        # draw the rails
         for net, (y1, y2) in (("VSS", T.VSS_RAIL_Y), ("VDD", T.VDD_RAIL_Y)):
             self.d.box("Metal1", 0, y1, width, y2, net)
             self.d.box("Metal1.pin", 0, y1, width, y2)
             self.d.label("Metal1.text", net, snap(width / 2, self.row.grid), snap((y1 + y2) / 2, self.row.grid))
+
+        # draw a tap under each rail
         for (y1, y2), cy in ((T.VSS_TAP_Y, T.VSS_TAP_CONT_Y), (T.VDD_TAP_Y, T.VDD_TAP_CONT_Y)):
             self.d.box("Activ", 0, y1, width, y2)
             for k in range(self.stick.width):
                 cx = T.TAP_CONT_X0 + k * T.SITE
                 self.d.box("Cont", cx, cy, cx + self.row.cont, cy + self.row.cont)
+
+        # add wells, implant and boundary
         self.d.box("NWell", -T.NWELL_X_EXT, T.NWELL_Y[0], width + T.NWELL_X_EXT, T.NWELL_Y[1])
         self.d.box("pSD", -T.PSD_X_EXT, T.PSD_PMOS_Y[0], width + T.PSD_X_EXT, T.PSD_PMOS_Y[1])
         self.d.box("pSD", -T.PSD_X_EXT, T.PSD_TAP_Y[0], width + T.PSD_X_EXT, T.PSD_TAP_Y[1])
@@ -397,11 +429,15 @@ class Generator:
     def draw(self):
         self.check_devices()
         st = self.stick
+
+        # find the poly contact slots between the widest devices
         n_top = max([self.band("n", self.devices[i.name].w_um)[1] for i in st.rows["n"] if i.kind == "device"],
                     default=self.row.n_act_bottom)
         p_bottom = min([self.band("p", self.devices[i.name].w_um)[0] for i in st.rows["p"] if i.kind == "device"],
                        default=self.row.p_act_top)
         self.gate_slots = self.row.gate_slots(n_top, p_bottom)
+
+        # draw the layers
         self.activ()
         self.contacts()
         self.tracks()
@@ -410,6 +446,8 @@ class Generator:
         self.frame()
         self.straps()
         self.pins()
+
+        # refuse touching nets
         shorts = self.d.shorts()
         if shorts:
             layer, a, b, sx, sy = shorts[0]
@@ -419,12 +457,12 @@ class Generator:
 
 
 def draw(stick, devices, name=None):
-    """Draw `stick` with device sizes and gate nets from `devices`; return the Drawing."""
+    """Draw `stick` with the sizes (W, L, fingers) and gate nets from `devices`. Return the Drawing."""
     return Generator(stick, devices, name).draw()
 
 
 def build(cell, stick_path=None, out=None):
-    """Draw cells/CELL.stick with the sizes of cells/CELL.py and write the GDS."""
+    """Draw cells/CELL.stick with the Hdl21 module of cells/CELL.py and write build/gds/CELL.gds."""
     from uf.netlist import devices, load_cell
     module = load_cell(cell)
     devs = devices(module)

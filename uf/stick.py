@@ -1,20 +1,4 @@
-"""The stick format: one cell's layout plan, one statement a line.
-
-    cell uf_dp2lp_or2_1
-    width 40                  # sites of 0.48 um
-    p VDD P1 m1 P2 Y1 | ...   # PMOS row, left to right: net, device, net, ...; '|' is one empty column
-    n B N1 Y1 N2 B_N ...      # NMOS row; a row starts at column 1
-    gate 4 B_N                # the PMOS and NMOS gates of column 4 are one GatPoly line of net B_N
-    track 3 X 2 11            # Metal1 track slot 3 carries net X from column 2 to column 11
-    pin Q 14 5                # pin shape of Q at column 14, track slot 5
-    lane bottom A_N 8 46      # GatPoly lane below the NMOS row carries A_N from column 8 to 46
-    riser A_N 26 5            # GatPoly from A_N's lane up to a poly contact on slot 5 at column 26
-    m2 Y1 11 1 6              # Metal2 strap at column 11 from slot 1 to slot 6, a Via1 at each end
-
-Device names refer to the cell's Hdl21 module, which alone holds W, L and fingers. A row alternates
-diffusion nets and devices; neighbouring devices share the diffusion net between them. Several
-'p' (or 'n') lines continue one row. '#' starts a comment. Errors name the file and line.
-"""
+"""Stick file parser."""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,7 +7,7 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class StickError(ValueError):
-    """A stick file that cannot be read; the message names the file and line."""
+    """A stick file that cannot be read. The message names the file and line."""
 
 
 @dataclass(frozen=True)
@@ -133,7 +117,7 @@ def _span(first, last, path, line, what):
 
 
 def parse(path, devices=None):
-    """Read a stick file. With `devices` (names of the module's devices), an unknown one fails."""
+    """Read a stick file. With `devices` (the module's device names), any other device fails."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -144,6 +128,8 @@ def parse(path, devices=None):
         raise StickError(f"{path}:{line}: not UTF-8 text ({err.reason})") from err
     st = Stick(path=str(path))
     seen = {}
+
+    # read statement by statement
     for number, raw in enumerate(text.splitlines(), start=1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -196,6 +182,8 @@ def parse(path, devices=None):
                                    lo, hi, number))
         else:
             raise StickError(f"{where}: unknown statement '{head}'")
+
+    # check the whole file
     if st.cell is None:
         raise StickError(f"{path}:0: no 'cell' statement")
     if st.width is None:
@@ -215,7 +203,7 @@ def _row(st, row, tokens, number, seen, devices):
             if st.rows[row] and st.rows[row][-1].kind == "device":
                 prev = st.rows[row][-1]
                 raise StickError(f"{where}: break right after device {prev.name}; a diffusion run ends on a net")
-            # a break ends the diffusion and leaves its column empty
+            # end the diffusion run, leave the column empty
             st._next[row] += 1
             st._expect[row] = "net"
             continue
@@ -233,6 +221,7 @@ def _row(st, row, tokens, number, seen, devices):
 
 
 def _check_columns(st):
+    # Columns 0 and width lie on the cell's left and right edges, and nothing is placed there.
     last = st.width - 1
     for r in ("p", "n"):
         for it in st.rows[r]:

@@ -1,17 +1,16 @@
-"""DP2L: differential pass-transistor precharge logic.
-
-Topologies rebuilt from the text of the DP2L study (Improved Design of Constant
-Power Consumption Circuit Based on Differential Pass-transistor Precharge
-Logic), sections 2 to 4; its figures are not in the copy. Devices carry the
-paper's names, with suffix _N in the complementary half.
-"""
+"""DP2L (differential pass-transistor precharge logic) generators."""
 
 import hdl21 as h
 from hdl21.prefix import MICRO
 from ihp_hdl21.pdk_data import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
-# Subckt port order of every two-input DP2L cell.
+# The topologies are rebuilt from the text of "Improved Design of Constant Power Consumption
+# Circuit Based on Differential Pass-transistor Precharge Logic", sections 2 to 4, because its
+# figures are not in the copy. Devices keep the paper's names, with the suffix _N in the
+# complementary half.
+
+# subckt port order of every two-input cell
 PORTS_2IN = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
 
 # Devices common to both halves of the published OR: (name, kind, d, g, s).
@@ -31,13 +30,13 @@ _PUBLISHED_COMMON = [
 
 # N1-N4 hold X until the B pair evaluates. They differ between halves only in
 # the rail of B that each passes.
-_PUBLISHED_PASS_OR = [  # Y1 = 0 once B evaluates; Y2 = B_N
+_PUBLISHED_PASS_OR = [  # Y1 = 0 once B evaluates, Y2 = B_N
     ("N1", "nmos", "Y1", "B_N", "B"),
     ("N2", "nmos", "Y1", "B", "B_N"),
     ("N3", "nmos", "Y2", "B_N", "B_N"),
     ("N4", "nmos", "Y2", "B", "B_N"),
 ]
-_PUBLISHED_PASS_NOR = [  # Y1 = 1 once B evaluates; Y2 = B
+_PUBLISHED_PASS_NOR = [  # Y1 = 1 once B evaluates, Y2 = B
     ("N1", "nmos", "Y1", "B_N", "B_N"),
     ("N2", "nmos", "Y1", "B", "B"),
     ("N3", "nmos", "Y2", "B_N", "B"),
@@ -102,13 +101,12 @@ def _ordered(rows):
 
 
 def or2_published(name, sizes):
-    """Dual-rail OR as published: OR half to Q, NOR half to Q_N.
+    """The Hdl21 module of the dual-rail OR as published, its OR half driving Q, its NOR half Q_N.
 
-    OR half: X = NOR(a, b) once both pairs evaluate, Q = !X.
-    NOR half: X_N = OR(a, b) once both pairs evaluate, Q_N = !X_N.
-    In precharge (all inputs 0) the PMOS stacks pull X, Y1, Y2 high and Q, Q_N low.
-    sizes: {"nmos": (W um, L um, fingers), "pmos": (...)}, plus optional
-    per-device entries keyed by device name.
+    Once both input pairs evaluate, the OR half gives X = NOR(A, B) and Q = !X, and the NOR half
+    gives X_N = OR(A, B) and Q_N = !X_N. In precharge (every input at 0) the PMOS stacks pull X,
+    Y1 and Y2 high and Q and Q_N low. `sizes` maps "nmos" and "pmos" to (W um, L um, fingers),
+    and a device name to a size of its own.
     """
     half_or = _ordered(_PUBLISHED_COMMON + _PUBLISHED_PASS_OR)
     half_nor = _ordered(_PUBLISHED_COMMON + _PUBLISHED_PASS_NOR)

@@ -1,0 +1,86 @@
+# Stick files
+
+A stick file (cells/<cell>.stick) is the layout plan of one cell. It places the devices of the cell in a PMOS row and an NMOS row, and it says which gates, tracks, lanes, straps and pins join them. The layout generator draws the plan on the cell template and takes W, L and fingers from the Hdl21 module in cells/<cell>.py, which is the only place that holds device sizes. Device names in the stick are the instance names of that module.
+
+Each statement takes one line. A `#` starts a comment that runs to the end of the line.
+
+## Grid
+
+Columns are counted in sites of 0.48 um, and column c is centred at x = c sites. A cell that is `width` sites wide has its columns 0 and `width` on its edges. You place everything on columns 1 to `width` - 1.
+
+Metal1 tracks run on nine slots, numbered 0 to 8 from the bottom. Their heights are computed from the kit's rule table.
+
+| slot | use |
+|---|---|
+| 0 to 8 | tracks |
+| 1 | NMOS diffusion contacts |
+| 3 to 5 | poly contacts, with every device 0.50 um wide |
+| 7 | PMOS diffusion contacts |
+
+The poly contact slots are those where a contact keeps Cnt.e from the Activ of both rows. They depend on the widest device in each row, and a wider device can take a slot out of reach.
+
+GatPoly lanes have two places, one below the NMOS row (`bottom`) and one above the PMOS row (`top`). A lane is drawn only over the columns that its statement gives.
+
+## Statements
+
+| statement | meaning |
+|---|---|
+| `cell NAME` | The cell name. It must match the cell file. |
+| `width SITES` | The cell width in sites, at least 2. |
+| `p NET DEVICE NET ...` | The PMOS row, left to right, starting at column 1. |
+| `n NET DEVICE NET ...` | The NMOS row, in the same form. |
+| `gate COLUMN NET` | The PMOS and NMOS gates of the column are one GatPoly line of the net. |
+| `track SLOT NET FIRST LAST` | A Metal1 track on the slot carries the net from column FIRST to column LAST. |
+| `lane bottom NET FIRST LAST` | The lane below the NMOS row carries the net from column FIRST to column LAST. |
+| `lane top NET FIRST LAST` | The lane above the PMOS row carries the net from column FIRST to column LAST. |
+| `riser NET COLUMN SLOT` | GatPoly runs from the lane of the net to a poly contact on the slot at the column. |
+| `m2 NET COLUMN LOW HIGH` | A Metal2 strap runs at the column from slot LOW to slot HIGH, with a Via1 at each end. |
+| `pin NET COLUMN SLOT` | The pin shape and label of the net are placed at the column on the slot. |
+
+Spans run left to right (FIRST no greater than LAST), and an `m2` strap runs bottom to top (LOW less than HIGH).
+
+The following lines are taken from the stick of uf_dp2lp_or2_1:
+
+    cell uf_dp2lp_or2_1
+    width 54
+    p Q INV_P VDD | VDD P5 m5 P6 X | | | VDD P1 m1 P2 Y1 | | | Y2 P4 m3 P3 VDD
+    n Q INV_N VSS | B_N N3 Y2 N6 X N5 Y1 N1 B | | | Y1 N2 B_N N4 Y2
+    gate 2 X
+    track 3 B_N 5 48
+    lane bottom A_N 8 46
+    riser A_N 26 5
+    m2 Y1 11 1 6
+    pin Q 1 4
+
+## Rows
+
+A row alternates diffusion nets and devices. It starts with a net, and it must end on a net. Neighbouring devices share the diffusion net between them. A `|` leaves one column empty and ends the diffusion run. It must follow a net, not a device, and the next name is a net again. Several `p` (or `n`) lines continue one row from the column where the last one stopped.
+
+Every device is placed once, PMOS devices in the `p` row and NMOS devices in the `n` row. The generator draws one-finger devices only.
+
+## Connections
+
+A diffusion column next to a device gets a contact and a Metal1 pad when any of the following holds:
+
+- a track of its net passes the column,
+- its net is the rail of the row (VDD for `p`, VSS for `n`), which also draws a stub to the rail,
+- the other row has the same net in the same column,
+- an `m2` strap or a `pin` of its net stands on the column.
+
+A Metal1 stub joins a contact to a track of its net, or the contacts of the two rows to each other, only where no track of another net lies between them in that column. Where one does, you join the two ends with an `m2` strap.
+
+Each gate must reach a lane of its net that covers the column, or a track of its net on a poly contact slot. A gate that stands alone in its column takes the track nearest its row. Without a `gate` statement, the two gates of a column are drawn apart. GatPoly on its way to a lane, a riser included, may cross a row only at an empty column or at a gate of the same net.
+
+A pin must lie on a track, a contact, or the stub between the two rows, of its own net.
+
+## Incomplete sticks
+
+A device of the module that you leave out of the stick is not drawn and not reported. Completeness is left to LVS.
+
+## Errors
+
+Every error names the stick file and, where one statement is at fault, its line. A missing `cell` or `width` statement, or a file that cannot be read, is reported at line 0, and a file that is not UTF-8 at the line of its first bad byte.
+
+The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1.
+
+The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a pin that lies on no track, contact or stub of its net, and Metal1 or GatPoly of two nets that touch. The touching case names both nets and the position in um.
