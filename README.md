@@ -4,16 +4,31 @@ Dual-rail precharge cells for IHP SG13G2 at 1.2 V, drawn, signed off, characteri
 
 ## Set-up
 
-    make         # the main job: the venv, then every view built so far
+On a fresh machine you run two commands from the project's root:
+
+    make         # the venv, then every view built so far
     make test    # the unit tests (pytest); a run that collects no test fails
 
-Other targets: `make cells` (schematics, GDS and LEF under build/), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make clean`. `make lib` and `make block-ned` are not built yet and say so.
+Other targets: `make cells` (schematics, GDS and LEF under build/), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make clean`. `make lib` and `make block-ned` are not built yet and say so. CI runs `bash .ci/run`, which installs what is missing, runs `make test`, builds the cells, runs signoff, prints signoff/pending and ends with signoff's verdict line.
 
 ## Tools
 
-ngspice, magic, netgen, klayout, python3 (3.11), GNU make, rsync, patch and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `make signoff` is signed off. `SIGNOFF OPEN` means every failure stands in signoff/pending, with its reason. The kit is found at `$PDK_ROOT` (default /opt/pdk), with `PDK=ihp-sg13g2`.
+You need these on PATH:
 
-Hdl21 with ihp-hdl21, KLayout's Python module, numpy and pytest are pinned in pyproject.toml and run from the project's own venv, `.venv`, which make creates.
+| tool | used for |
+|---|---|
+| python3.11 (or a python3 of version 3.11 or 3.12) | the venv; the pinned hdl21, ihp-hdl21 and klayout need it |
+| GNU make, rsync, patch | the flow and signoff's planted faults |
+| ngspice, magic, netgen, klayout | simulation, extraction, LVS, DRC |
+| signoff | the project's sign-off command |
+
+make takes python3.11 where it is on PATH, else python3 if its version fits, and stops with a message naming the versions it needs when neither does; `make venv-python` prints the choice, and `make VENV_PYTHON=/path/to/python3.11` overrides it. Hdl21 with ihp-hdl21, KLayout's Python module, numpy and pytest are pinned in pyproject.toml and installed into the project's own venv, `.venv`.
+
+The kit is found at `$PDK_ROOT` (default /opt/pdk), with `PDK=ihp-sg13g2`.
+
+## Sign-off
+
+`make signoff` runs `signoff run signoff/uf_r1.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, with its reason. signoff/uf_r1.limits.toml is the specification, a locked copy of the shared lock that you never edit.
 
 ## Views
 
@@ -26,7 +41,15 @@ Hdl21 with ihp-hdl21, KLayout's Python module, numpy and pytest are pinned in py
 
 ## Cell sources
 
-Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place with device sizes), its ports, the function of each output rail, the legal input states, the precharge condition and the complementary inner node pairs. cells/<cell>.stick is its layout plan: device columns on the 0.48 um site grid, shared diffusion, joined gate columns, Metal1 tracks on nine slots, GatPoly lanes above and below the rows, Metal2 straps and pins (statement by statement in uf/stick.py). tech/template.py fixes the row from the kit's sg13g2_stdcell and rule table.
+Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place with device sizes), its ports, the function of each output rail, the legal input states, the precharge condition and the complementary inner node pairs. cells/<cell>.stick is its layout plan: device columns on the 0.48 um site grid, shared diffusion, joined gate columns, Metal1 tracks on nine slots, GatPoly lanes above and below the rows, Metal2 straps and pins (doc/stick.md describes each statement). tech/template.py fixes the row from the kit's sg13g2_stdcell and rule table.
+
+## Documents
+
+| document | holds |
+|---|---|
+| doc/stick.md | the stick file format |
+| doc/topology.md | the published DP2L OR, device by device, derived from the DP2L study's text |
+| doc/design_review.rst | the review findings, each with its severity, fix, covering test or run, and state |
 
 ## Milestone 1
 
