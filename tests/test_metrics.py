@@ -1,0 +1,206 @@
+"""Balance figures against closed-form cases."""
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from uf import metrics
+from uf.sequence import Cycle
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "metrics"
+ALL = tomllib.loads((CASES / "cases.toml").read_text())["case"]
+SUPPLY = [case for case in ALL if case["kind"] == "supply"]
+BALANCE = [case for case in ALL if case["kind"] == "balance"]
+LIMIT_CELL = "uf_dp2li_or2_1"
+
+
+def limits():
+    rows = tomllib.loads((ROOT / "signoff" / "uf_r1.limits.toml").read_text())["spec"]
+    return {row["name"]: row["max"] for row in rows}
+
+
+def ids(cases):
+    return [case["name"] for case in cases]
+
+
+def cycles_of(case):
+    out, previous = [], None
+    for index, row in enumerate(case["cycles"], 1):
+        value = tuple(row["value"])
+        out.append(Cycle(index, row["part"], value, previous, row["arrival"] or None, row["repeat"]))
+        previous = value
+    return out
+
+
+def cell_of(case):
+    return metrics.Cell([tuple(p) for p in case["pairs"]], [tuple(p) for p in case["outputs"]],
+                        tuple(case["inner"]), case["clock"] or None)
+
+
+def compare(case, report):
+    """Prints every expected figure and returns the mismatches."""
+    wrong = []
+    for figure, want in case["expected"].items():
+        try:
+            got = report[figure]
+        except KeyError:
+            print(f"case {case['name']}: {figure} missing, expected {want}")
+            wrong.append(f"{figure}: not in the report, expected {want}")
+            continue
+        if got is None:
+            print(f"case {case['name']}: {figure} not measured, expected {want}")
+            wrong.append(f"{figure}: not measured, expected {want}")
+            continue
+        if isinstance(want, int):
+            print(f"case {case['name']}: {figure} {got} expected {want}")
+            if got != want:
+                wrong.append(f"{figure}: {got} expected {want}")
+            continue
+        print(f"case {case['name']}: {figure} {got:.4f} expected {want:.4f}")
+        if got != pytest.approx(want, rel=1e-6, abs=1e-9):
+            wrong.append(f"{figure}: {got!r} expected {want!r}")
+    return wrong
+
+
+def named_cycles(report, figure):
+    return [int(n) for n in re.findall(r"\bcycle (\d+)", report.where(figure))]
+
+
+def check_where(case, report):
+    wrong = []
+    for figure, (top, low) in case.get("where", {}).items():
+        named = named_cycles(report, figure)
+        print(f"case {case['name']}: {figure} names cycles {named}, expected {[top, low]}")
+        if named[:2] != [top, low]:
+            wrong.append(f"{figure}: where-text {report.where(figure)!r} names cycles {named}, "
+                         f"expected max in cycle {top} and min in cycle {low}")
+    for figure, place in case.get("node", {}).items():
+        text = report.where(figure)
+        print(f"case {case['name']}: {figure} where {text!r}")
+        if not re.search(rf"\b{place['node']}\b", text) or not re.search(rf"\bcycle {place['cycle']}\b", text):
+            wrong.append(f"{figure}: where-text {text!r} does not name {place['node']} and cycle {place['cycle']}")
+    return wrong
+
+
+def check_limit(case, report):
+    if "limit" not in case:
+        return []
+    spec = case["limit"]
+    limit = limits()[f"{LIMIT_CELL}.{spec['spec']}"]
+    value = report[spec["figure"]]
+    if value is None:
+        return [f"{spec['figure']}: not measured, so not against the limit {limit}"]
+    print(f"case {case['name']}: {spec['figure']} {value:.4f} against limit {limit} ({spec['side']})")
+    if spec["side"] == "over":
+        inside = limit < value <= 1.02 * limit
+    else:
+        inside = 0.98 * limit <= value < limit
+    if not inside:
+        return [f"{spec['figure']}: {value!r} is not just {spec['side']} the limit {limit}"]
+    return []
+
+
+def check_error(case, err):
+    text = str(err)
+    print(f"case {case['name']}: refused: {text}")
+    missing = [fragment for fragment in case["error"] if fragment not in text]
+    assert not missing, f"message {text!r} lacks {missing}"
+
+
+# supply figures
+
+def supply_report(case):
+    time, current = metrics.read_supply(CASES / case["file"])
+    return metrics.supply_report(time, current, case["vdd"], case["cycle"], case.get("first"),
+                                 source=str(CASES / case["file"]))
+
+
+@pytest.mark.parametrize("case", SUPPLY, ids=ids(SUPPLY))
+def test_supply_case(case):
+    if "error" in case:
+        with pytest.raises(metrics.MetricsError) as err:
+            supply_report(case)
+        check_error(case, err.value)
+        return
+    report = supply_report(case)
+    wrong = compare(case, report) + check_where(case, report) + check_limit(case, report)
+    assert not wrong, f"case {case['name']}:\n" + "\n".join(wrong)
+
+
+# command line
+
+def run_command(case):
+    path = (CASES / case["file"]).relative_to(ROOT)
+    command = [sys.executable, "-m", "uf.metrics", str(path), "--vdd", str(case["vdd"]),
+               "--cycle", repr(case["cycle"])]
+    if "first" in case:
+        command += ["--first", repr(case["first"])]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("case", SUPPLY, ids=ids(SUPPLY))
+def test_command_line(case):
+    done = run_command(case)
+    print(f"case {case['name']}: exit {done.returncode}")
+    if "error" in case:
+        assert done.returncode == 1, done.stdout + done.stderr
+        assert done.stdout == ""
+        assert done.stderr.startswith("uf.metrics: "), done.stderr
+        check_error(case, done.stderr)
+        return
+    assert done.returncode == 0, done.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE))
+    for figure, want in case["expected"].items():
+        print(f"case {case['name']}: {figure} printed {printed.get(figure)} expected {want:.4f}")
+        # printed with four decimals
+        assert float(printed[figure]) == pytest.approx(want, abs=6e-5), figure
+
+
+# balance figures
+
+def balance_report(case):
+    cell = cell_of(case)
+    table = metrics.read_table(CASES / case["file"])
+    run = metrics.run_from_table(table, cell, case["vdd"], drivers=case["drivers"] or None)
+    return metrics.balance_report(run, cell, cycles_of(case), case["rails"],
+                                  period=case["cycle"], opening=case["opening"])
+
+
+@pytest.mark.parametrize("case", BALANCE, ids=ids(BALANCE))
+def test_balance_case(case):
+    if "error" in case:
+        with pytest.raises(metrics.MetricsError) as err:
+            balance_report(case)
+        check_error(case, err.value)
+        return
+    report = balance_report(case)
+    wrong = compare(case, report) + check_where(case, report) + check_limit(case, report)
+    assert not wrong, f"case {case['name']}:\n" + "\n".join(wrong)
+
+
+@pytest.mark.parametrize("case", BALANCE, ids=ids(BALANCE))
+def test_expected_rails(case):
+    cell = cell_of(case)
+    for row, want in zip(case["cycles"], case["rails"]):
+        got = metrics.expected_rails(case["functions"], cell.pairs, tuple(row["value"]))
+        print(f"case {case['name']}: value {row['value']} rails {got} expected {want}")
+        assert {rail: int(bit) for rail, bit in got.items()} == want
+
+
+# the cases themselves
+
+def test_cases_match_generator(tmp_path):
+    """The committed cases are exactly what make_cases.py writes."""
+    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True,
+                   capture_output=True, text=True, timeout=120)
+    written = sorted(p.name for p in tmp_path.iterdir())
+    print(f"generator wrote {len(written)} files")
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+    stale = sorted(p.name for p in CASES.iterdir()
+                   if p.is_file() and p.name != "make_cases.py" and p.name not in written)
+    assert not stale, f"files the generator no longer writes: {stale}"

@@ -1,0 +1,642 @@
+"""Balance figures of a bench run."""
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from uf.sequence import CYCLE_S, OPENING_S
+
+LOW = 0.1
+HIGH = 0.9
+MID = 0.5
+FLOOR_FACTOR = 3
+# Least samples in a cycle; a window with fewer is a gap in the file.
+MIN_SAMPLES = 2
+
+
+class MetricsError(ValueError):
+    """A waveform or a cycle that cannot be measured; the message names the file, line or cycle."""
+
+
+# tables
+
+@dataclass
+class Table:
+    source: str
+    time: np.ndarray
+    columns: dict
+    comma: bool = False
+    header: tuple = ()
+
+
+def _numbers(words, where):
+    try:
+        values = [float(w) for w in words]
+    except ValueError:
+        raise MetricsError(f"{where}: not a number in {' '.join(words)!r}") from None
+    if not all(math.isfinite(v) for v in values):
+        raise MetricsError(f"{where}: not a finite number in {' '.join(words)!r}")
+    return values
+
+
+def read_table(path):
+    """ngspice wrdata output (whitespace, header optional) or CSV with a header row.
+
+    Lines starting with '#' before the data are skipped. With wr_singlescale off, wrdata repeats
+    the time column before every vector; those repeats are dropped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MetricsError(f"{path}: no such file")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise MetricsError(f"{path}: not a text file") from None
+
+    # find the header and the data
+    header, rows, comma = None, [], False
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("#") and not rows and header is None:
+            continue
+        if "," in text:
+            comma = True
+        words = [w.strip() for w in text.split(",")] if "," in text else text.split()
+        where = f"{path}:{number}"
+        if header is None and not rows and not _is_number(words[0]):
+            header = (words, where)
+            continue
+        rows.append((_numbers(words, where), where))
+    if not rows:
+        raise MetricsError(f"{path}: no data")
+
+    # check the shape
+    width = len(rows[0][0])
+    for values, where in rows:
+        if len(values) != width:
+            raise MetricsError(f"{where}: {len(values)} columns, the first data line has {width}")
+    data = np.array([values for values, _ in rows])
+    if header is not None:
+        names, where = header
+        if len(names) != width:
+            raise MetricsError(f"{where}: header names {len(names)} columns, the data has {width}")
+    else:
+        names = ["time"] + [f"column{k}" for k in range(1, width)]
+
+    # drop wrdata's repeated time columns
+    keep = [0]
+    for k in range(1, width):
+        repeated = names[k] in ("time", names[0]) and np.array_equal(data[:, k], data[:, 0])
+        if not repeated:
+            keep.append(k)
+    if len(keep) < 2:
+        raise MetricsError(f"{path}: no column besides time")
+    time = data[:, 0]
+    step = np.diff(time)
+    if np.any(step < 0):
+        k = int(np.argmax(step < 0)) + 1
+        raise MetricsError(f"{rows[k][1]}: time {time[k]:.6g} s comes before {time[k - 1]:.6g} s")
+    columns = {names[k]: data[:, k] for k in keep[1:]}
+    return Table(str(path), time, columns, comma, tuple(header[0]) if header else ())
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def read_supply(path):
+    """Time and supply current of a two-column table, for the command line."""
+    table = read_table(path)
+    if len(table.columns) != 1:
+        raise MetricsError(f"{path}: {len(table.columns)} data columns; a supply table has time and one current")
+    if table.comma and table.header != ("time_s", "i_vdd_a"):
+        raise MetricsError(f"{path}: a CSV supply table has the header time_s,i_vdd_a, not {','.join(table.header) or 'a missing header'}")
+    if not table.comma and table.header and not table.header[1].lower().startswith("i("):
+        raise MetricsError(f"{path}: column {table.header[1]} is not a current i(...)")
+    return table.time, next(iter(table.columns.values()))
+
+
+# cycles
+
+@dataclass(frozen=True)
+class Window:
+    index: int
+    start: float
+    period: float
+    label: str
+    value: tuple = ()
+
+    @property
+    def middle(self):
+        return self.start + self.period / 2
+
+    @property
+    def end(self):
+        return self.start + self.period
+
+
+def windows(time, period, first=None, source="waveform"):
+    """Whole cycles from `first` (default: one period after the first sample) to the end.
+
+    The run must end on a cycle boundary: a tail of more than a thousandth of a cycle fails.
+    """
+    if period <= 0:
+        raise MetricsError(f"{source}: cycle of {period} s")
+    start = time[0] + period if first is None else first
+    count = (time[-1] - start) / period
+    whole = round(count)
+    if whole < 1 or abs(count - whole) > 1e-3:
+        raise MetricsError(f"{source}: ends {time[-1]:.6g} s, {count:.4f} cycles after {start:.6g} s; "
+                           "a run ends on a cycle boundary and holds at least one cycle after the first")
+    return [Window(k + 1, start + k * period, period, f"cycle {k + 1} at {1e9 * (start + k * period):.4g} ns")
+            for k in range(whole)]
+
+
+def _segment(time, values, t0, t1):
+    """Samples in [t0, t1], with the ends interpolated."""
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate(([t0], time[inside], [t1]))
+    v = np.concatenate(([np.interp(t0, time, values)], values[inside], [np.interp(t1, time, values)]))
+    return t, v
+
+
+def _check_samples(time, window, source):
+    inside = np.count_nonzero((time >= window.start) & (time <= window.end))
+    if inside < MIN_SAMPLES:
+        raise MetricsError(f"{source}: {window.label} holds {inside} samples")
+
+
+def charge_energy(time, current, volts, window, source="waveform"):
+    """Energy a source delivers in the window: -volts * integral of i (ngspice's sign)."""
+    _check_samples(time, window, source)
+    t, i = _segment(time, current, window.start, window.end)
+    return -volts * float(np.trapezoid(i, t))
+
+
+def peak_current(time, current, window):
+    """Largest current drawn from the source in the window."""
+    _, i = _segment(time, current, window.start, window.end)
+    return float(np.max(-i))
+
+
+def energies(time, current, volts, cycles, source="waveform", what="E"):
+    values = np.array([charge_energy(time, current, volts, w, source) for w in cycles])
+    biggest = float(np.max(values))
+    if biggest <= 0:
+        raise MetricsError(f"{source}: largest {what} is {biggest:.4g} J, not positive: a sign or window error")
+    for w, e in zip(cycles, values):
+        if e < -1e-9 * biggest:
+            raise MetricsError(f"{source}: {what} of {w.label} is {e:.4g} J, negative: a sign or window error")
+    return values
+
+
+# figures
+
+def deviation(values, reference=None):
+    """(max - min) / max of `reference` (default: values itself)."""
+    ref = values if reference is None else reference
+    return (float(np.max(values)) - float(np.min(values))) / float(np.max(ref))
+
+
+def spread(values, reference=None):
+    """Standard deviation (population) over the mean of `reference`."""
+    ref = values if reference is None else reference
+    return float(np.std(values)) / float(np.mean(ref))
+
+
+@dataclass
+class Figure:
+    name: str
+    value: float | None
+    unit: str = ""
+    where: str = ""
+    fmt: str = "{:.4f}"
+
+    def line(self):
+        if self.value is None:
+            return f"{self.name}: not measured: {self.where}"
+        text = self.fmt.format(self.value)
+        if self.fmt != "{:d}" and float(text) == 0:
+            text = self.fmt.format(0.0)
+        return f"{self.name} = {text}"
+
+
+@dataclass
+class Report:
+    figures: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+    per_cycle: dict = field(default_factory=dict)
+
+    def add(self, name, value, where="", fmt="{:.4f}"):
+        self.figures.append(Figure(name, value, where=where, fmt=fmt))
+
+    def __getitem__(self, name):
+        for f in self.figures:
+            if f.name == name:
+                return f.value
+        raise KeyError(name)
+
+    def where(self, name):
+        for f in self.figures:
+            if f.name == name:
+                return f.where
+        raise KeyError(name)
+
+    def lines(self):
+        out = []
+        for f in self.figures:
+            out.append(f.line())
+            if f.value is not None and f.where:
+                out.append(f"  {f.name}: {f.where}")
+        return out + self.notes
+
+
+def _argmax_label(values, cycles):
+    return cycles[int(np.argmax(values))].label
+
+
+def _argmin_label(values, cycles):
+    return cycles[int(np.argmin(values))].label
+
+
+def energy_figures(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=None):
+    """NED, NSD, NCD and mean E; with driver currents, the input-charge figures too."""
+    e = energies(time, i_vdd, vdd, cycles, source)
+    c = np.array([peak_current(time, i_vdd, w) for w in cycles])
+    report.per_cycle["e_j"] = e
+    report.per_cycle["c_a"] = c
+    ned_own, nsd_own = deviation(e), spread(e)
+    where_own = f"Emax in {_argmax_label(e, cycles)}, Emin in {_argmin_label(e, cycles)}"
+    ned, nsd, where_ned = ned_own, nsd_own, where_own
+    if i_in is not None:
+        e_in = energies(time, i_in, vdd if vdd_in is None else vdd_in, cycles, source, "E_in")
+        total = e + e_in
+        report.per_cycle["e_in_j"] = e_in
+        ned_in, nsd_in = deviation(total, e), spread(total, e)
+        where_in = (f"E+E_in max in {_argmax_label(total, cycles)}, "
+                    f"min in {_argmin_label(total, cycles)}")
+        if ned_in > ned_own:
+            ned, where_ned = ned_in, where_in
+        nsd = max(nsd_own, nsd_in)
+    report.add("ned_pct", 100 * ned, where_ned)
+    report.add("nsd_pct", 100 * nsd, "with input charge" if i_in is not None and nsd > nsd_own else "")
+    report.add("ncd_pct", 100 * deviation(c), f"Cmax in {_argmax_label(c, cycles)}, Cmin in {_argmin_label(c, cycles)}")
+    report.add("e_mean_fj", 1e15 * float(np.mean(e)))
+    if i_in is not None:
+        report.add("ned_own_pct", 100 * ned_own)
+        report.add("ned_in_pct", 100 * ned_in)
+        report.add("nsd_own_pct", 100 * nsd_own)
+        report.add("nsd_in_pct", 100 * nsd_in)
+        report.add("e_in_mean_fj", 1e15 * float(np.mean(e_in)))
+    return e
+
+
+def supply_report(time, i_vdd, vdd, period=CYCLE_S, first=None, source="waveform"):
+    """The command line's figures: every cycle but the first, from the supply current alone."""
+    cycles = windows(time, period, first, source)
+    report = Report()
+    energy_figures(report, time, i_vdd, vdd, cycles, source)
+    return report
+
+
+# balance run
+
+@dataclass(frozen=True)
+class Cell:
+    pairs: tuple
+    outputs: tuple
+    inner: tuple = ()
+    clock: str | None = None
+
+    def rails(self):
+        return [rail for pair in (*self.pairs, *self.outputs) for rail in pair]
+
+
+@dataclass
+class Run:
+    source: str
+    time: np.ndarray
+    i_vdd: np.ndarray
+    v: dict
+    vdd: float
+    i_in: np.ndarray | None = None
+    vdd_in: float | None = None
+
+
+def run_from_table(table, cell, vdd, supply="i(vdd)", drivers=None):
+    """A Run from a table with columns v(<net>) for every rail, inner node and the clock."""
+    def column(name):
+        for key, values in table.columns.items():
+            if key.lower() == name.lower():
+                return values
+        raise MetricsError(f"{table.source}: no column {name}")
+
+    nets = cell.rails() + list(cell.inner) + ([cell.clock] if cell.clock else [])
+    v = {net: column(f"v({net.lower()})") for net in nets}
+    i_in = None
+    if drivers:
+        i_in = np.sum([column(name) for name in drivers], axis=0)
+    return Run(table.source, table.time, column(supply), v, vdd, i_in)
+
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+
+
+def evaluate(expression, env):
+    """Boolean expression over rail names with ! & ^ | and parentheses, in that precedence."""
+    tokens, pos = [], 0
+    while pos < len(expression.rstrip()):
+        m = TOKEN.match(expression, pos)
+        if not m:
+            raise MetricsError(f"function {expression!r}: cannot read at {expression[pos:]!r}")
+        tokens.append(m.group(1) or m.group(2))
+        pos = m.end()
+    tokens.append(None)
+    at = [0]
+
+    def take():
+        at[0] += 1
+        return tokens[at[0] - 1]
+
+    def primary():
+        token = take()
+        if token == "!":
+            return 1 - primary()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise MetricsError(f"function {expression!r}: unbalanced parentheses")
+            return value
+        if token is None or token in "&|^)":
+            raise MetricsError(f"function {expression!r}: operand missing")
+        if token not in env:
+            raise MetricsError(f"function {expression!r}: unknown name {token}")
+        return env[token]
+
+    def binary(operator, operand, combine):
+        def parse():
+            value = operand()
+            while tokens[at[0]] == operator:
+                take()
+                value = combine(value, operand())
+            return value
+        return parse
+
+    conjunction = binary("&", primary, lambda a, b: a & b)
+    exclusive = binary("^", conjunction, lambda a, b: a ^ b)
+    either = binary("|", exclusive, lambda a, b: a | b)
+    value = either()
+    if tokens[at[0]] is not None:
+        raise MetricsError(f"function {expression!r}: unexpected {tokens[at[0]]!r}")
+    return value
+
+
+def expected_rails(functions, pairs, value):
+    """Every output rail's value for one input value, from the cell file's functions."""
+    env = {}
+    for (true, complement), bit in zip(pairs, value):
+        env[true], env[complement] = int(bit), 1 - int(bit)
+    return {rail: evaluate(expression, env) for rail, expression in functions.items()}
+
+
+def crossing(time, values, level, t0, t1, rising):
+    """First crossing of `level` in [t0, t1], linearly interpolated; None if there is none."""
+    t, v = _segment(time, values, t0, t1)
+    below = v < level
+    if rising:
+        hits = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        hits = np.nonzero(~below[:-1] & below[1:])[0]
+    if hits.size == 0:
+        return None
+    k = hits[0]
+    if v[k + 1] == v[k]:
+        return float(t[k + 1])
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def _delays(run, cell, windows_, expected, evaluation):
+    """Per cycle and output pair: (delay s or None, rail that moved, why missing)."""
+    mid = MID * run.vdd
+    out = []
+    for w, want in zip(windows_, expected):
+        t0, t1 = (w.start, w.middle) if evaluation else (w.middle, w.end)
+        if cell.clock:
+            refs = [crossing(run.time, run.v[cell.clock], mid, t0, t1, evaluation)]
+            ref_names = [cell.clock]
+        else:
+            ref_names = [true if _input_bit(w, true, cell) else complement for true, complement in cell.pairs]
+            refs = [crossing(run.time, run.v[name], mid, t0, t1, evaluation) for name in ref_names]
+        row = []
+        for pair in cell.outputs:
+            rail = _named_rail(pair, want, w)
+            if any(r is None for r in refs):
+                missing = [n for n, r in zip(ref_names, refs) if r is None]
+                row.append((None, rail, f"no 50% crossing of {', '.join(missing)} in {w.label}"))
+                continue
+            ref = max(refs) if evaluation else min(refs)
+            # Search the whole half: a cell that evaluates early crosses before its last input.
+            hit = crossing(run.time, run.v[rail], mid, t0, t1, evaluation)
+            if hit is None:
+                row.append((None, rail, f"no 50% crossing of {rail} in {w.label}"))
+            else:
+                row.append((hit - ref, rail, ""))
+        out.append(row)
+    return out
+
+
+def _input_bit(window, rail, cell):
+    names = [true for true, _ in cell.pairs]
+    return window.value[names.index(rail)]
+
+
+def _named_rail(pair, want, window):
+    named = [rail for rail in pair if want[rail]]
+    if len(named) != 1:
+        raise MetricsError(f"{window.label}: the functions name {len(named)} rails of {'/'.join(pair)}; "
+                           "a legal evaluated value names exactly one")
+    return named[0]
+
+
+def delay_figures(report, run, cell, windows_, expected, evaluation):
+    kind = "delay" if evaluation else "precharge"
+    rows = _delays(run, cell, windows_, expected, evaluation)
+    missing = [why for row in rows for d, _, why in row if d is None]
+    names = (["delay_mean_ps", "delay_spread_ps", "delay_spread_pct", "skew_eval", "skew_eval_ps"] if evaluation
+             else ["precharge_delay_mean_ps", "precharge_spread_ps", "precharge_spread_pct", "skew_pre", "skew_pre_ps"])
+    if missing:
+        for name in names:
+            report.add(name, None, f"{missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+        return
+    delays = np.array([d for row in rows for d, _, _ in row])
+    labels = [w.label for w, row in zip(windows_, rows) for _ in row]
+    report.per_cycle[f"{kind}_s"] = delays
+    mean = float(np.mean(delays))
+    width = float(np.max(delays) - np.min(delays))
+    where = f"max in {labels[int(np.argmax(delays))]}, min in {labels[int(np.argmin(delays))]}"
+    report.add(names[0], 1e12 * mean)
+    report.add(names[1], 1e12 * width)
+    report.add(names[2], 100 * width / mean, where)
+
+    # skew per output pair, the largest magnitude
+    skew = None
+    for k, (true, complement) in enumerate(cell.outputs):
+        up = [row[k][0] for row in rows if row[k][1] == true]
+        down = [row[k][0] for row in rows if row[k][1] == complement]
+        if not up or not down:
+            report.add(names[3], None, f"{true if not up else complement} never "
+                                       f"{'rises' if evaluation else 'falls'} in the run")
+            report.add(names[4], None, f"{true if not up else complement} never "
+                                       f"{'rises' if evaluation else 'falls'} in the run")
+            return
+        value = float(np.mean(up) - np.mean(down))
+        if skew is None or abs(value) > abs(skew[0]):
+            skew = (value, f"{true} less {complement}")
+    report.add(names[3], 1e12 * skew[0], skew[1])
+    report.add(names[4], 1e12 * abs(skew[0]))
+
+
+def invariant_figures(report, run, cell, windows_, expected):
+    low, high = LOW * run.vdd, HIGH * run.vdd
+    precharge, one_rail = [], []
+    for w, want in zip(windows_, expected):
+        # rails low from their fall to the next evaluation
+        bad = False
+        for rail in [r for pair in cell.outputs for r in pair]:
+            t, v = _segment(run.time, run.v[rail], w.middle, w.end)
+            fallen = np.nonzero(v < low)[0]
+            if fallen.size == 0 or np.any(v[fallen[0]:] >= low):
+                bad = True
+        if bad:
+            precharge.append(w.label)
+
+        # exactly the named rail of each pair
+        bad = False
+        for pair in cell.outputs:
+            rail = _named_rail(pair, want, w)
+            other = pair[1] if rail == pair[0] else pair[0]
+            _, v_rail = _segment(run.time, run.v[rail], w.start, w.middle)
+            _, v_other = _segment(run.time, run.v[other], w.start, w.middle)
+            if np.max(v_rail) <= high or np.max(v_other) >= low:
+                bad = True
+        if bad:
+            one_rail.append(w.label)
+
+    def where(labels):
+        return "; ".join(labels[:3]) + (f" and {len(labels) - 3} more" if len(labels) > 3 else "")
+
+    report.add("precharge_violations", len(precharge), where(precharge), fmt="{:d}")
+    report.add("one_rail_violations", len(one_rail), where(one_rail), fmt="{:d}")
+
+
+def inner_figures(report, run, cell, windows_):
+    if not cell.inner:
+        report.add("vmax_inner_v", None, "the cell declares no inner node")
+        report.add("vmin_inner_v", None, "the cell declares no inner node")
+        return
+    top, bottom = None, None
+    for w in windows_:
+        for node in cell.inner:
+            _, v = _segment(run.time, run.v[node], w.start, w.end)
+            hi, lo = float(np.max(v)), float(np.min(v))
+            if top is None or hi > top[0]:
+                top = (hi, f"{node} in {w.label}")
+            if bottom is None or lo < bottom[0]:
+                bottom = (lo, f"{node} in {w.label}")
+    report.add("vmax_inner_v", top[0], top[1])
+    report.add("vmin_inner_v", bottom[0], bottom[1])
+
+
+def floor_figures(report, cycles, e, pairs):
+    """Noise floor from hold repeats 2 to 4, history spread over predecessors."""
+    by_value, history = {}, {}
+    for k, c in enumerate(cycles):
+        if c.part == "hold" and c.arrival is None and c.repeat >= 2:
+            by_value.setdefault(c.value, []).append(k)
+        if c.part == "history":
+            history.setdefault(c.value, []).append(k)
+
+    def worst(groups, what):
+        best = None
+        for value, index in groups.items():
+            if len(index) < 2:
+                continue
+            d = deviation(e[index])
+            if best is None or d > best[0]:
+                best = (d, f"{''.join(pairs)} {''.join(str(b) for b in value)} over {len(index)} {what}")
+        return best
+
+    floor = worst(by_value, "repeats")
+    spread_ = worst(history, "predecessors")
+    if floor is None:
+        report.add("noise_floor_pct", None, "no hold value with repeats 2 to 4")
+    else:
+        report.add("noise_floor_pct", 100 * floor[0], floor[1])
+        ned = report["ned_pct"]
+        if ned is not None and ned <= FLOOR_FACTOR * 100 * floor[0]:
+            report.notes.append(f"ned_pct {ned:.4f} lies within {FLOOR_FACTOR} times its noise floor "
+                                f"{100 * floor[0]:.4f}")
+    if spread_ is None:
+        report.add("history_pct", None, "no value occurs twice in the history part")
+    else:
+        report.add("history_pct", 100 * spread_[0], spread_[1])
+
+
+def balance_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPENING_S):
+    """Every balance figure of a bench run over the given cycles."""
+    if len(expected) != len(cycles):
+        raise MetricsError(f"{run.source}: {len(expected)} expected values for {len(cycles)} cycles")
+    pairs = [true for true, _ in cell.pairs]
+    spans = [Window(c.index, c.start(period, opening), period, c.label(pairs), c.value) for c in cycles]
+    end = spans[-1].end
+    if run.time[-1] < end - 1e-3 * period:
+        raise MetricsError(f"{run.source}: ends at {run.time[-1]:.6g} s, before the end of {spans[-1].label} "
+                           f"at {end:.6g} s")
+    if run.time[0] > spans[0].start:
+        raise MetricsError(f"{run.source}: starts at {run.time[0]:.6g} s, after {spans[0].label} begins")
+    report = Report()
+    e = energy_figures(report, run.time, run.i_vdd, run.vdd, spans, run.source, run.i_in, run.vdd_in)
+    delay_figures(report, run, cell, spans, expected, evaluation=True)
+    delay_figures(report, run, cell, spans, expected, evaluation=False)
+    invariant_figures(report, run, cell, spans, expected)
+    inner_figures(report, run, cell, spans)
+    floor_figures(report, cycles, e, pairs)
+    return report
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m uf.metrics",
+        description="NED, NSD, NCD and mean E per cycle of a supply current table "
+                    "(ngspice wrdata, or CSV with the header time_s,i_vdd_a; ngspice's sign).")
+    parser.add_argument("file")
+    parser.add_argument("--cycle", type=float, default=CYCLE_S, help="cycle in s (default 2.3e-9)")
+    parser.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
+    parser.add_argument("--first", type=float, help="start of the first counted cycle in s "
+                        "(default: one cycle after the first sample, which leaves the opening cycle out)")
+    args = parser.parse_args(argv)
+    try:
+        time, current = read_supply(args.file)
+        report = supply_report(time, current, args.vdd, args.cycle, args.first, args.file)
+    except MetricsError as err:
+        print(f"uf.metrics: {err}", file=sys.stderr)
+        return 1
+    for line in report.lines():
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
