@@ -70,8 +70,8 @@ signoff/pending).
      - wrong figure
      - Bounded skews are magnitudes per edge (skew_eval_ps, skew_pre_ps). E = -VDD times the
        integral of i(VDD), held positive.
-     - metrics cases with each rail slower, and of E's sign
-     - open: step 2
+     - tests/test_metrics.py: skew cases with each rail slower, E's sign cases
+     - answered in uf/metrics.py; the bench prints the figures from step 3
    * - DR7
      - Shared-diffusion inner nodes carry 0 fF of wiring (0/0), and unequal drain junctions on Q and
        Q_N read 1.00.
@@ -85,8 +85,9 @@ signoff/pending).
      - wrong figure
      - A de Bruijn history part runs every ordered change once. The floor comes from repeats 2 to 4
        of a value, and a history figure is printed beside it.
-     - test of the sequence generator; metrics; the balance bench
-     - open: steps 2 and 3
+     - tests/test_sequence.py (every ordered change once); noise_floor_pct and history_pct cases in
+       tests/test_metrics.py; the balance bench
+     - partly answered: sequence and figures built; the bench is step 3
    * - DR9
      - The register evaluates before any CLK fall has loaded S: a one-rail violation at every
        corner.
@@ -120,15 +121,16 @@ signoff/pending).
      - E_in per cycle from the drivers' supplies. The bounded NED and NSD are the larger of the
        figure on E and on E + E_in, each over the cell's own E.
      - metrics case (flat 40 fJ, drivers 1.44 fJ apart, ned_pct 3.6); the balance bench
-     - not built yet (rv2:input_charge)
+     - partly answered: figures built; the bench that saves the drivers' supplies is step 3
+       (rv2:input_charge)
    * - C2
      - In s = p^c, c arrives one XOR before p. The case's delays of 60 and 75 ps are a 22 % spread
        that a bench with every pair at once never shows.
      - wrong figure
      - The hold part gives each value one cycle with each pair leading the others by 60 ps, in
        evaluation and in precharge. The figures name the cycle that gave the worst.
-     - the sequence generator; the balance bench
-     - not built yet (rv2:arrival_order)
+     - tests/test_sequence.py (hold part); the balance bench
+     - partly answered: the sequence and the labels built; the bench is step 3 (rv2:arrival_order)
    * - C3
      - With only the slowest arcs, OpenSTA sees +20 ps of hold slack where the fast side state
        gives -10 ps (the case's figures).
@@ -143,8 +145,8 @@ signoff/pending).
      - wrong figure
      - precharge_spread_pct, from the first input rail (or CLK) to fall, at most 10 % for the
        improved cells and a stretch row for the others. The rows are in the locked specification.
-     - metrics case; the bal\_ benches behind the precharge_spread rows
-     - not built yet (rv2:precharge_spread; rows pending)
+     - metrics cases just inside and past 10 %; the bal\_ benches behind the precharge_spread rows
+     - partly answered: figure built; the benches are steps 3 to 6 (rv2:precharge_spread)
    * - R1
      - A 90-minute CI on 2 cores passed a 100-minute budget line and breaks the 60-minute
        requirement.
@@ -189,12 +191,12 @@ signoff/pending).
      - budget
      - One session a corner with a hold part and a history part: 41 cycles for 2 inputs, 121 for 3.
        One 3-input cell is measured before release 2, and remedies are taken in a stated order.
-     - the sequence generator; the release-2 measurement
-     - open: steps 2 and 10
+     - tests/test_sequence.py (41 and 121 cycles); the release-2 measurement
+     - partly answered: the sequence is built; the measurement comes before release 2
    * - R7
      - vmax_inner_v reads X, X_N, Y1 and Y2, which the bench did not save, so every bal\_ row of the
        cell fails.
      - wrong figure
      - The bench saves the cell's inner nets by their extracted names beside the supplies and pins.
-     - the bench's deck test
-     - open: step 3
+     - vmax_inner_v and vmin_inner_v cases in tests/test_metrics.py; the bench's deck test
+     - partly answered: the figures read inner nodes by name; the bench that saves them is step 3

@@ -49,6 +49,7 @@ Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place w
 |---|---|
 | doc/stick.md | the stick file format |
 | doc/topology.md | the published DP2L OR, device by device, derived from the DP2L study's text |
+| doc/metrics.md | the balance figures (NED, NSD, NCD, delays, skews, spreads, rail invariants), their units and definitions, and `python -m uf.metrics` |
 | doc/design_review.rst | the review findings, each with its severity, fix, covering test or run, and state |
 
 ## Milestone 1
