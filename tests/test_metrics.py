@@ -15,6 +15,8 @@ CASES = ROOT / "tests" / "cases" / "metrics"
 ALL = tomllib.loads((CASES / "cases.toml").read_text())["case"]
 SUPPLY = [case for case in ALL if case["kind"] == "supply"]
 BALANCE = [case for case in ALL if case["kind"] == "balance"]
+SINGLE = [case for case in ALL if case["kind"] == "single"]
+SINGLE_MEASURED = [case for case in SINGLE if "error" not in case]
 LIMIT_CELL = "uf_dp2li_or2_1"
 
 
@@ -71,18 +73,36 @@ def named_cycles(report, figure):
 
 
 def check_where(case, report):
+    """A pair names the max and min cycles, a single number the one cycle of the figure."""
     wrong = []
-    for figure, (top, low) in case.get("where", {}).items():
+    for figure, place in case.get("where", {}).items():
+        want = place if isinstance(place, list) else [place]
         named = named_cycles(report, figure)
-        print(f"case {case['name']}: {figure} names cycles {named}, expected {[top, low]}")
-        if named[:2] != [top, low]:
+        print(f"case {case['name']}: {figure} names cycles {named}, expected {want}")
+        if named[:len(want)] != want:
             wrong.append(f"{figure}: where-text {report.where(figure)!r} names cycles {named}, "
-                         f"expected max in cycle {top} and min in cycle {low}")
+                         f"expected {want}")
     for figure, place in case.get("node", {}).items():
         text = report.where(figure)
         print(f"case {case['name']}: {figure} where {text!r}")
         if not re.search(rf"\b{place['node']}\b", text) or not re.search(rf"\bcycle {place['cycle']}\b", text):
             wrong.append(f"{figure}: where-text {text!r} does not name {place['node']} and cycle {place['cycle']}")
+    return wrong
+
+
+def check_unmeasured(case, report):
+    wrong = []
+    for figure, reason in case.get("unmeasured", {}).items():
+        try:
+            got, text = report[figure], report.where(figure)
+        except KeyError:
+            wrong.append(f"{figure}: not in the report, expected not measured: {reason}")
+            continue
+        print(f"case {case['name']}: {figure} {got} because {text!r}, expected not measured: {reason}")
+        if got is not None:
+            wrong.append(f"{figure}: {got!r}, expected not measured: {reason}")
+        elif reason not in text:
+            wrong.append(f"{figure}: reason {text!r}, expected {reason!r}")
     return wrong
 
 
@@ -182,13 +202,46 @@ def test_balance_case(case):
     assert not wrong, f"case {case['name']}:\n" + "\n".join(wrong)
 
 
-@pytest.mark.parametrize("case", BALANCE, ids=ids(BALANCE))
+@pytest.mark.parametrize("case", BALANCE + SINGLE, ids=ids(BALANCE + SINGLE))
 def test_expected_rails(case):
     cell = cell_of(case)
     for row, want in zip(case["cycles"], case["rails"]):
         got = metrics.expected_rails(case["functions"], cell.pairs, tuple(row["value"]))
         print(f"case {case['name']}: value {row['value']} rails {got} expected {want}")
         assert {rail: int(bit) for rail, bit in got.items()} == want
+
+
+# single-rail figures
+
+def single_report(case):
+    cell = cell_of(case)
+    table = metrics.read_table(CASES / case["file"])
+    run = metrics.run_from_table(table, cell, case["vdd"], drivers=case["drivers"] or None)
+    return metrics.single_rail_report(run, cell, cycles_of(case), case["rails"],
+                                      period=case["cycle"], opening=case["opening"])
+
+
+@pytest.mark.parametrize("case", SINGLE, ids=ids(SINGLE))
+def test_single_rail_case(case):
+    if "error" in case:
+        with pytest.raises(metrics.MetricsError) as err:
+            single_report(case)
+        check_error(case, err.value)
+        return
+    report = single_report(case)
+    for line in report.lines():
+        print(f"case {case['name']}: {line}")
+    wrong = compare(case, report) + check_where(case, report) + check_unmeasured(case, report)
+    assert not wrong, f"case {case['name']}:\n" + "\n".join(wrong)
+
+
+@pytest.mark.parametrize("case", SINGLE_MEASURED, ids=ids(SINGLE_MEASURED))
+def test_single_rail_has_no_precharge_figures(case):
+    names = [figure.name for figure in single_report(case).figures]
+    dual = [name for name in names
+            if name.startswith(("precharge", "skew")) or name.endswith("_violations")]
+    print(f"case {case['name']}: figures {names}")
+    assert not dual, f"case {case['name']}: dual-rail figures {dual} in a single-rail report"
 
 
 # the cases themselves

@@ -16,6 +16,9 @@ MID = 0.5
 FLOOR_FACTOR = 3
 # Least samples in a cycle; a window with fewer is a gap in the file.
 MIN_SAMPLES = 2
+# A cycle may come out this share of the largest E below zero and still count as drawing
+# nothing: a held CMOS cycle integrates to a few 1e-19 J either side of zero in ngspice.
+NEGATIVE_SHARE = 1e-4
 
 
 class MetricsError(ValueError):
@@ -189,13 +192,13 @@ def peak_current(time, current, window):
     return float(np.max(-i))
 
 
-def energies(time, current, volts, cycles, source="waveform", what="E"):
+def energies(time, current, volts, cycles, source="waveform", what="E", negative_ok=False):
     values = np.array([charge_energy(time, current, volts, w, source) for w in cycles])
     biggest = float(np.max(values))
     if biggest <= 0:
         raise MetricsError(f"{source}: largest {what} is {biggest:.4g} J, not positive: a sign or window error")
     for w, e in zip(cycles, values):
-        if e < -1e-9 * biggest:
+        if not negative_ok and e < -NEGATIVE_SHARE * biggest:
             raise MetricsError(f"{source}: {what} of {w.label} is {e:.4g} J, negative: a sign or window error")
     return values
 
@@ -269,9 +272,14 @@ def _argmin_label(values, cycles):
     return cycles[int(np.argmin(values))].label
 
 
-def energy_figures(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=None):
-    """NED, NSD, NCD and mean E; with driver currents, the input-charge figures too."""
-    e = energies(time, i_vdd, vdd, cycles, source)
+def energy_figures(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=None, negative_ok=False):
+    """NED, NSD, NCD and mean E; with driver currents, the input-charge figures too.
+
+    A single-rail CMOS cell with held inputs can return charge to its VDD over a whole cycle
+    (PMOS channels give theirs back as both gates rise while no node charges), so its cycles
+    may come out negative; a precharged cell recharges a rail every cycle and may not.
+    """
+    e = energies(time, i_vdd, vdd, cycles, source, negative_ok=negative_ok)
     c = np.array([peak_current(time, i_vdd, w) for w in cycles])
     report.per_cycle["e_j"] = e
     report.per_cycle["c_a"] = c
@@ -279,7 +287,7 @@ def energy_figures(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=N
     where_own = f"Emax in {_argmax_label(e, cycles)}, Emin in {_argmin_label(e, cycles)}"
     ned, nsd, where_ned = ned_own, nsd_own, where_own
     if i_in is not None:
-        e_in = energies(time, i_in, vdd if vdd_in is None else vdd_in, cycles, source, "E_in")
+        e_in = energies(time, i_in, vdd if vdd_in is None else vdd_in, cycles, source, "E_in", negative_ok)
         total = e + e_in
         report.per_cycle["e_in_j"] = e_in
         ned_in, nsd_in = deviation(total, e), spread(total, e)
@@ -292,6 +300,8 @@ def energy_figures(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=N
     report.add("nsd_pct", 100 * nsd, "with input charge" if i_in is not None and nsd > nsd_own else "")
     report.add("ncd_pct", 100 * deviation(c), f"Cmax in {_argmax_label(c, cycles)}, Cmin in {_argmin_label(c, cycles)}")
     report.add("e_mean_fj", 1e15 * float(np.mean(e)))
+    report.add("e_min_fj", 1e15 * float(np.min(e)), _argmin_label(e, cycles))
+    report.add("e_max_fj", 1e15 * float(np.max(e)), _argmax_label(e, cycles))
     if i_in is not None:
         report.add("ned_own_pct", 100 * ned_own)
         report.add("ned_in_pct", 100 * ned_in)
@@ -404,8 +414,10 @@ def evaluate(expression, env):
 def expected_rails(functions, pairs, value):
     """Every output rail's value for one input value, from the cell file's functions."""
     env = {}
-    for (true, complement), bit in zip(pairs, value):
-        env[true], env[complement] = int(bit), 1 - int(bit)
+    for pair, bit in zip(pairs, value):
+        env[pair[0]] = int(bit)
+        if len(pair) == 2:
+            env[pair[1]] = 1 - int(bit)
     return {rail: evaluate(expression, env) for rail, expression in functions.items()}
 
 
@@ -566,10 +578,13 @@ def floor_figures(report, cycles, e, pairs):
         if c.part == "history":
             history.setdefault(c.value, []).append(k)
 
+    nothing = NEGATIVE_SHARE * float(np.max(e))
+
     def worst(groups, what):
         best = None
         for value, index in groups.items():
-            if len(index) < 2:
+            # a relative spread of cycles that draw nothing is noise over noise
+            if len(index) < 2 or float(np.max(e[index])) <= nothing:
                 continue
             d = deviation(e[index])
             if best is None or d > best[0]:
@@ -579,7 +594,7 @@ def floor_figures(report, cycles, e, pairs):
     floor = worst(by_value, "repeats")
     spread_ = worst(history, "predecessors")
     if floor is None:
-        report.add("noise_floor_pct", None, "no hold value with repeats 2 to 4")
+        report.add("noise_floor_pct", None, "no hold value whose repeats 2 to 4 draw energy")
     else:
         report.add("noise_floor_pct", 100 * floor[0], floor[1])
         ned = report["ned_pct"]
@@ -587,23 +602,29 @@ def floor_figures(report, cycles, e, pairs):
             report.notes.append(f"ned_pct {ned:.4f} lies within {FLOOR_FACTOR} times its noise floor "
                                 f"{100 * floor[0]:.4f}")
     if spread_ is None:
-        report.add("history_pct", None, "no value occurs twice in the history part")
+        report.add("history_pct", None, "no value that draws energy occurs twice in the history part")
     else:
         report.add("history_pct", 100 * spread_[0], spread_[1])
 
 
-def balance_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPENING_S):
-    """Every balance figure of a bench run over the given cycles."""
+def _spans(run, cell, cycles, expected, period, opening):
+    """Windows of the cycles, which the run must cover."""
     if len(expected) != len(cycles):
         raise MetricsError(f"{run.source}: {len(expected)} expected values for {len(cycles)} cycles")
-    pairs = [true for true, _ in cell.pairs]
-    spans = [Window(c.index, c.start(period, opening), period, c.label(pairs), c.value) for c in cycles]
+    names = [pair[0] for pair in cell.pairs]
+    spans = [Window(c.index, c.start(period, opening), period, c.label(names), c.value) for c in cycles]
     end = spans[-1].end
     if run.time[-1] < end - 1e-3 * period:
         raise MetricsError(f"{run.source}: ends at {run.time[-1]:.6g} s, before the end of {spans[-1].label} "
                            f"at {end:.6g} s")
     if run.time[0] > spans[0].start:
         raise MetricsError(f"{run.source}: starts at {run.time[0]:.6g} s, after {spans[0].label} begins")
+    return names, spans
+
+
+def balance_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPENING_S):
+    """Every balance figure of a bench run over the given cycles."""
+    pairs, spans = _spans(run, cell, cycles, expected, period, opening)
     report = Report()
     e = energy_figures(report, run.time, run.i_vdd, run.vdd, spans, run.source, run.i_in, run.vdd_in)
     delay_figures(report, run, cell, spans, expected, evaluation=True)
@@ -611,6 +632,58 @@ def balance_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPENING_
     invariant_figures(report, run, cell, spans, expected)
     inner_figures(report, run, cell, spans)
     floor_figures(report, cycles, e, pairs)
+    return report
+
+
+def _either_crossing(time, values, level, t0, t1):
+    hits = [t for t in (crossing(time, values, level, t0, t1, True),
+                        crossing(time, values, level, t0, t1, False)) if t is not None]
+    return min(hits) if hits else None
+
+
+def single_rail_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPENING_S):
+    """Energy, delay and logic of a single-rail reference, whose inputs hold their value."""
+    names, spans = _spans(run, cell, cycles, expected, period, opening)
+    report = Report()
+    e = energy_figures(report, run.time, run.i_vdd, run.vdd, spans, run.source, run.i_in, run.vdd_in,
+                       negative_ok=True)
+    mid, low, high = MID * run.vdd, LOW * run.vdd, HIGH * run.vdd
+
+    # delay from the last input to change to the output
+    delays, labels, missing, wrong = [], [], [], []
+    outputs = [pair[0] for pair in cell.outputs]
+    for k, (w, cycle, want) in enumerate(zip(spans, cycles, expected)):
+        before = cycle.previous or (0,) * len(names)
+        changed = [name for name, old, new in zip(names, before, cycle.value) if old != new]
+        refs = [_either_crossing(run.time, run.v[name], mid, w.start, w.middle) for name in changed]
+        for rail in outputs:
+            level = float(np.interp(w.middle, run.time, run.v[rail]))
+            if ((want[rail] and level <= high) or (not want[rail] and level >= low)) and w.label not in wrong:
+                wrong.append(w.label)
+            was = expected[k - 1][rail] if k else int(np.interp(w.start, run.time, run.v[rail]) > mid)
+            if was == want[rail]:
+                continue
+            hit = _either_crossing(run.time, run.v[rail], mid, w.start, w.middle)
+            if hit is None or not refs or any(r is None for r in refs):
+                missing.append(f"no 50% crossing of {rail} or its inputs in {w.label}")
+                continue
+            delays.append(hit - max(refs))
+            labels.append(w.label)
+    report.add("logic_errors", len(wrong), "; ".join(wrong[:3]), fmt="{:d}")
+    if missing or not delays:
+        why = missing[0] if missing else "the output never changes"
+        for name in ("delay_mean_ps", "delay_spread_ps", "delay_spread_pct"):
+            report.add(name, None, why)
+    else:
+        delays = np.array(delays)
+        report.per_cycle["delay_s"] = delays
+        width = float(np.max(delays) - np.min(delays))
+        report.add("delay_mean_ps", 1e12 * float(np.mean(delays)))
+        report.add("delay_spread_ps", 1e12 * width)
+        report.add("delay_spread_pct", 100 * width / float(np.mean(delays)),
+                   f"max in {labels[int(np.argmax(delays))]}, min in {labels[int(np.argmin(delays))]}")
+    inner_figures(report, run, cell, spans)
+    floor_figures(report, cycles, e, names)
     return report
 
 

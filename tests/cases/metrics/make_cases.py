@@ -178,6 +178,8 @@ def energy_figures(energies, peaks):
         "nsd_pct": 100 * sigma(energies) / mean(energies),
         "ncd_pct": 100 * deviation(peaks),
         "e_mean_fj": 1e15 * mean(energies),
+        "e_min_fj": 1e15 * min(energies),
+        "e_max_fj": 1e15 * max(energies),
     }
 
 
@@ -187,7 +189,28 @@ def energy_where(energies, peaks):
         where["ned_pct"] = extremes(energies)
     if extremes(peaks):
         where["ncd_pct"] = extremes(peaks)
+    for name, value in (("e_min_fj", min(energies)), ("e_max_fj", max(energies))):
+        if energies.count(value) == 1:
+            where[name] = energies.index(value) + 1
     return where
+
+
+def floor_figures(plan, energies):
+    """Noise floor over hold repeats 2 to 4 and history spread, where the plan has them."""
+    figures = {}
+    holds, history = {}, {}
+    for step, e in zip(plan, energies):
+        if step.part == "hold" and step.repeat in (2, 3, 4):
+            holds.setdefault(step.value, []).append(e)
+        elif step.part == "history":
+            history.setdefault(step.value, []).append(e)
+    # leave out groups that draw nothing: at most 1e-4 of the largest E
+    nothing = 1e-4 * max(energies)
+    for name, groups in (("noise_floor_pct", holds), ("history_pct", history)):
+        groups = [v for v in groups.values() if len(v) > 1 and max(v) > nothing]
+        if groups:
+            figures[name] = 100 * max(deviation(v) for v in groups)
+    return figures
 
 
 def limit_value(spec):
@@ -230,7 +253,8 @@ def supply_case(name, about, cycles, form="csv", first=None, opening_pulses=(), 
         case["error"] = error
     else:
         energies = [VDD * sum(s.charge for s in shapes) for shapes in cycles]
-        peaks = [max([s.peak for s in shapes], default=0.0) for shapes in cycles]
+        # every cycle has stretches of zero current, so none draws less than 0 at its peak
+        peaks = [max([0.0] + [s.peak for s in shapes]) for shapes in cycles]
         case["expected"] = energy_figures(energies, peaks)
         case["where"] = energy_where(energies, peaks)
     if limit:
@@ -326,6 +350,15 @@ def supply_cases():
     cases.append(supply_case(
         "supply_sign_one_cycle", "Cycle 3 alone delivers current into the source.",
         cycles, error=["supply_sign_one_cycle.csv", "cycle 3", "sign or window error"]))
+
+    # straddle the share of the largest E that still counts as drawing nothing
+    for side, share in (("past", 2e-4), ("inside", 0.5e-4)):
+        small = Triangle(150.0, 200.0, -2 * share * 40.0e-15 / VDD / 200.0e-12)
+        cycles = [[pulse(40.0)], [pulse(40.0)], [small], [pulse(40.0)]]
+        cases.append(supply_case(
+            f"supply_sign_{side}", f"Cycle 3 returns {share:g} of the largest E to the source.",
+            cycles, error=(["supply_sign_past.csv", "cycle 3", "sign or window error"]
+                           if side == "past" else None)))
     return cases
 
 
@@ -446,6 +479,8 @@ STANDARD = [
     ("history", (0, 0), None, 0),
 ]
 STANDARD_E = [40.00, 40.05, 40.02, 40.08, 39.97, 40.03]
+# cycle 3 gives back 2 % of the largest E
+NEGATIVE_E = [40.00, 39.90, -0.80, 39.95, 39.85, 39.92]
 
 
 def steps(rows, **columns):
@@ -608,17 +643,7 @@ def balance_figures(shape, plan, peaks, with_inner, extra):
         figures["vmax_inner_v"] = max(levels)
         figures["vmin_inner_v"] = min(levels)
 
-    # group energies for noise floor and history
-    holds, history = {}, {}
-    for s, e in zip(plan, energies):
-        if s.part == "hold" and s.repeat in (2, 3, 4):
-            holds.setdefault(s.value, []).append(e)
-        elif s.part == "history":
-            history.setdefault(s.value, []).append(e)
-    if holds:
-        figures["noise_floor_pct"] = 100 * max(deviation(v) for v in holds.values())
-    if history and any(len(v) > 1 for v in history.values()):
-        figures["history_pct"] = 100 * max(deviation(v) for v in history.values())
+    figures.update(floor_figures(plan, energies))
     return figures, where
 
 
@@ -818,6 +843,293 @@ def balance_cases():
     cases.append(balance_case(
         "bal_missing_column", "The table has no v(q_n).", OR2,
         steps(STANDARD[:2], e_fj=[40.0] * 2), drop="v(q_n)", error=["v(q_n)"]))
+    cases.append(balance_case(
+        "bal_negative_cycle", "Cycle 3 returns 0.8 fJ to the source, 2 % of the largest E; "
+        "sr_negative_cycle carries the same supply current.", OR2, standard(e_fj=NEGATIVE_E),
+        error=["bal_negative_cycle.csv", "cycle 3 (", "sign or window error"]))
+    return cases
+
+
+# single-rail cases
+
+@dataclass
+class Gate:
+    """A single-rail reference cell with one output."""
+    inputs: list
+    output: str
+    function: str
+    rule: object
+
+    def value(self, bits):
+        return int(self.rule(*bits))
+
+
+XOR = Gate(["A", "B"], "X", "A ^ B", lambda a, b: a ^ b)
+XNOR = Gate(["A", "B"], "Y", "!(A ^ B)", lambda a, b: 1 - (a ^ b))
+AND = Gate(["A", "B"], "X", "A & B", lambda a, b: a & b)
+INPUT_CROSSING = 120.0
+TOGETHER = (INPUT_CROSSING, INPUT_CROSSING)
+WEAK = 0.85
+
+
+@dataclass
+class Held:
+    """One single-rail cycle. An input moves only when its bit changes, crossing MID at
+    `cross` into the cycle, and the output crosses MID `delay` after the last of them."""
+    part: str
+    value: tuple
+    repeat: int = 0
+    delay: float = 50.0
+    e_fj: float = 0.2
+    c_ua: float | None = None
+    back_fj: float = 0.0
+    cross: tuple = TOGETHER
+    glitch: bool = False
+    ring: bool = False
+    weak: bool = False
+
+
+def held(rows, **columns):
+    out = []
+    for k, (part, value, repeat) in enumerate(rows):
+        extra = {key: column[k] for key, column in columns.items()}
+        out.append(Held(part, value, repeat, **extra))
+    return out
+
+
+def returned(e_fj):
+    """Triangle that gives e_fj back to the source late in the evaluation half."""
+    return Triangle(600.0, 200.0, -2 * e_fj * 1e-15 / VDD / 200e-12)
+
+
+def single_shapes(plan):
+    shapes = []
+    for step in plan:
+        cycle = [pulse(step.e_fj, step.c_ua)] if step.e_fj else []
+        if step.back_fj:
+            cycle.append(returned(step.back_fj))
+        shapes.append(cycle)
+    return shapes
+
+
+def draw_single(gate, plan, shapes, inner, extra):
+    """Waves of the inputs, the output, the inner node and the supply."""
+    waves = {name: Wave() for name in gate.inputs}
+    output = waves[gate.output] = Wave()
+    if gate.value((0,) * len(gate.inputs)):
+        output.ramp(300.0, VDD)
+    supply = Wave()
+    Triangle(300.0, 200.0, 2e-3).draw(supply, 0.0)
+
+    # start the inner node high, with excursions in the opening half-cycle
+    if inner:
+        node = waves[inner] = Wave(VDD)
+        node.bump(400.0, 1.6, 100.0)
+        node.bump(700.0, -0.2, 100.0)
+
+    previous = (0,) * len(gate.inputs)
+    for k, step in enumerate(plan):
+        start = OPENING + k * PERIOD
+
+        # move the inputs whose bit changes
+        changed = [j for j, (old, new) in enumerate(zip(previous, step.value)) if old != new]
+        for j in changed:
+            waves[gate.inputs[j]].through(start + step.cross[j], VDD if step.value[j] else 0.0)
+        last = max((start + step.cross[j] for j in changed), default=None)
+
+        # move the output, or glitch it where the inputs race
+        if gate.value(step.value) != gate.value(previous):
+            level = VDD if gate.value(step.value) else 0.0
+            if step.weak:
+                if not level:
+                    raise ValueError("only a rising output is drawn weak")
+                output.through(last + step.delay, WEAK * VDD)
+                output.ramp(start + 1400.0, VDD)
+            else:
+                output.through(last + step.delay, level)
+            if step.ring:
+                output.bump(last + step.delay + 40.0, 0.8 * VDD - 0.6 * level, 60.0)
+        elif step.glitch:
+            output.bump(last + 30.0, VDD - output.last, 100.0)
+
+        # let the inner node follow A & B, inverted
+        if inner:
+            level = 0.0 if all(step.value) else VDD
+            if level != node.last and last is not None:
+                node.ramp(last + 10.0, level)
+            for cycle, volts in extra.values():
+                if cycle == k + 1:
+                    node.bump(start + 1500.0, volts, 80.0)
+
+        for shape in shapes[k]:
+            shape.draw(supply, start)
+        previous = step.value
+    return waves, supply
+
+
+def single_figures(gate, plan, shapes, inner, extra):
+    energies = [VDD * sum(s.charge for s in cycle) for cycle in shapes]
+    peaks = [max([0.0] + [s.peak for s in cycle]) for cycle in shapes]
+    figures = energy_figures(energies, peaks)
+    where = energy_where(energies, peaks)
+    unmeasured = {}
+
+    # count the weak outputs
+    weak = [k + 1 for k, step in enumerate(plan) if step.weak]
+    figures["logic_errors"] = len(weak)
+    if weak:
+        where["logic_errors"] = weak[0]
+
+    # take delays where the output changes
+    delays, previous = [], (0,) * len(gate.inputs)
+    for k, step in enumerate(plan):
+        if gate.value(step.value) != gate.value(previous):
+            delays.append((step.delay, k + 1))
+        previous = step.value
+    names = ("delay_mean_ps", "delay_spread_ps", "delay_spread_pct")
+    if delays:
+        values = [d for d, _ in delays]
+        spread = max(values) - min(values)
+        figures.update(zip(names, (mean(values), spread, 100 * spread / mean(values))))
+        if extremes(values):
+            top, low = extremes(values)
+            where["delay_spread_pct"] = [delays[top - 1][1], delays[low - 1][1]]
+    else:
+        unmeasured.update((name, "the output never changes") for name in names)
+
+    # take the inner node range over the counted cycles
+    node = {}
+    if inner:
+        levels = [VDD, 0.0] + [volts for _, volts in extra.values()]
+        figures["vmax_inner_v"] = max(levels)
+        figures["vmin_inner_v"] = min(levels)
+        node = {"vmax_inner_v": {"node": inner, "cycle": extra["overshoot"][0]},
+                "vmin_inner_v": {"node": inner, "cycle": extra["dip"][0]}}
+
+    figures.update(floor_figures(plan, energies))
+    return figures, where, unmeasured, node
+
+
+def single_case(name, about, gate, plan, inner="", extra=None):
+    extra = extra or {}
+    shapes = single_shapes(plan)
+    waves, supply = draw_single(gate, plan, shapes, inner, extra)
+    end = OPENING + len(plan) * PERIOD
+    names = ["time", "i(vdd)"] + [f"v({net.lower()})" for net in waves]
+    rows = sample([supply] + list(waves.values()), end, grid=HALF / 5)
+    file, lines = f"{name}.csv", table_lines(names, rows)
+
+    case = {
+        "name": name, "kind": "single", "about": about, "file": file, "vdd": VDD,
+        "cycle": CYCLE_S, "opening": OPENING_S,
+        "pairs": [[net] for net in gate.inputs], "outputs": [[gate.output]],
+        "inner": [inner] if inner else [], "clock": "",
+        "functions": {gate.output: gate.function},
+        "drivers": [],
+        "cycles": [{"part": s.part, "value": list(s.value), "arrival": "", "repeat": s.repeat} for s in plan],
+        "rails": [{gate.output: gate.value(s.value)} for s in plan],
+    }
+    figures, where, unmeasured, node = single_figures(gate, plan, shapes, inner, extra)
+    case.update(expected=figures, where=where, unmeasured=unmeasured, node=node)
+    return case, {file: lines}
+
+
+def single_cases():
+    cases = []
+
+    # hold one value, then walk the history with a glitch, a zero and a negative cycle
+    rows = [("hold", (1, 0), r) for r in range(1, 5)]
+    rows += [("history", value, 0) for value in ((1, 1), (0, 0), (0, 1), (0, 1), (1, 0), (0, 0), (1, 1), (1, 0))]
+    plan = held(
+        rows,
+        delay=[45.0, 0.0, 0.0, 0.0, 38.0, 0.0, 52.0, 0.0, 0.0, 41.0, 0.0, 47.0],
+        e_fj=[11.0, 0.30, 0.34, 0.31, 9.5, 2.7, 12.5, 0.0, 1.5, 4.0, 0.7, 10.8],
+        c_ua=[300.0, None, None, None, 280.0, 120.0, 320.0, None, 60.0, 150.0, 40.0, 290.0],
+        back_fj=[0.0] * 10 + [2.7, 0.0],
+        cross=[TOGETHER] * 8 + [(120.0, 150.0), TOGETHER, (120.0, 140.0), TOGETHER],
+        glitch=[False] * 8 + [True] + [False] * 3,
+        ring=[False] * 11 + [True])
+    case = single_case(
+        "sr_xor_clean", "XOR with held inputs: cycle 8 draws nothing, cycle 11 (00 to 11) returns "
+        "2.7 fJ after drawing 0.7 fJ, X glitches in cycle 9 without a delay and rings back through "
+        "half VDD after its rise in cycle 12; net1 overshoots to 1.28 V in cycle 6 and dips to "
+        "-0.06 V in cycle 11.", XOR, plan, inner="net1",
+        extra={"overshoot": (6, 1.28), "dip": (11, -0.06)})
+    if case[0]["expected"]["ned_pct"] <= 100:
+        raise SystemExit("make_cases.py: sr_xor_clean has Emin at or above 0")
+    cases.append(case)
+
+    # put the longest delay early, then late; both-change cycles race and leave X where it was
+    rows = [("hold", (0, 0), 1)] + [("history", value, 0) for value in
+                                    ((0, 1), (1, 1), (1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (0, 0))]
+    racing = dict(
+        e_fj=[0.2, 10.2, 9.6, 10.4, 9.8, 1.2, 10.0, 1.8, 9.9],
+        cross=[TOGETHER] * 5 + [(120.0, 180.0), TOGETHER, (180.0, 120.0), TOGETHER],
+        glitch=[False] * 5 + [True, False, True, False])
+    for side, delays, order in (("early", [0.0, 70.0, 52.0, 55.0, 50.0, 0.0, 53.0, 0.0, 44.0], [2, 9]),
+                                ("late", [0.0, 44.0, 53.0, 50.0, 55.0, 0.0, 52.0, 0.0, 70.0], [9, 2])):
+        case = single_case(
+            f"sr_xor_both_change_order_{side}", f"Longest delay {side} in the run; in cycles 6 and 8 both "
+            "inputs change 60 ps apart and X glitches 30 ps after the later one, which gives no delay.",
+            XOR, held(rows, delay=delays, **racing))
+        if case[0]["where"].get("delay_spread_pct") != order:
+            raise SystemExit(f"make_cases.py: sr_xor_both_change_order_{side} does not put the longest "
+                             f"and shortest delay in cycles {order}")
+        cases.append(case)
+
+    # change both inputs of an AND, so the later one is the reference
+    rows = [("hold", (0, 0), 1)] + [("history", value, 0) for value in ((1, 1), (0, 0), (1, 0), (1, 1), (0, 1))]
+    cases.append(single_case(
+        "sr_and_latest_input", "AND: in cycle 2 X rises 50 ps after B, which lags A by 80 ps; in "
+        "cycle 3 X falls 40 ps after B and 10 ps before A, a delay of -10 ps.", AND, held(
+            rows, delay=[0.0, 50.0, -10.0, 0.0, 45.0, 35.0], e_fj=[0.2, 8.0, 3.0, 0.4, 7.5, 2.5],
+            cross=[TOGETHER, (120.0, 200.0), (170.0, 120.0)] + [TOGETHER] * 3)))
+
+    # leave the output weak at mid-cycle once
+    rows = [("hold", (0, 0), 1)] + [("history", value, 0) for value in ((1, 0), (1, 1), (0, 1), (0, 0))]
+    cases.append(single_case(
+        "sr_logic_error", f"X reaches only {WEAK:g} VDD by the middle of cycle 4 and VDD 250 ps later.",
+        XOR, held(rows, delay=[0.0, 50.0, 48.0, 52.0, 49.0], e_fj=[0.2, 10.0, 9.0, 10.5, 9.5],
+                  weak=[False, False, False, True, False])))
+
+    # never change the output
+    rows = [("hold", (0, 0), r) for r in range(1, 4)] + [("history", value, 0) for value in
+                                                         ((1, 1), (0, 0), (1, 1))]
+    cases.append(single_case(
+        "sr_no_output_change", "XNOR whose inputs only change together: Y stays high from the opening "
+        "half-cycle, with a glitch in cycle 4.", XNOR, held(
+            rows, e_fj=[0.2, 0.25, 0.24, 0.6, 2.9, 1.0], back_fj=[0.0, 0.0, 0.0, 2.1, 0.0, 0.0],
+            cross=[TOGETHER] * 3 + [(120.0, 150.0)] + [TOGETHER] * 2,
+            glitch=[False, False, False, True, False, False])))
+
+    # hold a value whose repeats draw nothing, as a held CMOS cell does
+    rows = [("hold", (1, 0), r) for r in range(1, 5)]
+    rows += [("history", value, 0) for value in ((1, 1), (0, 1), (1, 1), (0, 1))]
+    case = single_case(
+        "sr_floor_draws_nothing", "XOR holding 10: repeats 2 to 4 draw nothing, so no noise floor is "
+        "measured; the history part's 11 and 01 draw energy.", XOR, held(
+            rows, delay=[45.0, 0.0, 0.0, 0.0, 0.0, 40.0, 42.0, 44.0],
+            e_fj=[11.0, 0.0, 0.0, 0.0, 3.0, 10.0, 3.2, 10.5],
+            c_ua=[300.0, None, None, None, 100.0, 290.0, 110.0, 300.0]))
+    case[0]["unmeasured"]["noise_floor_pct"] = "draw energy"
+    cases.append(case)
+
+    # end a run before its last cycle
+    case, files = single_case("sr_ends_early", "XOR run cut 1 ns before the end of its last cycle.",
+                              XOR, held([("hold", (0, 0), 1), ("history", (0, 1), 0), ("history", (1, 1), 0)],
+                                        delay=[0.0, 45.0, 0.0], e_fj=[0.2, 10.0, 3.0]))
+    (file, lines), = files.items()
+    keep = 2 + sum(1 for line in lines[2:] if float(line.split(",")[0]) <= (OPENING + 3 * PERIOD - 1000.0) * 1e-12)
+    for key in ("expected", "where", "unmeasured", "node"):
+        case.pop(key)
+    case["error"] = ["sr_ends_early.csv", "before the end of cycle 3"]
+    cases.append((case, {file: lines[:keep]}))
+
+    # run bal_negative_cycle's supply current through a single-rail cell
+    rows = [("hold", (0, 0), 1), ("hold", (0, 0), 2)] + [("history", value, 0) for _, value, _, _ in STANDARD[2:]]
+    cases.append(single_case(
+        "sr_negative_cycle", "bal_negative_cycle's supply current under an XOR: cycle 3 returns "
+        "0.8 fJ, which a single-rail cell may.", XOR, held(rows, e_fj=NEGATIVE_E)))
     return cases
 
 
@@ -841,7 +1153,7 @@ def toml_case(case):
     lines = ["[[case]]"]
     tables = {}
     for key, value in case.items():
-        if key in ("expected", "where", "limit", "node"):
+        if key in ("expected", "where", "unmeasured", "limit", "node"):
             tables[key] = value
         elif key in ("cycles", "rails"):
             lines.append(f"{key} = [")
@@ -859,7 +1171,7 @@ def toml_case(case):
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else HERE
     out.mkdir(parents=True, exist_ok=True)
-    cases = supply_cases() + bad_cases() + balance_cases()
+    cases = supply_cases() + bad_cases() + balance_cases() + single_cases()
 
     # write every waveform
     for _, files in cases:
