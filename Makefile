@@ -22,6 +22,9 @@ VENV_STAMP := .venv/installed.stamp
 # Milestone-1 cells built so far; uf_dp2li_or2_1, uf_dp2li_xor2_1 and uf_dr_dff_1 join when drawn.
 CELLS = uf_dp2lp_or2_1
 
+# Kit cells benched beside ours, as the study's references.
+KIT_REFERENCES = sg13g2_xor2_1 sg13g2_xnor2_1
+
 GENERATORS := $(wildcard uf/*.py uf/styles/*.py tech/*.py)
 # Generators write to build/; `make views` copies the small text views to the committed spice/
 # and lef/, and signoff's [[rebuilt]] check compares the committed ones with a fresh build.
@@ -29,7 +32,7 @@ SPICE := $(CELLS:%=build/views/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef)
 
-.PHONY: all venv venv-python test cells views signoff lib block-ned clean
+.PHONY: all venv venv-python test cells extract views signoff study lib block-ned clean
 
 all: venv cells views
 
@@ -51,10 +54,15 @@ $(VENV_STAMP): pyproject.toml
 	touch $@
 
 # pytest exits 5 when it collected no test: a run that ran no test is no pass.
-test: $(VENV_STAMP)
+# The bench tests simulate signoff extract's netlists, so the tests build and extract the cells first.
+test: $(VENV_STAMP) extract
 	$(PY) -m pytest -q tests || { rc=$$?; [ $$rc -ne 5 ] || echo "make test: pytest ran no test" >&2; exit $$rc; }
 
 cells: $(SPICE) $(GDS) $(LEF)
+
+# the netlists that signoff simulates, for benches run outside it
+extract: cells
+	signoff extract signoff/uf_r1.toml $(CELLS) $(KIT_REFERENCES)
 
 # Every view depends on the venv too: the pinned Hdl21 and KLayout versions shape what is written.
 build/views/spice/%.spice: cells/%.py $(GENERATORS) $(VENV_STAMP)
@@ -80,6 +88,10 @@ views: cells
 
 signoff: cells
 	signoff run signoff/uf_r1.toml
+
+# the study's table, from the balance benches of the last signoff run
+study: $(VENV_STAMP)
+	$(PY) -m uf.study
 
 lib:
 	@echo "make lib: not built yet; characterisation and Liberty are step 7 of the plan's order of work" >&2
