@@ -3,7 +3,7 @@ Design review
 
 This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
 review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
-changes after the first cell. Each row gives the failing case, its severity, the fix or the reason
+changes after the first cell. F1 is a finding of the project's own runs. Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
@@ -86,16 +86,16 @@ signoff/pending).
      - A de Bruijn history part runs every ordered change once. The floor comes from repeats 2 to 4
        of a value, and a history figure is printed beside it.
      - tests/test_sequence.py (every ordered change once); noise_floor_pct and history_pct cases in
-       tests/test_metrics.py; the balance bench
-     - partly answered: sequence and figures built; the bench is step 3
+       tests/test_metrics.py; tests/test_bench.py (deck order); bal_uf_dp2lp_or2_1 in signoff
+     - answered
    * - DR9
      - The register evaluates before any CLK fall has loaded S: a one-rail violation at every
        corner.
      - wrong figure
      - Every bench opens with a precharge half-cycle (a CLK fall after D is set), left out of every
        figure.
-     - the balance bench; the register's bench
-     - open: steps 3 and 6
+     - tests/test_bench.py (inputs at 0 through the opening half-cycle); the register's bench
+     - partly answered: the bench opens with the half-cycle; the register's CLK fall is step 6
    * - DR10
      - uf_sabl_maj3_1 with A=B=1 and C at 00 gives Q=1 in ngspice and 0 in a blanket Verilog rule.
        A legal key of (A ^ A_N) & (B ^ B_N) never simulates a pair at 00.
@@ -120,17 +120,18 @@ signoff/pending).
      - wrong figure
      - E_in per cycle from the drivers' supplies. The bounded NED and NSD are the larger of the
        figure on E and on E + E_in, each over the cell's own E.
-     - metrics case (flat 40 fJ, drivers 1.44 fJ apart, ned_pct 3.6); the balance bench
-     - partly answered: figures built; the bench that saves the drivers' supplies is step 3
-       (rv2:input_charge)
+     - metrics case (flat 40 fJ, drivers 1.44 fJ apart, ned_pct 3.6); tests/test_bench.py (a supply
+       for each driver); bal_uf_dp2lp_or2_1 prints ned_own_pct and ned_in_pct
+     - answered
    * - C2
      - In s = p^c, c arrives one XOR before p. The case's delays of 60 and 75 ps are a 22 % spread
        that a bench with every pair at once never shows.
      - wrong figure
      - The hold part gives each value one cycle with each pair leading the others by 60 ps, in
        evaluation and in precharge. The figures name the cycle that gave the worst.
-     - tests/test_sequence.py (hold part); the balance bench
-     - partly answered: the sequence and the labels built; the bench is step 3 (rv2:arrival_order)
+     - tests/test_sequence.py (hold part); tests/test_bench.py (the lagging pair's edges 60 ps
+       later); bal_uf_dp2lp_or2_1, whose worst E is a B-leading cycle
+     - answered
    * - C3
      - With only the slowest arcs, OpenSTA sees +20 ps of hold slack where the fast side state
        gives -10 ps (the case's figures).
@@ -145,8 +146,8 @@ signoff/pending).
      - wrong figure
      - precharge_spread_pct, from the first input rail (or CLK) to fall, at most 10 % for the
        improved cells and a stretch row for the others. The rows are in the locked specification.
-     - metrics cases just inside and past 10 %; the bal\_ benches behind the precharge_spread rows
-     - partly answered: figure built; the benches are steps 3 to 6 (rv2:precharge_spread)
+     - metrics cases just inside and past 10 %; bal_uf_dp2lp_or2_1 (stretch row)
+     - partly answered: the binding rows of the improved cells come with them (steps 4 and 5)
    * - R1
      - A 90-minute CI on 2 cores passed a 100-minute budget line and breaks the 60-minute
        requirement.
@@ -168,8 +169,8 @@ signoff/pending).
        side on two cores took 101 to 104 s against 4.2 to 5.6 s with one thread.
      - budget
      - Each run folder's .spiceinit is the kit's plus ``set num_threads=1``.
-     - test that a bench run's CPU time is within 1.2 times its wall time
-     - open: step 3
+     - tests/test_bench.py: a bench run's CPU time is within 1.2 times its wall time
+     - answered
    * - R4
      - About 400 points a corner at 0.40 s, the register's searches and a serial fault tail come to
        about 95 CPU-minutes, 53 to 55 minutes on 2 cores.
@@ -198,5 +199,16 @@ signoff/pending).
        cell fails.
      - wrong figure
      - The bench saves the cell's inner nets by their extracted names beside the supplies and pins.
-     - vmax_inner_v and vmin_inner_v cases in tests/test_metrics.py; the bench's deck test
-     - partly answered: the figures read inner nodes by name; the bench that saves them is step 3
+     - vmax_inner_v and vmin_inner_v cases in tests/test_metrics.py; tests/test_bench.py (the save
+       line holds every inner net of the extracted netlist)
+     - answered
+   * - F1
+     - The plan's 5 ps step limit was measured on E alone. On the balance bench of uf_dp2lp_or2_1
+       at typ_1p20V_25C, NCD moves 0.134 points from 5 ps to 2.5 ps, and only 1.25 ps moves it by
+       less than 0.02 points against half of it.
+     - budget, wrong figure
+     - STEP_S is 1.25 ps, about 3.6 times the run time of 5 ps. The release-2 cost estimate must
+       use it.
+     - python -m uf.bench uf_dp2lp_or2_1 --halve (doc/bench.md); tests/test_bench.py runs STEP_S
+       against half of it
+     - answered for milestone 1; the release-2 measurement takes it up

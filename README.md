@@ -9,7 +9,7 @@ On a fresh machine you run two commands from the project's root:
     make         # the venv, then every view built so far
     make test    # the unit tests (pytest); a run that collects no test fails
 
-Other targets: `make cells` (schematics, GDS and LEF under build/), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make clean`. `make lib` and `make block-ned` are not built yet and say so. CI runs `bash .ci/run`, which installs what is missing, runs `make test`, builds the cells, runs signoff, prints signoff/pending and ends with signoff's verdict line.
+Other targets: `make cells` (schematics, GDS and LEF under build/), `make extract` (signoff extract's netlists of the cells and the kit references, for benches run outside signoff), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make study` (the study's figure table from the last signoff run), `make clean`. `make test` builds and extracts the cells first, because the bench tests simulate the extracted netlists; it takes about five minutes, most of it one bench run at half the step limit. `make lib` and `make block-ned` are not built yet and say so. CI runs `bash .ci/run`, which installs what is missing, runs `make test`, builds the cells, runs signoff (with the balance benches of the published OR and the kit references at three corners), prints the study table and signoff/pending, and ends with signoff's verdict line.
 
 ## Tools
 
@@ -50,6 +50,8 @@ Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place w
 | doc/stick.md | the stick file format |
 | doc/topology.md | the published DP2L OR, device by device, derived from the DP2L study's text |
 | doc/metrics.md | the balance figures (NED, NSD, NCD, delays, skews, spreads, rail invariants), their units and definitions, and `python -m uf.metrics` |
+| doc/bench.md | the balance bench: testbench, how to run it, the step limit and its study |
+| doc/study.md | the study's figures per cell and corner, beside the documents' own |
 | doc/design_review.rst | the review findings, each with its severity, fix, covering test or run, and state |
 
 ## Milestone 1
