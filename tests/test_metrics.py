@@ -139,16 +139,23 @@ def supply_report(case):
                                  source=str(CASES / case["file"]))
 
 
-@pytest.mark.parametrize("case", SUPPLY, ids=ids(SUPPLY))
-def test_supply_case(case):
+def check_case(case, measure, *checks):
+    """A refused case must name its error; a measured one must meet every check."""
     if "error" in case:
         with pytest.raises(metrics.MetricsError) as err:
-            supply_report(case)
+            measure(case)
         check_error(case, err.value)
         return
-    report = supply_report(case)
-    wrong = compare(case, report) + check_where(case, report) + check_limit(case, report)
+    report = measure(case)
+    for line in report.lines():
+        print(f"case {case['name']}: {line}")
+    wrong = compare(case, report) + [w for check in checks for w in check(case, report)]
     assert not wrong, f"case {case['name']}:\n" + "\n".join(wrong)
+
+
+@pytest.mark.parametrize("case", SUPPLY, ids=ids(SUPPLY))
+def test_supply_case(case):
+    check_case(case, supply_report, check_where, check_limit)
 
 
 # command line
@@ -182,24 +189,18 @@ def test_command_line(case):
 
 # balance figures
 
-def balance_report(case):
+def run_report(case):
+    """balance_report for a dual-rail case, single_rail_report for a single-rail one."""
     cell = cell_of(case)
     table = metrics.read_table(CASES / case["file"])
     run = metrics.run_from_table(table, cell, case["vdd"], drivers=case["drivers"] or None)
-    return metrics.balance_report(run, cell, cycles_of(case), case["rails"],
-                                  period=case["cycle"], opening=case["opening"])
+    measure = metrics.single_rail_report if case["kind"] == "single" else metrics.balance_report
+    return measure(run, cell, cycles_of(case), case["rails"], period=case["cycle"], opening=case["opening"])
 
 
 @pytest.mark.parametrize("case", BALANCE, ids=ids(BALANCE))
 def test_balance_case(case):
-    if "error" in case:
-        with pytest.raises(metrics.MetricsError) as err:
-            balance_report(case)
-        check_error(case, err.value)
-        return
-    report = balance_report(case)
-    wrong = compare(case, report) + check_where(case, report) + check_limit(case, report)
-    assert not wrong, f"case {case['name']}:\n" + "\n".join(wrong)
+    check_case(case, run_report, check_where, check_limit)
 
 
 @pytest.mark.parametrize("case", BALANCE + SINGLE, ids=ids(BALANCE + SINGLE))
@@ -213,31 +214,14 @@ def test_expected_rails(case):
 
 # single-rail figures
 
-def single_report(case):
-    cell = cell_of(case)
-    table = metrics.read_table(CASES / case["file"])
-    run = metrics.run_from_table(table, cell, case["vdd"], drivers=case["drivers"] or None)
-    return metrics.single_rail_report(run, cell, cycles_of(case), case["rails"],
-                                      period=case["cycle"], opening=case["opening"])
-
-
 @pytest.mark.parametrize("case", SINGLE, ids=ids(SINGLE))
 def test_single_rail_case(case):
-    if "error" in case:
-        with pytest.raises(metrics.MetricsError) as err:
-            single_report(case)
-        check_error(case, err.value)
-        return
-    report = single_report(case)
-    for line in report.lines():
-        print(f"case {case['name']}: {line}")
-    wrong = compare(case, report) + check_where(case, report) + check_unmeasured(case, report)
-    assert not wrong, f"case {case['name']}:\n" + "\n".join(wrong)
+    check_case(case, run_report, check_where, check_unmeasured)
 
 
 @pytest.mark.parametrize("case", SINGLE_MEASURED, ids=ids(SINGLE_MEASURED))
 def test_single_rail_has_no_precharge_figures(case):
-    names = [figure.name for figure in single_report(case).figures]
+    names = [figure.name for figure in run_report(case).figures]
     dual = [name for name in names
             if name.startswith(("precharge", "skew")) or name.endswith("_violations")]
     print(f"case {case['name']}: figures {names}")

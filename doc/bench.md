@@ -53,4 +53,12 @@ tests/test_bench.py runs the bench at STEP_S and at half of it on every `make te
 
 ## Cost
 
-One run of uf_dp2lp_or2_1 (41 cycles) at 1.25 ps took 93 s of one CPU at typ_1p20V_25C, against 26 s at 5 ps; a run of sg13g2_xor2_1 took about a third as long. These are single runs on this machine while other work ran beside them. signoff runs the corners of each bench side by side.
+ngspice's time for one bench run at the 1.25 ps step, from the command logs of the signoff stage of `.ci/run` at commit dbf9444 on this machine (signoff ran the runs side by side on six cores):
+
+| cell | cycles | typ_1p20V_25C (s) | slow_1p08V_125C (s) | fast_1p32V_m40C (s) |
+|---|---|---|---|---|
+| uf_dp2lp_or2_1 | 41 | 102.4 | 107.5 | 97.3 |
+| sg13g2_xor2_1 | 41 | 35.8 | 40.5 | 37.3 |
+| sg13g2_xnor2_1 | 41 | 38.5 | 37.3 | 36.6 |
+
+CPU time was within 1 % of wall time in every run.

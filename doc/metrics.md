@@ -27,6 +27,7 @@ E of a cycle is the supply voltage times the charge drawn from the cell's own VD
 | nsd_pct | % | the larger of nsd_own_pct and nsd_in_pct |
 | ncd_pct | % | (Cmax - Cmin) / Cmax |
 | e_mean_fj | fJ | mean E |
+| e_min_fj, e_max_fj | fJ | least and greatest E, with the cycle |
 | ned_own_pct | % | (Emax - Emin) / Emax |
 | ned_in_pct | % | (max(E + E_in) - min(E + E_in)) / max(E) |
 | nsd_own_pct | % | standard deviation of E over mean E |
@@ -55,13 +56,24 @@ The evaluation delay runs from the 50 % rise of the last input rail to rise (or 
 
 The rail that must rise in a cycle comes from the functions in the cell file, evaluated on the cycle's value, never from the waveform.
 
+## Single-rail references
+
+The kit's CMOS cells (sg13g2_xor2_1, sg13g2_xnor2_1) are measured with the same energy figures, noise floor, history figure and inner node range. Their inputs hold their value, so they have no precharge figures, skews or rail invariants. In their place:
+
+| figure | unit | definition |
+|---|---|---|
+| logic_errors | cycles | cycles whose output is not above 0.9 VDD (function 1) or below 0.1 VDD (function 0) at the end of evaluation |
+| delay_mean_ps, delay_spread_ps, delay_spread_pct | ps, ps, % | over the cycles whose output changes, from the 50 % crossing of the last input to change to the output's 50 % crossing |
+
+A held CMOS cell can return charge to its VDD over a whole cycle, when PMOS gates rise and no node charges from the supply, so its E may come out below zero. NED then exceeds 100 %. Values whose repeats (or history cycles) all draw nothing, at most 1e-4 of the largest E, are left out of the noise floor and the history figure, because a relative spread of such cycles measures only the simulator's noise.
+
 ## Refused input
 
 A figure that cannot be measured is not printed as a number. Its line reads `name: not measured:` with the reason, for example a missing 50 % crossing, so that signoff fails its row. A run is refused with an error naming the file and line or the cycle when:
 
 - the file is missing, empty or not text, a row holds a non-number or a different number of columns, or time runs backwards;
 - a cycle holds fewer than two samples, or the run ends before its last cycle;
-- the largest E is not positive, or any cycle's E or E_in is negative (a sign or window error).
+- the largest E is not positive, or, for a dual-rail cell, any cycle's E or E_in lies more than 1e-4 of the largest E below zero (a sign or window error). A precharged cell recharges a rail every cycle, so a cycle that returns charge means the current's sign or the cycle windows are wrong.
 
 ## Command line
 

@@ -201,7 +201,7 @@ A device carries when its charge exceeds twice that floor, 1.114 fC. The factor 
 
 ### Results
 
-Run: `.venv/bin/python -m pytest -s tests/test_topology.py` at commit COMMIT, 6 passed. Charges are in fC over the evaluation window. In the text column, "on" marks a device that section 3 names conducting and "off" one it names off.
+Run: `.venv/bin/python -m pytest -s tests/test_topology.py` at commit dbf9444, 6 passed. Charges are in fC over the evaluation window. In the text column, "on" marks a device that section 3 names conducting and "off" one it names off.
 
 a=b=1 (A=1, A_N=0, B=1, B_N=0):
 
