@@ -194,8 +194,13 @@ def deck(dut_, cycles, vdd, header, netlist, inner, step=STEP_S):
     return "\n".join(lines)
 
 
+def corners():
+    """The specification's corners."""
+    return tomllib.loads(LIMITS.read_text())["corner"]
+
+
 def corner(name):
-    for row in tomllib.loads(LIMITS.read_text())["corner"]:
+    for row in corners():
         if row["name"] == name:
             return row
     raise BenchError(f"no corner {name} in {LIMITS}")
@@ -232,11 +237,11 @@ def simulate(folder, text):
     wall = time.monotonic() - wall
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I)]
+    output = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
     if result.returncode != 0 or errors or not (folder / "waves.txt").is_file():
-        tail = "\n".join((errors or (result.stdout + result.stderr).splitlines())[-8:])
+        tail = "\n".join((errors or output.splitlines())[-8:])
         raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
     return wall, cpu
 

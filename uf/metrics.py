@@ -221,7 +221,6 @@ def spread(values, reference=None):
 class Figure:
     name: str
     value: float | None
-    unit: str = ""
     where: str = ""
     fmt: str = "{:.4f}"
 
@@ -447,7 +446,7 @@ def _delays(run, cell, windows_, expected, evaluation):
             refs = [crossing(run.time, run.v[cell.clock], mid, t0, t1, evaluation)]
             ref_names = [cell.clock]
         else:
-            ref_names = [true if _input_bit(w, true, cell) else complement for true, complement in cell.pairs]
+            ref_names = [true if bit else complement for (true, complement), bit in zip(cell.pairs, w.value)]
             refs = [crossing(run.time, run.v[name], mid, t0, t1, evaluation) for name in ref_names]
         row = []
         for pair in cell.outputs:
@@ -467,17 +466,22 @@ def _delays(run, cell, windows_, expected, evaluation):
     return out
 
 
-def _input_bit(window, rail, cell):
-    names = [true for true, _ in cell.pairs]
-    return window.value[names.index(rail)]
-
-
 def _named_rail(pair, want, window):
     named = [rail for rail in pair if want[rail]]
     if len(named) != 1:
         raise MetricsError(f"{window.label}: the functions name {len(named)} rails of {'/'.join(pair)}; "
                            "a legal evaluated value names exactly one")
     return named[0]
+
+
+def _delay_spread(report, names, delays, labels):
+    """Mean, spread in ps and spread as a share of the mean, naming the max and min cycles."""
+    mean = float(np.mean(delays))
+    width = float(np.max(delays) - np.min(delays))
+    report.add(names[0], 1e12 * mean)
+    report.add(names[1], 1e12 * width)
+    report.add(names[2], 100 * width / mean,
+               f"max in {labels[int(np.argmax(delays))]}, min in {labels[int(np.argmin(delays))]}")
 
 
 def delay_figures(report, run, cell, windows_, expected, evaluation):
@@ -493,12 +497,7 @@ def delay_figures(report, run, cell, windows_, expected, evaluation):
     delays = np.array([d for row in rows for d, _, _ in row])
     labels = [w.label for w, row in zip(windows_, rows) for _ in row]
     report.per_cycle[f"{kind}_s"] = delays
-    mean = float(np.mean(delays))
-    width = float(np.max(delays) - np.min(delays))
-    where = f"max in {labels[int(np.argmax(delays))]}, min in {labels[int(np.argmin(delays))]}"
-    report.add(names[0], 1e12 * mean)
-    report.add(names[1], 1e12 * width)
-    report.add(names[2], 100 * width / mean, where)
+    _delay_spread(report, names, delays, labels)
 
     # skew per output pair, the largest magnitude
     skew = None
@@ -675,13 +674,8 @@ def single_rail_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPEN
         for name in ("delay_mean_ps", "delay_spread_ps", "delay_spread_pct"):
             report.add(name, None, why)
     else:
-        delays = np.array(delays)
-        report.per_cycle["delay_s"] = delays
-        width = float(np.max(delays) - np.min(delays))
-        report.add("delay_mean_ps", 1e12 * float(np.mean(delays)))
-        report.add("delay_spread_ps", 1e12 * width)
-        report.add("delay_spread_pct", 100 * width / float(np.mean(delays)),
-                   f"max in {labels[int(np.argmax(delays))]}, min in {labels[int(np.argmin(delays))]}")
+        report.per_cycle["delay_s"] = np.array(delays)
+        _delay_spread(report, ("delay_mean_ps", "delay_spread_ps", "delay_spread_pct"), np.array(delays), labels)
     inner_figures(report, run, cell, spans)
     floor_figures(report, cycles, e, names)
     return report

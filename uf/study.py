@@ -7,10 +7,10 @@ import tomllib
 from pathlib import Path
 
 from tech.rules import kit_file
+from uf import bench
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "uf_r1" / "spec"
-LIMITS = ROOT / "signoff" / "uf_r1.limits.toml"
 FIXTURE = ROOT / "tests" / "fixtures" / "reference_figures.toml"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 BEGIN = "<!-- figures: begin -->"
@@ -41,10 +41,6 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 class StudyError(RuntimeError):
     """A run whose figures cannot be read."""
-
-
-def corners():
-    return [row["name"] for row in tomllib.loads(LIMITS.read_text())["corner"]]
 
 
 def figures(log):
@@ -81,7 +77,7 @@ def cell_table(runs=RUNS):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for cell in CELLS:
         area = area_um2(cell)
-        for corner in corners():
+        for corner in [row["name"] for row in bench.corners()]:
             found = figures(runs / f"bal_{cell}" / corner / "command.log")
             row = [cell, corner, f"{area:.2f}"]
             for _, key, fmt in COLUMNS:

@@ -720,20 +720,19 @@ def balance_cases():
             delay=[50.0, -30.0, 49.0, 51.0, 50.5, 50.2])))
 
     # straddle the delay and precharge spread limits
-    for side, base, top in (("over", [50.0, 0.0, 50.4, 50.8, 49.6, 50.2], 1),
-                            ("inside", [49.6, 50.1, 50.3, 50.2, 50.0, 0.0], 5)):
-        delays = solve_spread(base, target("delay_spread", side) / 100, top)
-        cases.append(balance_case(
-            f"bal_delay_spread_{side}", f"Evaluation delay spread {side} its limit, the longest "
-            f"delay in cycle {top + 1}.", OR2, standard(delay=delays),
-            limit={"spec": "delay_spread", "figure": "delay_spread_pct", "side": side}))
-    for side, base, top in (("over", [40.2, 39.6, 40.0, 40.3, 40.1, 0.0], 5),
-                            ("inside", [0.0, 40.2, 40.1, 39.6, 40.0, 40.3], 0)):
-        falls = solve_spread(base, target("precharge_spread", side) / 100, top)
-        cases.append(balance_case(
-            f"bal_precharge_spread_{side}", f"Precharge delay spread {side} its limit, the longest "
-            f"fall delay in cycle {top + 1}.", OR2, standard(fall=falls),
-            limit={"spec": "precharge_spread", "figure": "precharge_spread_pct", "side": side}))
+    straddles = [
+        ("delay_spread", "delay", "Evaluation delay spread", "delay",
+         (("over", [50.0, 0.0, 50.4, 50.8, 49.6, 50.2], 1), ("inside", [49.6, 50.1, 50.3, 50.2, 50.0, 0.0], 5))),
+        ("precharge_spread", "fall", "Precharge delay spread", "fall delay",
+         (("over", [40.2, 39.6, 40.0, 40.3, 40.1, 0.0], 5), ("inside", [0.0, 40.2, 40.1, 39.6, 40.0, 40.3], 0))),
+    ]
+    for spec, field, title, what, sides in straddles:
+        for side, base, top in sides:
+            values = solve_spread(base, target(spec, side) / 100, top)
+            cases.append(balance_case(
+                f"bal_{spec}_{side}", f"{title} {side} its limit, the longest {what} in cycle {top + 1}.",
+                OR2, standard(**{field: values}),
+                limit={"spec": spec, "figure": f"{spec}_pct", "side": side}))
 
     # slow each rail in turn
     on_q = [OR2.rails(value)["Q"] == 1 for _, value, _, _ in STANDARD]
