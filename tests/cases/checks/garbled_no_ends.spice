@@ -1,0 +1,5 @@
+* the subckt is cut off before .ends
+.subckt hand A A_N Q Q_N VDD VSS
+Cq Q VSS 1.0f
+Cn Q_N VSS 1.0f
+Cx X VSS 2.0f
