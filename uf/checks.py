@@ -541,6 +541,8 @@ class Term:
 def static_terms(subckt, net, process, corner_text=None, parameter_text=None):
     """Zero-bias sum of one net: wiring, junctions, gate edges and gates, term by term."""
     net = net.lower()
+    if net not in subckt.nets():
+        raise CheckError(f"net {net} is missing from the extracted netlist")
     terms = []
     corner_names = corner_parameters(process, corner_text)
     parameter_text = parameter_text if parameter_text is not None else kit_file(PARAMETER_LIB).read_text()
@@ -633,6 +635,7 @@ def run(name, folder, vdd, header, netlist):
 def static_lines(name, net, process, folder, vdd, header, netlist):
     """The static sum of one net beside ngspice's C at 0 V and at VDD."""
     spec_ = spec(name)
+    print(f"checks: {name}: static sum of {net} at process {process}; ngspice {settings()}", flush=True)
     subckt = read_subckt(Path(netlist).read_text(), name, str(netlist))
     terms = static_terms(subckt, net, process)
     total = sum(t.farads for t in terms)
