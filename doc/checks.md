@@ -1,0 +1,110 @@
+# Layout bench
+
+The layout bench measures two properties of a cell on the netlist that `signoff extract` writes: how closely the capacitances of each complementary pair of nets match (cap_ratio), and how many transistor sizes the cell uses (pmos_sizes, nmos_sizes). uf/checks.py computes both. signoff runs it as the bench `layout_<cell>` once at each corner of the specification, and the rows `<cell>.cap_ratio`, `<cell>.pmos_sizes` and `<cell>.nmos_sizes` read its figures.
+
+## Capacitance ratio
+
+C of a net is its total small-signal capacitance in the extracted netlist, measured by ngspice. The pairs are (Q, Q_N) and every pair in the cell file's INNER_PAIRS. The deck holds the extracted subckt's transistors and capacitors at its top level twice, so that inner nets can be driven:
+
+| copy | net names | driven by |
+|---|---|---|
+| free copy | free_<net> | the supplies, and every input at its precharge value |
+| held copy | the extracted names | the supplies, and one ideal source on every other net (Vhold_<net>) |
+
+The input value is the first one, counting up from all zeros, that meets the cell file's PRECHARGE condition, so every input rail is at 0 V for the DP2L cells. An `.op` of the free copy gives the precharge level of every net, and each hold source is set to its net's level. Then each net of each pair is moved in turn to 0 V and to VDD, its source is given an AC magnitude of 1 V, and one AC point gives C = -Im(i(Vhold_<net>)) / (2 pi f). Every other net stays at its precharge level and is an AC ground, so coupling to it counts whole. The two copies share only the ideal supplies, so the free copy does not load the held one.
+
+Both nets of a pair are measured at the same level. cap_ratio is the largest max(C)/min(C) over the pairs and the two levels. Extracted inner nets are lower case (x, y1_n) where the cell file writes X and Y1_N, so names are matched without regard to case.
+
+Every run prints its ngspice settings first:
+
+| setting | value | note |
+|---|---|---|
+| frequency | 1 MHz, one point | every printed C and ratio of the published OR came out the same at 10 kHz and at 100 MHz |
+| reltol, abstol, vntol | 1e-6, 1e-15 A, 1e-9 V | for the operating points |
+| gmin | 1e-12 S | ngspice's default |
+| rshunt | 1e12 ohm | gives a net without a DC path a level of 0 V; it adds only a conductance, which C does not include |
+
+The whole measurement is one ngspice session (one `.op` and 16 AC points for a cell with Q/Q_N and three inner pairs) in the run folder, whose .spiceinit is the kit's plus `set num_threads=1`. It takes under a second of CPU time.
+
+The run prints a message and exits 1 when a net of a pair is missing from the extracted subckt, when a C is not positive, when a netlist line cannot be read (anything other than a kit core MOS instance, a capacitor or a resistor, a value that is not a number, a subckt without .ends), or when ngspice fails or does not print every level and every C.
+
+## Size classes
+
+pmos_sizes and nmos_sizes count the distinct (W, L, fingers) among the PMOS and among the NMOS of the schematic (the Hdl21 module of cells/<cell>.py) and the extracted netlist together. W and L are compared in whole nanometres, so w=0.5u, w=500n and w=5e-07 are one size, and a size off the 1 nm grid fails. Fingers are the extracted `ng` (1 where it is absent). Each side's own count is printed too, so you can see which side added a class. A device with `m` other than 1 fails, because the cells use fingers.
+
+## Running it
+
+signoff runs the bench from its entry in signoff/uf_r1.toml:
+
+    [[bench]]
+    name = "layout_uf_dp2lp_or2_1"
+    cell = "uf_dp2lp_or2_1"
+    command = ".venv/bin/python -m uf.checks uf_dp2lp_or2_1"
+
+    signoff sim signoff/uf_r1.toml layout_uf_dp2lp_or2_1 --corner typ_1p20V_25C
+
+You can also run it on the netlists of `make extract`, at one corner, into build/checks/<cell>/<corner>/:
+
+    make extract
+    .venv/bin/python -m uf.checks uf_dp2lp_or2_1 --corner typ_1p20V_25C
+
+The run folder holds the deck (checks.cir), the .spiceinit, the levels and capacitances that ngspice printed (levels.txt, caps.txt) and ngspice's log. The bench prints:
+
+| figure | meaning |
+|---|---|
+| cap_ratio | the worst ratio; the line below it names the pair and the level |
+| ratio_<net>_<level> | the ratio of each pair at 0v and at vdd, named by its true net |
+| c_<net>_<level>_ff | C of each net of a pair, in fF |
+| pmos_sizes, nmos_sizes | size classes of the schematic and the extracted netlist together |
+| pmos_sizes_schematic, pmos_sizes_extracted (and nmos) | each side's own count |
+
+An indented line lists every net's precharge level, and one for each kind lists its size classes.
+
+## Static sum
+
+The option `--static NET` prints a second computation of one net's C beside ngspice's figures at 0 V and VDD. It is a zero-bias sum over the netlist, with the kit's PSP parameters read at run time from cornerMOSlv.lib (the corner's multipliers) and sg13g2_moslv_parm.lib:
+
+| term | for each | value |
+|---|---|---|
+| wiring | extracted capacitor on the net | its value, coupling counted whole |
+| junction | source or drain on the net | CJORBOT x AS + CJORSTI x (PS - WE), PSP's split of AS and PS at swjuncap = 3 |
+| gate edge | source or drain on the net | CJORGAT x WE + CGOV + CFR, with CGOV = eps0 EPSROXO WEcv LOV / TOXOVO and CFR = CFRW Wcv / 1 um |
+| gate | gate on the net | eps0 EPSROXO WEcv LEcv / TOXO, plus the overlaps and fringes to source and drain |
+
+WE, WEcv, LEcv and Wcv are PSP's effective dimensions. An overlap between two terminals on the same net adds nothing. The junctions are taken at zero bias and at the model's reference temperature, the overlaps and the gate oxide at their full values. The sum therefore fits a source or drain net whose junctions sit near zero bias and whose transistors are off, and it overestimates a gate net. On an off NMOS drain at 0 V (tests/cases/checks/mos_pair.spice, typ_1p20V_25C) it gives 0.7907 fF against ngspice's 0.7806 fF, 1.3 % high.
+
+On the published OR at typ_1p20V_25C (the run named under Results):
+
+| net | static sum (fF) | ngspice at 0 V (fF) | ngspice at VDD (fF) | sum against 0 V | sum against VDD |
+|---|---|---|---|---|---|
+| Q | 1.352 | 1.312 | 1.268 | +3.1 % | +6.6 % |
+| Y1 | 3.356 | 3.225 | 3.067 | +4.0 % | +9.4 % |
+| X | 4.065 | 3.517 | 3.587 | +15.6 % | +13.3 % |
+| m1 | 0.855 | 0.705 | 0.959 | +21.2 % | -10.8 % |
+
+tests/test_checks.py holds the sum within 10 % of ngspice on Q at both levels, and on the off drain. X carries the gates of the output inverter, whose oxide the sum counts whole. m1 sits between two precharge PMOS that conduct in precharge: at VDD their channels add to the net, and at 0 V their junctions are reverse-biased by VDD, so no zero-bias sum comes within 10 % of either figure there.
+
+## Results
+
+Development figures of the published OR, from `.venv/bin/python -m uf.checks uf_dp2lp_or2_1 --corner <corner>` at commit 3055848, on the netlist that `make extract` wrote from the layout of commit 9330eb0 (SHA-256 bbed5b26580a0e841826f3ef02b9e5e4a64de3c7b7c0dee76815549c9bda9667). That layout is being redrawn, so the figures of the new layout replace these.
+
+| corner | cap_ratio | worst | ratio Q | ratio X | ratio Y1 | ratio Y2 | pmos_sizes | nmos_sizes |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.100999 | X/X_N at 0 V | 1.002010 | 1.100999 | 1.009407 | 1.008246 | 1 | 1 |
+| slow_1p08V_125C | 1.099228 | X/X_N at 0 V | 1.001913 | 1.099228 | 1.009037 | 1.008006 | 1 | 1 |
+| fast_1p32V_m40C | 1.101760 | X/X_N at 0 V | 1.002072 | 1.101760 | 1.009704 | 1.008435 | 1 | 1 |
+
+Each pair's ratio is the worse of its two levels. C of each net in fF, at 0 V and at VDD:
+
+| net | typical 0 V | typical VDD | slow 0 V | slow VDD | fast 0 V | fast VDD |
+|---|---|---|---|---|---|---|
+| Q | 1.31225 | 1.26848 | 1.39001 | 1.33322 | 1.26003 | 1.23046 |
+| Q_N | 1.31480 | 1.27103 | 1.39256 | 1.33577 | 1.26258 | 1.23301 |
+| X | 3.51726 | 3.58677 | 3.58005 | 3.63780 | 3.49096 | 3.55939 |
+| X_N | 3.87250 | 3.94201 | 3.93529 | 3.99304 | 3.84620 | 3.91463 |
+| Y1 | 3.22544 | 3.06684 | 3.37460 | 3.19098 | 3.13318 | 2.97369 |
+| Y1_N | 3.19686 | 3.03826 | 3.34602 | 3.16240 | 3.10460 | 2.94511 |
+| Y2 | 4.30851 | 4.14991 | 4.45767 | 4.27405 | 4.21625 | 4.05676 |
+| Y2_N | 4.34273 | 4.18413 | 4.49189 | 4.30827 | 4.25047 | 4.09098 |
+
+This layout misses the 1.05 bound on X/X_N at every corner. The extracted wiring of X_N is 1.52 fF against 1.16 fF for X, mostly because B couples 0.54 fF to X_N (Cw28) where B_N couples 0.20 fF to X (Cw36). The transistors on the two nets match.
