@@ -90,6 +90,17 @@ def check_where(case, report):
     return wrong
 
 
+def check_condition(case, report):
+    """A bounded figure's where-line opens with the arrival condition that gave it."""
+    wrong = []
+    for figure, condition in case.get("condition", {}).items():
+        text = report.where(figure)
+        print(f"case {case['name']}: {figure} from {text.split(':')[0]!r}, expected {condition!r}")
+        if not text.startswith(f"{condition}: "):
+            wrong.append(f"{figure}: where-text {text!r} does not open with {condition!r}")
+    return wrong
+
+
 def check_unmeasured(case, report):
     wrong = []
     for figure, reason in case.get("unmeasured", {}).items():
@@ -155,7 +166,7 @@ def check_case(case, measure, *checks):
 
 @pytest.mark.parametrize("case", SUPPLY, ids=ids(SUPPLY))
 def test_supply_case(case):
-    check_case(case, supply_report, check_where, check_limit)
+    check_case(case, supply_report, check_where, check_unmeasured, check_limit)
 
 
 # command line
@@ -179,8 +190,13 @@ def test_command_line(case):
         assert done.stderr.startswith("uf.metrics: "), done.stderr
         check_error(case, done.stderr)
         return
-    assert done.returncode == 0, done.stderr
     printed = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE))
+    refused = dict(re.findall(r"^(\w+): not measured: (.*)$", done.stdout, re.MULTILINE))
+    for figure, reason in case.get("unmeasured", {}).items():
+        print(f"case {case['name']}: {figure} refused with {refused.get(figure)!r}, expected {reason!r}")
+        assert reason in refused.get(figure, ""), figure
+    # a figure that is not measured is a failed run
+    assert done.returncode == (1 if case.get("unmeasured") else 0), done.stdout + done.stderr
     for figure, want in case["expected"].items():
         print(f"case {case['name']}: {figure} printed {printed.get(figure)} expected {want:.4f}")
         # printed with four decimals
@@ -200,7 +216,7 @@ def run_report(case):
 
 @pytest.mark.parametrize("case", BALANCE, ids=ids(BALANCE))
 def test_balance_case(case):
-    check_case(case, run_report, check_where, check_limit)
+    check_case(case, run_report, check_where, check_condition, check_unmeasured, check_limit)
 
 
 @pytest.mark.parametrize("case", BALANCE + SINGLE, ids=ids(BALANCE + SINGLE))
@@ -216,7 +232,7 @@ def test_expected_rails(case):
 
 @pytest.mark.parametrize("case", SINGLE, ids=ids(SINGLE))
 def test_single_rail_case(case):
-    check_case(case, run_report, check_where, check_unmeasured)
+    check_case(case, run_report, check_where, check_condition, check_unmeasured)
 
 
 @pytest.mark.parametrize("case", SINGLE_MEASURED, ids=ids(SINGLE_MEASURED))

@@ -271,8 +271,28 @@ def _argmin_label(values, cycles):
     return cycles[int(np.argmin(values))].label
 
 
-def energy_figures(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=None, negative_ok=False):
-    """NED, NSD, NCD and mean E; with driver currents, the input-charge figures too.
+class Undecided(Exception):
+    """A set of cycles that cannot give a figure; the message says why."""
+
+
+def _plural(count, word):
+    return f"{count} {word}" + ("" if count == 1 else "s")
+
+
+@dataclass
+class Energies:
+    e: np.ndarray
+    c: np.ndarray
+    e_in: np.ndarray | None
+
+    @property
+    def nothing(self):
+        """A cycle at or below this E draws nothing."""
+        return NEGATIVE_SHARE * float(np.max(self.e))
+
+
+def measure_energies(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=None, negative_ok=False):
+    """E, C and E_in of every cycle.
 
     A single-rail CMOS cell with held inputs can return charge to its VDD over a whole cycle
     (PMOS channels give theirs back as both gates rise while no node charges), so its cycles
@@ -280,42 +300,183 @@ def energy_figures(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in=N
     """
     e = energies(time, i_vdd, vdd, cycles, source, negative_ok=negative_ok)
     c = np.array([peak_current(time, i_vdd, w) for w in cycles])
-    report.per_cycle["e_j"] = e
-    report.per_cycle["c_a"] = c
-    ned_own, nsd_own = deviation(e), spread(e)
-    where_own = f"Emax in {_argmax_label(e, cycles)}, Emin in {_argmin_label(e, cycles)}"
-    ned, nsd, where_ned = ned_own, nsd_own, where_own
+    e_in = None
     if i_in is not None:
         e_in = energies(time, i_in, vdd if vdd_in is None else vdd_in, cycles, source, "E_in", negative_ok)
-        total = e + e_in
         report.per_cycle["e_in_j"] = e_in
-        ned_in, nsd_in = deviation(total, e), spread(total, e)
-        where_in = (f"E+E_in max in {_argmax_label(total, cycles)}, "
-                    f"min in {_argmin_label(total, cycles)}")
-        if ned_in > ned_own:
-            ned, where_ned = ned_in, where_in
-        nsd = max(nsd_own, nsd_in)
-    report.add("ned_pct", 100 * ned, where_ned)
-    report.add("nsd_pct", 100 * nsd, "with input charge" if i_in is not None and nsd > nsd_own else "")
-    report.add("ncd_pct", 100 * deviation(c), f"Cmax in {_argmax_label(c, cycles)}, Cmin in {_argmin_label(c, cycles)}")
-    report.add("e_mean_fj", 1e15 * float(np.mean(e)))
-    report.add("e_min_fj", 1e15 * float(np.min(e)), _argmin_label(e, cycles))
-    report.add("e_max_fj", 1e15 * float(np.max(e)), _argmax_label(e, cycles))
-    if i_in is not None:
-        report.add("ned_own_pct", 100 * ned_own)
-        report.add("ned_in_pct", 100 * ned_in)
-        report.add("nsd_own_pct", 100 * nsd_own)
-        report.add("nsd_in_pct", 100 * nsd_in)
-        report.add("e_in_mean_fj", 1e15 * float(np.mean(e_in)))
-    return e
+    report.per_cycle["e_j"] = e
+    report.per_cycle["c_a"] = c
+    return Energies(e, c, e_in)
+
+
+def energy_spreads(found, index, cycles, name="the run"):
+    """NED, NSD and NCD over the cycles at `index`, each as (value, where).
+
+    ned and nsd are the larger of the figure on E alone and on E + E_in, both over the cell's
+    own E. Fewer than two cycles that draw energy give no spread.
+    """
+    index = np.asarray(index, dtype=int)
+    drawing = int(np.count_nonzero(found.e[index] > found.nothing)) if index.size else 0
+    if drawing < 2:
+        counted = "1 cycle that draws" if drawing == 1 else f"{drawing} cycles that draw"
+        raise Undecided(f"{name} holds {counted} energy; a spread needs two")
+    own, peaks = found.e[index], found.c[index]
+    chosen = [cycles[k] for k in index]
+
+    def farthest(values):
+        return chosen[int(np.argmax(np.abs(values - np.mean(values))))].label
+
+    out = {
+        "ned_own": (deviation(own), f"Emax in {_argmax_label(own, chosen)}, Emin in {_argmin_label(own, chosen)}"),
+        "nsd_own": (spread(own), f"{len(index)} cycles, farthest from the mean {farthest(own)}"),
+        "ncd": (deviation(peaks), f"Cmax in {_argmax_label(peaks, chosen)}, Cmin in {_argmin_label(peaks, chosen)}"),
+    }
+    out["ned"], out["nsd"] = out["ned_own"], out["nsd_own"]
+    if found.e_in is not None:
+        total = own + found.e_in[index]
+        out["ned_in"] = (deviation(total, own), f"E+E_in max in {_argmax_label(total, chosen)}, "
+                                                f"min in {_argmin_label(total, chosen)}")
+        out["nsd_in"] = (spread(total, own), f"{len(index)} cycles, farthest from the mean {farthest(total)}, "
+                                             "with input charge")
+        for key in ("ned", "nsd"):
+            if out[f"{key}_in"][0] > out[f"{key}_own"][0]:
+                out[key] = out[f"{key}_in"]
+    return out
 
 
 def supply_report(time, i_vdd, vdd, period=CYCLE_S, first=None, source="waveform"):
     """The command line's figures: every cycle but the first, from the supply current alone."""
     cycles = windows(time, period, first, source)
     report = Report()
-    energy_figures(report, time, i_vdd, vdd, cycles, source)
+    found = measure_energies(report, time, i_vdd, vdd, cycles, source)
+    try:
+        spreads = energy_spreads(found, range(len(cycles)), cycles)
+    except Undecided as why:
+        spreads = {key: (None, str(why)) for key in ("ned", "nsd", "ncd")}
+    for key in ("ned", "nsd", "ncd"):
+        value, where = spreads[key]
+        report.add(f"{key}_pct", None if value is None else 100 * value, where)
+    _energy_levels(report, found, cycles)
     return report
+
+
+def _energy_levels(report, found, cycles):
+    report.add("e_mean_fj", 1e15 * float(np.mean(found.e)))
+    report.add("e_min_fj", 1e15 * float(np.min(found.e)), _argmin_label(found.e, cycles))
+    report.add("e_max_fj", 1e15 * float(np.max(found.e)), _argmax_label(found.e, cycles))
+
+
+# arrival conditions
+
+TOGETHER = "together"
+
+
+def leading(pair):
+    return f"{pair} leading"
+
+
+def arrival_conditions(cell, cycles, spans, source, single_rail=False):
+    """Positions of the counted cycles in each arrival condition.
+
+    A dual-rail run holds together and, with two or more input pairs, each pair leading; a
+    condition it lacks stays empty, so its figures are refused. A held single-rail input moves
+    only when its bit changes, so a single-rail cycle that keeps its predecessor's value applies no
+    arrival order and counts as together, and only the conditions the run applies are kept.
+    """
+    names = [pair[0] for pair in cell.pairs]
+    groups = {TOGETHER: []}
+    if len(names) > 1 and not single_rail:
+        groups.update((leading(name), []) for name in names)
+    for k, (cycle, span) in enumerate(zip(cycles, spans)):
+        if cycle.arrival is not None and cycle.arrival not in names:
+            raise MetricsError(f"{source}: {span.label} has {cycle.arrival} leading, which is not an input "
+                               f"pair of the cell ({', '.join(names)})")
+        held = single_rail and tuple(cycle.value) == tuple(cycle.previous or (0,) * len(names))
+        key = TOGETHER if cycle.arrival is None or held else leading(cycle.arrival)
+        groups.setdefault(key, []).append(k)
+    if single_rail:
+        groups = {name: index for name, index in groups.items() if index}
+    return groups
+
+
+def worst_within(groups, measure):
+    """The largest of measure(name, index) over the conditions, as (value, where, condition).
+
+    Every condition must give its figure: the first that cannot raises Undecided.
+    """
+    best = None
+    for name, index in groups.items():
+        value, where = measure(name, index)
+        if best is None or value > best[0]:
+            best = (value, f"{name}: {where}", name)
+    return best
+
+
+def _add_worst(report, name, groups, measure, scale=100.0):
+    try:
+        value, where, _ = worst_within(groups, measure)
+    except Undecided as why:
+        report.add(name, None, str(why))
+        return
+    report.add(name, scale * value, where)
+
+
+def condition_energy_figures(report, found, cycles, groups, pairs):
+    """NED, NSD and NCD, each the worst over the arrival conditions, with the union beside."""
+    within = {}
+
+    def measure(key):
+        def get(name, index):
+            if name not in within:
+                try:
+                    within[name] = energy_spreads(found, index, cycles, name)
+                except Undecided as why:
+                    within[name] = why
+            if isinstance(within[name], Undecided):
+                raise within[name]
+            return within[name][key]
+        return get
+
+    for key in ("ned", "nsd", "ncd"):
+        _add_worst(report, f"{key}_pct", groups, measure(key))
+    try:
+        union = energy_spreads(found, range(len(cycles)), cycles, "the run")
+    except Undecided as why:
+        union = {key: (None, str(why)) for key in ("ned", "nsd", "ncd")}
+    for key in ("ned", "nsd", "ncd"):
+        value, where = union[key]
+        report.add(f"{key}_union_pct", None if value is None else 100 * value, where)
+    arrival_figure(report, found, cycles, groups, pairs)
+    _energy_levels(report, found, cycles)
+    if found.e_in is not None:
+        for key in ("ned_own", "ned_in", "nsd_own", "nsd_in"):
+            _add_worst(report, f"{key}_pct", groups, measure(key))
+        report.add("e_in_mean_fj", 1e15 * float(np.mean(found.e_in)))
+
+
+def arrival_figure(report, found, cycles, groups, pairs):
+    """For each value, the spread of its mean E over its arrival conditions; the largest over values."""
+    condition = {k: name for name, index in groups.items() for k in index}
+    by_value = {}
+    for k, cycle in enumerate(cycles):
+        by_value.setdefault(cycle.value, {}).setdefault(condition[k], []).append(k)
+    best = None
+    for value, per in by_value.items():
+        # a condition in which the value draws nothing is left out, as in the floor
+        means = {name: float(np.mean(found.e[index])) for name, index in per.items()
+                 if float(np.mean(found.e[index])) > found.nothing}
+        if len(means) < 2:
+            continue
+        top, low = max(means, key=means.get), min(means, key=means.get)
+        share = (means[top] - means[low]) / means[top]
+        if best is None or share > best[0]:
+            bits = "".join(str(b) for b in value)
+            best = (share, f"{''.join(pairs)} {bits}: {top} {1e15 * means[top]:.4f} fJ, "
+                           f"{low} {1e15 * means[low]:.4f} fJ")
+    if best is None:
+        report.add("arrival_pct", None, "no value that draws energy occurs in two arrival conditions")
+    else:
+        report.add("arrival_pct", 100 * best[0], best[1])
 
 
 # balance run
@@ -474,47 +635,100 @@ def _named_rail(pair, want, window):
     return named[0]
 
 
-def _delay_spread(report, names, delays, labels):
-    """Mean, spread in ps and spread as a share of the mean, naming the max and min cycles."""
-    mean = float(np.mean(delays))
-    width = float(np.max(delays) - np.min(delays))
-    report.add(names[0], 1e12 * mean)
-    report.add(names[1], 1e12 * width)
-    report.add(names[2], 100 * width / mean,
-               f"max in {labels[int(np.argmax(delays))]}, min in {labels[int(np.argmin(delays))]}")
+def _delay_within(delays, positions, labels, index, name, kind):
+    """(max - min) / mean, max - min and the max and min cycles of the delays at cycle positions `index`."""
+    chosen = np.isin(positions, np.asarray(index, dtype=int))
+    values = delays[chosen]
+    named = [label for label, keep in zip(labels, chosen) if keep]
+    if values.size < 2:
+        noun = "delay" if kind == "delay" else f"{kind} delay"
+        raise Undecided(f"{name} holds {_plural(values.size, noun)}; a spread needs two")
+    mean = float(np.mean(values))
+    if mean <= 0:
+        raise Undecided(f"{name}: mean {kind} delay {1e12 * mean:.4g} ps is not positive, so its spread "
+                        "has no share")
+    width = float(np.max(values) - np.min(values))
+    return width / mean, width, f"max in {named[int(np.argmax(values))]}, min in {named[int(np.argmin(values))]}"
 
 
-def delay_figures(report, run, cell, windows_, expected, evaluation):
+def spread_figures(report, names, delays, positions, labels, groups, kind):
+    """Mean delay, then the spread in ps and % of the worst arrival condition, then the union's %."""
+    report.add(names[0], 1e12 * float(np.mean(delays)))
+
+    def measure(name, index):
+        share, _, where = _delay_within(delays, positions, labels, index, name, kind)
+        return share, where
+
+    try:
+        share, where, worst = worst_within(groups, measure)
+    except Undecided as why:
+        report.add(names[1], None, str(why))
+        report.add(names[2], None, str(why))
+    else:
+        width = _delay_within(delays, positions, labels, groups[worst], worst, kind)[1]
+        report.add(names[1], 1e12 * width, worst)
+        report.add(names[2], 100 * share, where)
+    try:
+        share, _, where = _delay_within(delays, positions, labels, np.unique(positions), "the run", kind)
+    except Undecided as why:
+        report.add(names[3], None, str(why))
+    else:
+        report.add(names[3], 100 * share, where)
+
+
+def _skew_within(rows, cell, index, name, evaluation):
+    """Signed skew of the output pair with the largest magnitude, over the cycles at `index`."""
+    skew = None
+    for k, (true, complement) in enumerate(cell.outputs):
+        up = [rows[j][k][0] for j in index if rows[j][k][1] == true]
+        down = [rows[j][k][0] for j in index if rows[j][k][1] == complement]
+        if not up or not down:
+            raise Undecided(f"{true if not up else complement} never {'rises' if evaluation else 'falls'} "
+                            f"in {name}")
+        value = float(np.mean(up) - np.mean(down))
+        if skew is None or abs(value) > abs(skew[0]):
+            skew = (value, f"{true} less {complement}, means over {len(up)} and {len(down)} cycles")
+    return skew
+
+
+def delay_figures(report, run, cell, windows_, expected, evaluation, groups):
     kind = "delay" if evaluation else "precharge"
     rows = _delays(run, cell, windows_, expected, evaluation)
     missing = [why for row in rows for d, _, why in row if d is None]
-    names = (["delay_mean_ps", "delay_spread_ps", "delay_spread_pct", "skew_eval", "skew_eval_ps"] if evaluation
-             else ["precharge_delay_mean_ps", "precharge_spread_ps", "precharge_spread_pct", "skew_pre", "skew_pre_ps"])
+    names = (["delay_mean_ps", "delay_spread_ps", "delay_spread_pct", "delay_spread_union_pct",
+              "skew_eval", "skew_eval_ps", "skew_eval_union_ps"] if evaluation
+             else ["precharge_delay_mean_ps", "precharge_spread_ps", "precharge_spread_pct",
+                   "precharge_spread_union_pct", "skew_pre", "skew_pre_ps", "skew_pre_union_ps"])
     if missing:
         for name in names:
             report.add(name, None, f"{missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
         return
     delays = np.array([d for row in rows for d, _, _ in row])
+    positions = np.array([k for k, row in enumerate(rows) for _ in row])
     labels = [w.label for w, row in zip(windows_, rows) for _ in row]
     report.per_cycle[f"{kind}_s"] = delays
-    _delay_spread(report, names, delays, labels)
+    spread_figures(report, names[:4], delays, positions, labels, groups, kind)
 
-    # skew per output pair, the largest magnitude
-    skew = None
-    for k, (true, complement) in enumerate(cell.outputs):
-        up = [row[k][0] for row in rows if row[k][1] == true]
-        down = [row[k][0] for row in rows if row[k][1] == complement]
-        if not up or not down:
-            report.add(names[3], None, f"{true if not up else complement} never "
-                                       f"{'rises' if evaluation else 'falls'} in the run")
-            report.add(names[4], None, f"{true if not up else complement} never "
-                                       f"{'rises' if evaluation else 'falls'} in the run")
-            return
-        value = float(np.mean(up) - np.mean(down))
-        if skew is None or abs(value) > abs(skew[0]):
-            skew = (value, f"{true} less {complement}")
-    report.add(names[3], 1e12 * skew[0], skew[1])
-    report.add(names[4], 1e12 * abs(skew[0]))
+    # skew of the worst condition, signed and as a magnitude
+    def measure(name, index):
+        value, where = _skew_within(rows, cell, index, name, evaluation)
+        return abs(value), where
+
+    try:
+        _, where, worst = worst_within(groups, measure)
+    except Undecided as why:
+        report.add(names[4], None, str(why))
+        report.add(names[5], None, str(why))
+    else:
+        value, _ = _skew_within(rows, cell, groups[worst], worst, evaluation)
+        report.add(names[4], 1e12 * value, where)
+        report.add(names[5], 1e12 * abs(value), where)
+    try:
+        value, where = _skew_within(rows, cell, range(len(rows)), "the run", evaluation)
+    except Undecided as why:
+        report.add(names[6], None, str(why))
+    else:
+        report.add(names[6], 1e12 * abs(value), where)
 
 
 def invariant_figures(report, run, cell, windows_, expected):
@@ -624,13 +838,15 @@ def _spans(run, cell, cycles, expected, period, opening):
 def balance_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPENING_S):
     """Every balance figure of a bench run over the given cycles."""
     pairs, spans = _spans(run, cell, cycles, expected, period, opening)
+    groups = arrival_conditions(cell, cycles, spans, run.source)
     report = Report()
-    e = energy_figures(report, run.time, run.i_vdd, run.vdd, spans, run.source, run.i_in, run.vdd_in)
-    delay_figures(report, run, cell, spans, expected, evaluation=True)
-    delay_figures(report, run, cell, spans, expected, evaluation=False)
+    found = measure_energies(report, run.time, run.i_vdd, run.vdd, spans, run.source, run.i_in, run.vdd_in)
+    condition_energy_figures(report, found, spans, groups, pairs)
+    delay_figures(report, run, cell, spans, expected, True, groups)
+    delay_figures(report, run, cell, spans, expected, False, groups)
     invariant_figures(report, run, cell, spans, expected)
     inner_figures(report, run, cell, spans)
-    floor_figures(report, cycles, e, pairs)
+    floor_figures(report, cycles, found.e, pairs)
     return report
 
 
@@ -643,13 +859,15 @@ def _either_crossing(time, values, level, t0, t1):
 def single_rail_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPENING_S):
     """Energy, delay and logic of a single-rail reference, whose inputs hold their value."""
     names, spans = _spans(run, cell, cycles, expected, period, opening)
+    groups = arrival_conditions(cell, cycles, spans, run.source, single_rail=True)
     report = Report()
-    e = energy_figures(report, run.time, run.i_vdd, run.vdd, spans, run.source, run.i_in, run.vdd_in,
-                       negative_ok=True)
+    found = measure_energies(report, run.time, run.i_vdd, run.vdd, spans, run.source, run.i_in, run.vdd_in,
+                             negative_ok=True)
+    condition_energy_figures(report, found, spans, groups, names)
     mid, low, high = MID * run.vdd, LOW * run.vdd, HIGH * run.vdd
 
     # delay from the last input to change to the output
-    delays, labels, missing, wrong = [], [], [], []
+    delays, positions, labels, missing, wrong = [], [], [], [], []
     outputs = [pair[0] for pair in cell.outputs]
     for k, (w, cycle, want) in enumerate(zip(spans, cycles, expected)):
         before = cycle.previous or (0,) * len(names)
@@ -667,17 +885,19 @@ def single_rail_report(run, cell, cycles, expected, period=CYCLE_S, opening=OPEN
                 missing.append(f"no 50% crossing of {rail} or its inputs in {w.label}")
                 continue
             delays.append(hit - max(refs))
+            positions.append(k)
             labels.append(w.label)
     report.add("logic_errors", len(wrong), "; ".join(wrong[:3]), fmt="{:d}")
+    spread_names = ("delay_mean_ps", "delay_spread_ps", "delay_spread_pct", "delay_spread_union_pct")
     if missing or not delays:
         why = missing[0] if missing else "the output never changes"
-        for name in ("delay_mean_ps", "delay_spread_ps", "delay_spread_pct"):
+        for name in spread_names:
             report.add(name, None, why)
     else:
         report.per_cycle["delay_s"] = np.array(delays)
-        _delay_spread(report, ("delay_mean_ps", "delay_spread_ps", "delay_spread_pct"), np.array(delays), labels)
+        spread_figures(report, spread_names, np.array(delays), np.array(positions), labels, groups, "delay")
     inner_figures(report, run, cell, spans)
-    floor_figures(report, cycles, e, names)
+    floor_figures(report, cycles, found.e, names)
     return report
 
 
@@ -702,7 +922,7 @@ def main(argv=None):
         return 1
     for line in report.lines():
         print(line)
-    return 0
+    return 1 if any(f.value is None for f in report.figures) else 0
 
 
 if __name__ == "__main__":
