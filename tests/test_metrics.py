@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from uf import metrics
+from uf import sequence
 from uf.sequence import Cycle
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -226,6 +227,43 @@ def test_expected_rails(case):
         got = metrics.expected_rails(case["functions"], cell.pairs, tuple(row["value"]))
         print(f"case {case['name']}: value {row['value']} rails {got} expected {want}")
         assert {rail: int(bit) for rail, bit in got.items()} == want
+
+
+# arrival conditions of the bench's orders
+
+def spans_of(cycles, pairs):
+    return [metrics.Window(c.index, c.start(), sequence.CYCLE_S, c.label(pairs), c.value) for c in cycles]
+
+
+@pytest.mark.parametrize("pairs", [["A", "B"], ["A", "B", "C"]])
+def test_conditions_of_the_balance_order(pairs):
+    cycles = sequence.balance(pairs)
+    cell = metrics.Cell([(p, f"{p}_N") for p in pairs], [("Q", "Q_N")])
+    groups = metrics.arrival_conditions(cell, cycles, spans_of(cycles, pairs), "order")
+    sizes = {name: len(index) for name, index in groups.items()}
+    print(f"{len(pairs)} pairs: {sizes}")
+    values = 2 ** len(pairs)
+    together = values * sequence.REPEATS + sum(1 for c in cycles if c.part == "history")
+    assert sizes == {"together": together, **{f"{p} leading": values for p in pairs}}
+    for pair in pairs:
+        assert {cycles[k].value for k in groups[f"{pair} leading"]} == set(sequence.values(pairs))
+
+
+def test_register_order_is_one_condition():
+    cycles = sequence.register()
+    cell = metrics.Cell([("D", "D_N")], [("Q", "Q_N")], clock="CLK")
+    groups = metrics.arrival_conditions(cell, cycles, spans_of(cycles, ["D"]), "register")
+    print(f"register: {[(name, len(index)) for name, index in groups.items()]}")
+    assert groups == {"together": list(range(20))}
+
+
+def test_single_rail_leading_cycles_count_as_together():
+    """The bench holds a single-rail input through a leading cycle, so no arrival order is applied."""
+    cycles = sequence.balance(["A", "B"])
+    cell = metrics.Cell([("A",), ("B",)], [("X",)])
+    groups = metrics.arrival_conditions(cell, cycles, spans_of(cycles, ["A", "B"]), "reference", single_rail=True)
+    print(f"single rail: {[(name, len(index)) for name, index in groups.items()]}")
+    assert groups == {"together": list(range(41))}
 
 
 # single-rail figures
