@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from uf import metrics
+from uf import sequence
 from uf.sequence import Cycle
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,6 +91,17 @@ def check_where(case, report):
     return wrong
 
 
+def check_condition(case, report):
+    """A bounded figure's where-line opens with the arrival condition that gave it."""
+    wrong = []
+    for figure, condition in case.get("condition", {}).items():
+        text = report.where(figure)
+        print(f"case {case['name']}: {figure} from {text.split(':')[0]!r}, expected {condition!r}")
+        if not text.startswith(f"{condition}: "):
+            wrong.append(f"{figure}: where-text {text!r} does not open with {condition!r}")
+    return wrong
+
+
 def check_unmeasured(case, report):
     wrong = []
     for figure, reason in case.get("unmeasured", {}).items():
@@ -155,7 +167,7 @@ def check_case(case, measure, *checks):
 
 @pytest.mark.parametrize("case", SUPPLY, ids=ids(SUPPLY))
 def test_supply_case(case):
-    check_case(case, supply_report, check_where, check_limit)
+    check_case(case, supply_report, check_where, check_unmeasured, check_limit)
 
 
 # command line
@@ -179,8 +191,13 @@ def test_command_line(case):
         assert done.stderr.startswith("uf.metrics: "), done.stderr
         check_error(case, done.stderr)
         return
-    assert done.returncode == 0, done.stderr
     printed = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE))
+    refused = dict(re.findall(r"^(\w+): not measured: (.*)$", done.stdout, re.MULTILINE))
+    for figure, reason in case.get("unmeasured", {}).items():
+        print(f"case {case['name']}: {figure} refused with {refused.get(figure)!r}, expected {reason!r}")
+        assert reason in refused.get(figure, ""), figure
+    # a figure that is not measured is a failed run
+    assert done.returncode == (1 if case.get("unmeasured") else 0), done.stdout + done.stderr
     for figure, want in case["expected"].items():
         print(f"case {case['name']}: {figure} printed {printed.get(figure)} expected {want:.4f}")
         # printed with four decimals
@@ -200,7 +217,7 @@ def run_report(case):
 
 @pytest.mark.parametrize("case", BALANCE, ids=ids(BALANCE))
 def test_balance_case(case):
-    check_case(case, run_report, check_where, check_limit)
+    check_case(case, run_report, check_where, check_condition, check_unmeasured, check_limit)
 
 
 @pytest.mark.parametrize("case", BALANCE + SINGLE, ids=ids(BALANCE + SINGLE))
@@ -212,11 +229,48 @@ def test_expected_rails(case):
         assert {rail: int(bit) for rail, bit in got.items()} == want
 
 
+# arrival conditions of the bench's orders
+
+def spans_of(cycles, pairs):
+    return [metrics.Window(c.index, c.start(), sequence.CYCLE_S, c.label(pairs), c.value) for c in cycles]
+
+
+@pytest.mark.parametrize("pairs", [["A", "B"], ["A", "B", "C"]])
+def test_conditions_of_the_balance_order(pairs):
+    cycles = sequence.balance(pairs)
+    cell = metrics.Cell([(p, f"{p}_N") for p in pairs], [("Q", "Q_N")])
+    groups = metrics.arrival_conditions(cell, cycles, spans_of(cycles, pairs), "order")
+    sizes = {name: len(index) for name, index in groups.items()}
+    print(f"{len(pairs)} pairs: {sizes}")
+    values = 2 ** len(pairs)
+    together = values * sequence.REPEATS + sum(1 for c in cycles if c.part == "history")
+    assert sizes == {"together": together, **{f"{p} leading": values for p in pairs}}
+    for pair in pairs:
+        assert {cycles[k].value for k in groups[f"{pair} leading"]} == set(sequence.values(pairs))
+
+
+def test_register_order_is_one_condition():
+    cycles = sequence.register()
+    cell = metrics.Cell([("D", "D_N")], [("Q", "Q_N")], clock="CLK")
+    groups = metrics.arrival_conditions(cell, cycles, spans_of(cycles, ["D"]), "register")
+    print(f"register: {[(name, len(index)) for name, index in groups.items()]}")
+    assert groups == {"together": list(range(20))}
+
+
+def test_single_rail_leading_cycles_count_as_together():
+    """The bench holds a single-rail input through a leading cycle, so no arrival order is applied."""
+    cycles = sequence.balance(["A", "B"])
+    cell = metrics.Cell([("A",), ("B",)], [("X",)])
+    groups = metrics.arrival_conditions(cell, cycles, spans_of(cycles, ["A", "B"]), "reference", single_rail=True)
+    print(f"single rail: {[(name, len(index)) for name, index in groups.items()]}")
+    assert groups == {"together": list(range(41))}
+
+
 # single-rail figures
 
 @pytest.mark.parametrize("case", SINGLE, ids=ids(SINGLE))
 def test_single_rail_case(case):
-    check_case(case, run_report, check_where, check_unmeasured)
+    check_case(case, run_report, check_where, check_condition, check_unmeasured)
 
 
 @pytest.mark.parametrize("case", SINGLE_MEASURED, ids=ids(SINGLE_MEASURED))
