@@ -13,17 +13,13 @@ from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 # subckt port order of every two-input cell
 PORTS_2IN = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
 
-# Devices common to both halves of the published OR: (name, kind, d, g, s).
-# Nets x, y1, y2, m1, m3, m5, q take the half's suffix.
-_PUBLISHED_COMMON = [
+# Devices of both halves: (name, kind, d, g, s). Nets X, Y1, Y2, Q and the middle nodes
+# m1 to m11 take the half's suffix.
+_LOGIC = [
     ("N5", "nmos", "X", "A", "Y1"),
     ("N6", "nmos", "X", "A_N", "Y2"),
-    ("P1", "pmos", "m1", "B", "VDD"),
-    ("P2", "pmos", "Y1", "B_N", "m1"),
-    ("P3", "pmos", "m3", "B", "VDD"),
-    ("P4", "pmos", "Y2", "B_N", "m3"),
-    ("P5", "pmos", "m5", "A", "VDD"),
-    ("P6", "pmos", "X", "A_N", "m5"),
+]
+_INVERTER = [
     ("INV_P", "pmos", "Q", "X", "VDD"),
     ("INV_N", "nmos", "Q", "X", "VSS"),
 ]
@@ -43,7 +39,30 @@ _PUBLISHED_PASS_NOR = [  # Y1 = 1 once B evaluates, Y2 = B
     ("N4", "nmos", "Y2", "B", "B"),
 ]
 
-_INNER = {"X", "Y1", "Y2", "m1", "m3", "m5", "Q"}
+
+def _stack(upper, lower, node, middle, upper_gate, lower_gate):
+    """Two series PMOS from VDD to a precharged node: `upper` at VDD, `lower` at the node."""
+    return [
+        (upper, "pmos", middle, upper_gate, "VDD"),
+        (lower, "pmos", node, lower_gate, middle),
+    ]
+
+
+# precharge of X, Y1 and Y2, true rail at VDD
+_Y1_STACK = _stack("P1", "P2", "Y1", "m1", "B", "B_N")
+_X_STACK = _stack("P5", "P6", "X", "m5", "A", "A_N")
+_PUBLISHED_STACKS = _Y1_STACK + _stack("P3", "P4", "Y2", "m3", "B", "B_N") + _X_STACK
+
+# Every node gets a second stack in the other gate order, so that exactly one of its two middle
+# nodes follows it down whatever the value of its pair. P3 and P4 swap gates against the
+# published cell, because section 4 names P3 conducting at a=b=1.
+_IMPROVED_STACKS = (
+    _Y1_STACK + _stack("P7", "P8", "Y1", "m7", "B_N", "B")
+    + _stack("P3", "P4", "Y2", "m3", "B_N", "B") + _stack("P9", "P10", "Y2", "m9", "B", "B_N")
+    + _X_STACK + _stack("P11", "P12", "X", "m11", "A_N", "A")
+)
+
+_INNER = {"X", "Y1", "Y2", "Q", "m1", "m3", "m5", "m7", "m9", "m11"}
 _BULK = {"nmos": "VSS", "pmos": "VDD"}
 _DEVICE = {"nmos": LV_NMOS, "pmos": LV_PMOS}
 
@@ -94,10 +113,21 @@ def _check_sizes(sizes, names):
 
 
 def _ordered(rows):
-    """Paper order: N1..N6, P1..P6, INV_P, INV_N."""
-    order = ["N1", "N2", "N3", "N4", "N5", "N6",
-             "P1", "P2", "P3", "P4", "P5", "P6", "INV_P", "INV_N"]
+    """Paper order: N1..N6, P1..P12, INV_P, INV_N."""
+    order = ([f"N{k}" for k in range(1, 7)] + [f"P{k}" for k in range(1, 13)]
+             + ["INV_P", "INV_N"])
     return sorted(rows, key=lambda row: order.index(row[0]))
+
+
+def _dual_rail(name, stacks, sizes):
+    """The OR half on Q and the NOR half on Q_N, alike but for the pass sources of N1 to N4."""
+    half_or = _ordered(_LOGIC + stacks + _INVERTER + _PUBLISHED_PASS_OR)
+    half_nor = _ordered(_LOGIC + stacks + _INVERTER + _PUBLISHED_PASS_NOR)
+    _check_sizes(sizes, [r[0] for r in half_or] + [r[0] + "_N" for r in half_nor])
+    module = _new_module(name, PORTS_2IN)
+    _add_half(module, half_or, "", sizes)
+    _add_half(module, half_nor, "_N", sizes)
+    return module
 
 
 def or2_published(name, sizes):
@@ -108,10 +138,14 @@ def or2_published(name, sizes):
     Y1 and Y2 high and Q and Q_N low. `sizes` maps "nmos" and "pmos" to (W um, L um, fingers),
     and a device name to a size of its own.
     """
-    half_or = _ordered(_PUBLISHED_COMMON + _PUBLISHED_PASS_OR)
-    half_nor = _ordered(_PUBLISHED_COMMON + _PUBLISHED_PASS_NOR)
-    _check_sizes(sizes, [r[0] for r in half_or] + [r[0] + "_N" for r in half_nor])
-    module = _new_module(name, PORTS_2IN)
-    _add_half(module, half_or, "", sizes)
-    _add_half(module, half_nor, "_N", sizes)
-    return module
+    return _dual_rail(name, _PUBLISHED_STACKS, sizes)
+
+
+def or2_improved(name, sizes):
+    """The Hdl21 module of the improved dual-rail OR: the published cell with the balancing PMOS.
+
+    X, Y1 and Y2 of each half have two PMOS stacks each, in opposite gate order, so every
+    evaluation pulls three full-swing nodes and three middle nodes low whatever the input value.
+    Functions, precharge and `sizes` are as for or2_published.
+    """
+    return _dual_rail(name, _IMPROVED_STACKS, sizes)
