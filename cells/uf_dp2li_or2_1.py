@@ -1,0 +1,28 @@
+"""Improved DP2L dual-rail OR."""
+
+from uf.styles import dp2l
+
+CELL = "uf_dp2li_or2_1"
+STYLE = "dp2li"
+PORTS = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
+# Functions as the transistors behave on legal inputs. The balancing PMOS are gated by the
+# same pair as the NMOS that discharge their node, so the cell waits for both pairs as the
+# published one does.
+FUNCTIONS = {
+    "Q": "(A | B) & (A | A_N) & (B | B_N)",
+    "Q_N": "A_N & B_N",
+}
+LEGAL = "!(A & A_N) & !(B & B_N)"
+PRECHARGE = "!A & !A_N & !B & !B_N"
+# Twins, then the middle nodes that stand in for each other from one input value to the next:
+# Y1 falls with m1 (b=1) or m7 (b=0), Y2 with m9 (b=1) where Y2_N falls with m3_N (b=0), and
+# X with m5 (a=1) or m11 (a=0) where X_N falls with m11_N.
+INNER_PAIRS = [("X", "X_N"), ("Y1", "Y1_N"), ("Y2", "Y2_N"),
+               ("m1", "m7"), ("m9", "m3_N"), ("m5", "m11"), ("m11", "m11_N")]
+# (W um, L um, fingers): one size for every NMOS and one for every PMOS, the inverters
+# included. An entry under a device name ("N1", "P7_N") overrides its kind's size.
+SIZES = {"nmos": (0.50, 0.13, 1), "pmos": (0.50, 0.13, 1)}
+
+# topology of "Improved Design of Constant Power Consumption Circuit Based on Differential
+# Pass-transistor Precharge Logic", section 4, derived in doc/topology.md
+module = dp2l.or2_improved(CELL, SIZES)
