@@ -1,4 +1,4 @@
-"""Topology of uf_dp2lp_or2_1 against the DP2L study."""
+"""Topology of the DP2L ORs against the DP2L study."""
 import os
 import re
 import subprocess
@@ -10,8 +10,6 @@ import pytest
 from tech.rules import kit_file
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "uf_dp2lp_or2_1"
-NETLIST = ROOT / "spice" / f"{CELL}.spice"
 PORTS = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
 VDD = 1.2
 EDGE_S = 50e-12
@@ -20,19 +18,32 @@ LEAD_S = 20e-12
 HOLD_S = 1e-9
 PRECHARGE_S = 1e-9
 STEP_S = 1e-12
-RUN_LIMIT_S = 120
 
-# Section 3 of "Improved Design of Constant Power Consumption Circuit Based on Differential
-# Pass-transistor Precharge Logic", OR half: the devices it names conducting and off.
+# worked examples, entered in this order
 STATES = {
-    "a=b=1": {"rails": {"A": 1, "A_N": 0, "B": 1, "B_N": 0}, "Q": 1,
-              "text_on": ["N2", "N5", "P2", "P6"], "text_off": ["P1", "P5"],
-              "predicted": ["N2", "N4", "N5", "P2", "P4", "P6"]},
-    "a=b=0": {"rails": {"A": 0, "A_N": 1, "B": 0, "B_N": 1}, "Q": 0,
-              "text_on": ["N3", "N6", "P3", "P5"], "text_off": [],
-              "predicted": ["N1"]},
+    "a=b=1": {"rails": {"A": 1, "A_N": 0, "B": 1, "B_N": 0}, "Q": 1},
+    "a=b=0": {"rails": {"A": 0, "A_N": 1, "B": 0, "B_N": 1}, "Q": 0},
 }
-OR_HALF = ["N1", "N2", "N3", "N4", "N5", "N6", "P1", "P2", "P3", "P4", "P5", "P6"]
+# The OR half of each cell with the devices that "Improved Design of Constant Power Consumption
+# Circuit Based on Differential Pass-transistor Precharge Logic" names conducting and off in its
+# worked examples (section 3 for the published cell, section 4 for the improved one), and the
+# devices that doc/topology.md predicts to carry charge.
+CELLS = {
+    "uf_dp2lp_or2_1": {
+        "or_half": [f"N{k}" for k in range(1, 7)] + [f"P{k}" for k in range(1, 7)],
+        "a=b=1": {"text_on": ["N2", "N5", "P2", "P6"], "text_off": ["P1", "P5"],
+                  "predicted": ["N2", "N4", "N5", "P2", "P4", "P6"]},
+        "a=b=0": {"text_on": ["N3", "N6", "P3", "P5"], "text_off": [],
+                  "predicted": ["N1"]},
+    },
+    "uf_dp2li_or2_1": {
+        "or_half": [f"N{k}" for k in range(1, 7)] + [f"P{k}" for k in range(1, 13)],
+        "a=b=1": {"text_on": ["N2", "N5", "P3", "P11"], "text_off": [],
+                  "predicted": ["N2", "N4", "N5", "P2", "P6", "P10"]},
+        "a=b=0": {"text_on": ["N3", "N6", "P5", "P9"], "text_off": [],
+                  "predicted": ["N1", "P8"]},
+    },
+}
 INVERTER = ["INV_P", "INV_N"]
 # A device carries when its drain passes more than this many times the charge that the drain of
 # an off device of the cell's size passes over one full swing. The rest allows for gate edges
@@ -86,7 +97,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
 
 
-def deck(devices, windows, rails, stop):
+def deck(cell, devices, windows, rails, stop):
     """Testbench: ideal rails, kit inverters on Q and Q_N, reference drains of each device kind."""
     nets = sorted({net for _, terminals, _, _ in devices for net in terminals} - {"VSS"})
     probes = [f"i(vd_{name.lower()})" for name, _, _, _ in devices]
@@ -94,7 +105,7 @@ def deck(devices, windows, rails, stop):
     first = min(start for start, _ in windows.values())
     swing = pwl([(0.0, VDD), (first, VDD), (first + EDGE_S, 0.0)])
     lines = [
-        f"* topology of {CELL}",
+        f"* topology of {cell}",
         f".lib {kit_file('libs.tech/ngspice/models/cornerMOSlv.lib')} mos_tt",
         ".temp 25",
         f".include {kit_file('libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}",
@@ -130,26 +141,28 @@ def at(time, wave, moment):
     return float(np.interp(moment, time, wave))
 
 
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("topology")
-    ports, devices = read_devices(NETLIST.read_text())
-    assert ports == PORTS, f"{NETLIST} has ports {ports}"
+@pytest.fixture(scope="module", params=list(CELLS))
+def run(request, tmp_path_factory):
+    cell = request.param
+    netlist = ROOT / "spice" / f"{cell}.spice"
+    folder = tmp_path_factory.mktemp(cell)
+    ports, devices = read_devices(netlist.read_text())
+    assert ports == PORTS, f"{netlist} has ports {ports}"
     sizes = {(model, parameters) for _, _, model, parameters in devices}
-    assert len(sizes) == 2, f"{NETLIST} has more than one size a device kind: {sizes}"
+    assert len(sizes) == 2, f"{netlist} has more than one size a device kind: {sizes}"
 
     # write the probe copy and the testbench
     windows, rails, stop = schedule()
     (folder / "probe.spice").write_text(probe_netlist(devices))
-    (folder / "deck.cir").write_text(deck(devices, windows, rails, stop))
+    (folder / "deck.cir").write_text(deck(cell, devices, windows, rails, stop))
     spiceinit = kit_file("libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
 
     # simulate both states in one run
-    print(f"\nsimulating {CELL} at tt, 25 C, {VDD} V in {folder}")
+    print(f"\nsimulating {cell} at tt, 25 C, {VDD} V in {folder}")
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=RUN_LIMIT_S)
+                            capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I)]
@@ -165,7 +178,9 @@ def run(tmp_path_factory):
     missing = [f"i(vd_{name.lower()})" for name, _, _, _ in devices
                if f"i(vd_{name.lower()})" not in columns]
     assert not missing, f"no wave for {missing}"
-    return {"devices": {name: terminals for name, terminals, _, _ in devices},
+    inner = sorted({net for _, terminals, _, _ in devices for net in terminals} - set(PORTS))
+    return {"cell": cell, "spec": CELLS[cell], "inner": inner,
+            "devices": {name: terminals for name, terminals, _, _ in devices},
             "kind": {name: model for name, _, model, _ in devices},
             "windows": windows, "time": columns["time"], "columns": columns}
 
@@ -191,12 +206,11 @@ def threshold(run):
 @pytest.mark.parametrize("state", STATES)
 def test_entered_from_precharge(run, state):
     start, end = run["windows"][state]
-    inner = ["X", "Y1", "Y2", "m1", "m3", "m5"]
-    inner += [net + "_N" for net in inner]
+    inner = run["inner"]
     before = {net: voltage(run, net, start) for net in inner + ["Q", "Q_N"]}
     after = {net: voltage(run, net, end) for net in inner + ["Q", "Q_N"]}
-    print(f"\n{state}: start " + ", ".join(f"{net} {v:.3f}" for net, v in before.items()) + " V")
-    print(f"{state}: end " + ", ".join(f"{net} {v:.3f}" for net, v in after.items()) + " V")
+    print(f"\n{run['cell']} {state}: start " + ", ".join(f"{net} {v:.3f}" for net, v in before.items()) + " V")
+    print(f"{run['cell']} {state}: end " + ", ".join(f"{net} {v:.3f}" for net, v in after.items()) + " V")
     assert all(before[net] > 0.95 * VDD for net in inner)
     assert before["Q"] < 0.05 * VDD and before["Q_N"] < 0.05 * VDD
     q = STATES[state]["Q"]
@@ -206,10 +220,10 @@ def test_entered_from_precharge(run, state):
 
 @pytest.mark.parametrize("state", STATES)
 def test_gate_on_reading(run, state):
-    spec = STATES[state]
+    spec = run["spec"][state]
     _, end = run["windows"][state]
-    on = [device for device in OR_HALF + INVERTER if gate_on(run, device, end)]
-    print(f"\n{state}: text on {', '.join(spec['text_on'])}; text off "
+    on = [device for device in run["spec"]["or_half"] + INVERTER if gate_on(run, device, end)]
+    print(f"\n{run['cell']} {state}: text on {', '.join(spec['text_on'])}; text off "
           f"{', '.join(spec['text_off']) or 'none'}; gate-on {', '.join(on)}")
     assert [device for device in spec["text_on"] if device not in on] == []
     assert [device for device in spec["text_off"] if device in on] == []
@@ -217,18 +231,19 @@ def test_gate_on_reading(run, state):
 
 @pytest.mark.parametrize("state", STATES)
 def test_charge_carried_reading(run, state):
-    spec = STATES[state]
+    spec = run["spec"][state]
+    or_half = run["spec"]["or_half"]
     window = run["windows"][state]
     reference, limit = threshold(run)
     charges = {device: charge(run["time"], run["columns"][f"i(vd_{device.lower()})"], window)
-               for device in OR_HALF + INVERTER}
-    carrying = [device for device in OR_HALF if charges[device] > limit]
+               for device in or_half + INVERTER}
+    carrying = [device for device in or_half if charges[device] > limit]
 
     # print text, prediction and simulation side by side
-    print(f"\n{state}: evaluation {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns; "
+    print(f"\n{run['cell']} {state}: evaluation {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns; "
           f"reference drain charge {reference * 1e15:.3f} fC, threshold {limit * 1e15:.3f} fC")
     print(f"{'device':8}{'text':10}{'predicted':11}{'simulated':11}{'charge fC':>10}")
-    for device in OR_HALF + INVERTER:
+    for device in or_half + INVERTER:
         text = ("on" if device in spec["text_on"] else
                 "off" if device in spec["text_off"] else "-")
         if device in INVERTER:
