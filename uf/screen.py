@@ -102,6 +102,12 @@ def main(argv=None):
     for line in result.report.lines():
         print(line)
 
+    # check one cycle against ngspice's own integral
+    vdd = float(bench.corner(args.corner)["vdd"])
+    waves = 1e15 * result.report.per_cycle["e_j"][bench.CHECKED_CYCLE - 1]
+    print(f"screen: E of cycle {bench.CHECKED_CYCLE} is {waves:.4f} fJ from the waves and "
+          f"{-1e15 * vdd * result.q_cycle_c:.4f} fJ from ngspice's integral")
+
     # print the figures within each arrival condition
     print("| arrival | cycles | E min (fJ) | E max (fJ) | NED (%) | NSD (%) | NCD (%) |")
     print("|---|---|---|---|---|---|---|")
