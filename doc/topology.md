@@ -1,6 +1,6 @@
-# Topology of the published DP2L OR (uf_dp2lp_or2_1)
+# Topology of the DP2L ORs (uf_dp2lp_or2_1, uf_dp2li_or2_1)
 
-Source: the DP2L study, *Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic* (Yao Maoqun, Li Conghui; Journal of Electronics & Information Technology, 2021), sections 2 to 4, read in the original. Its figures 1, 2 and 4 are not in the copy, so every terminal below comes from the text or is a choice, and each is marked as one or the other. The text is cited in English translation.
+Source: the DP2L study, *Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic* (Yao Maoqun, Li Conghui; Journal of Electronics & Information Technology, 2021), sections 2 to 5, read in the original. The published cell comes first, then the improved cell of section 4, which keeps every NMOS and the inverter of the published one. Its figures 1, 2 and 4 are not in the copy, so every terminal below comes from the text or is a choice, and each is marked as one or the other. The text is cited in English translation.
 
 The derivation below is switch-level reasoning on the netlist; the section "The topology test" at the end gives the simulation that checks it. Every set and every node state is derived by that reasoning: an NMOS with its gate at 1 and a PMOS with its gate at 0 is "gate-on"; whether it then carries charge depends on its terminals.
 
@@ -10,8 +10,8 @@ The derivation below is switch-level reasoning on the netlist; the section "The 
 |---|---|
 | a, ā, b, b̄ | A, A_N, B, B_N |
 | q, q̄ | Q, Q_N |
-| N1 to N6, P1 to P6, inverter | N1 to N6, P1 to P6, INV_P, INV_N; suffix _N in the NOR half |
-| (no net names) | X: inverter input; Y1: node below N5; Y2: node below N6; m1, m3, m5: middle nodes of the precharge stacks |
+| N1 to N6, P1 to P6 (P1 to P12 in the improved cell), inverter | N1 to N6, P1 to P12, INV_P, INV_N; suffix _N in the NOR half |
+| (no net names) | X: inverter input; Y1: node below N5; Y2: node below N6; m1, m3, m5 (and m7, m9, m11 in the improved cell): middle nodes of the precharge stacks |
 
 ## What the text fixes
 
@@ -31,6 +31,9 @@ The derivation below is switch-level reasoning on the netlist; the section "The 
 | T12 | 3 | (figure 3(a), a=b=0) the output does not switch, so the supply current is very small |
 | T13 | 4 | improved cell: a=b=1: N2, N5, P3, P11; a=b=0: N3, N6, P5, P9 |
 | T14 | 4 | all PMOS of one size, all NMOS of one size |
+| T15 | 4 | improved cell: both examples discharge four transistors, so the number of transistors that switch in evaluation does not depend on the input; in precharge every PMOS is on, so that number is constant too |
+| T16 | 4 | the improved dual-rail OR is the improved OR half with the improved NOR half, built as in figure 2 |
+| T17 | 5 | tables 1 to 3: NED 33.05 % for the published single-rail OR, 25.58 % for the improved single-rail OR, 0.40 % for the improved dual-rail OR |
 
 ## OR half, device by device
 
@@ -72,7 +75,7 @@ Output Q_N = NOT X_N, X_N = a+b once both pairs have evaluated. The same fourtee
 | N3_N | Y2_N | B_N | B | 0 at b=0 |
 | N4_N | Y2_N | B | B | 1 at b=1 (diode-connected) |
 
-uf/styles/dp2l.py holds these terminals for both halves (_PUBLISHED_COMMON, _PUBLISHED_PASS_OR, _PUBLISHED_PASS_NOR); read against the two tables here, every device agrees.
+uf/styles/dp2l.py holds these terminals for both halves (_LOGIC, _INVERTER, _PUBLISHED_STACKS, _PUBLISHED_PASS_OR, _PUBLISHED_PASS_NOR). Read against the two tables here, every device agrees, and tests/test_netlist.py compares the netlist with them.
 
 T9 names the two halves and their outputs; the text says nothing else about the NOR half. Swapping Q and Q_N gives the NOR cell (T9's next sentence); swapping input and output rails gives the AND used in the milestone-1 block.
 
@@ -144,27 +147,146 @@ From the node table: every evaluation discharges three full-swing nodes, one of 
 | 1 0 | m5 | m1, m3_N |
 | 1 1 | m1, m3, m5 | none |
 
-Neither order balances the published cell. That is section 3's point, and the reason for section 4's cell. The size of the effect in this kit is a figure of the balance bench (step 3): not run yet.
+Neither order balances the published cell. That is section 3's point, and the reason for section 4's cell. On the schematic its NED is 15.15 % within one arrival condition (see "Schematic screen" below).
 
 The input rails see equal counts: 4 gates on each of A and A_N; 8 gates and 4 source diffusions on each of B and B_N. Whether the drawn cell loads them alike is measured by the input-charge rule (doc/design_review.rst, case C1): not run yet.
 
 The planted fault that cuts N1's source acts as follows. At a=1, b=0, Y1 keeps its precharge, X stays high and Q stays 0 where the function says 1. signoff's logic check drives that input state.
 
-## The improved cell (section 4)
+## The improved cell (uf_dp2li_or2_1)
 
-Section 4 adds the balancing PMOS P7 to P12 to the single-rail OR and gives two sets: a=b=1: N2, N5, P3, P11 conduct; a=b=0: N3, N6, P5, P9 conduct (T13). Its argument is that every evaluation then moves charge through four transistors. All PMOS are on in precharge. All PMOS share one size and all NMOS another (T14). The dual-rail cell is the improved OR half with the improved NOR half (section 4, last paragraph).
+Section 4 keeps N1 to N6 and the inverter and adds the balancing PMOS P7 to P12, so that every evaluation discharges the same number of transistors (T13, T15). All PMOS share one size and all NMOS another (T14), and the dual-rail cell is the improved OR half with the improved NOR half (T16). The cell below adds to each precharged node X, Y1 and Y2 a second two-PMOS stack in the other gate order. Each of the two middle nodes of a node then follows the node down for one value of the node's pair, so exactly one of them falls whenever the node falls.
 
-One point already conflicts with the published topology. P3 is named gate-on at a=b=0 in section 3 and at a=b=1 in section 4. No device gated by an input rail is on in both states, since every rail changes between them. So either figure 4 renumbers P1 to P6, or P3's gate changes in the improved cell. The text does not say which.
+### OR half, device by device
 
-The improved topology, uf_dp2li_or2_1, is derived in a later step (step 4 of the order of work) and is not built yet.
+Output Q = NOT X, as in the published cell. Only the PMOS differ from it.
+
+| device | d | g | s | role | ground |
+|---|---|---|---|---|---|
+| N1 to N6 | | | | as published | T13 names N2, N5 at a=b=1 and N3, N6 at a=b=0, as section 3 does |
+| P1 | m1 | B | VDD | precharges Y1, VDD side | as published |
+| P2 | Y1 | B_N | m1 | precharges Y1, node side | as published |
+| P3 | m3 | B_N | VDD | precharges Y2, VDD side | T13: gate-on at a=b=1, so a complement rail. Position: choice 3 |
+| P4 | Y2 | B | m3 | precharges Y2, node side | not named; the other rail of the pair |
+| P5 | m5 | A | VDD | precharges X, VDD side | T13: gate-on at a=b=0, as published |
+| P6 | X | A_N | m5 | precharges X, node side | as published |
+| P7 | m7 | B_N | VDD | balances Y1, VDD side | not named; choice 2 |
+| P8 | Y1 | B | m7 | balances Y1, node side | not named; choice 2 |
+| P9 | m9 | B | VDD | balances Y2, VDD side | T13: gate-on at a=b=0, so a true rail. Node and position: choice 2 |
+| P10 | Y2 | B_N | m9 | balances Y2, node side | not named; choice 2 |
+| P11 | m11 | A_N | VDD | balances X, VDD side | T13: gate-on at a=b=1, so a complement rail. Node and position: choice 2 |
+| P12 | X | A | m11 | balances X, node side | not named; choice 2 |
+| INV_P, INV_N | | | | as published | T14 puts them in the one size of their type |
+
+Choices the text leaves open:
+
+1. **Two stacks a node, in opposite gate order.** Twelve PMOS of one size in series pairs, as P1 to P6 are, give two stacks to each of the three nodes. A second stack in the same order as the first would only double the published imbalance (table "Charge per input value" above). In the other order it supplies the middle node that the first stack lacks at the other value of the pair. Each new stack takes the pair of the node's first stack (choice 4 of the published cell), so it is cut by the same pair that opens the node's path to a 0 rail.
+2. **Numbering of P7 to P12.** P7 and P8 go to Y1, P9 and P10 to Y2, P11 and P12 to X, the VDD-side device first, in the pattern of P1 to P6. T13 then fixes the gates of P9 (true rail) and P11 (complement rail), and the other device of each stack takes the other rail.
+3. **P3 and P4 in the other order.** The published P3 is gate-on at a=b=0 (T11), so it sits on a true rail, and T13 names P3 gate-on at a=b=1, which needs a complement rail. No numbering that keeps the published P3 meets T13. The least change that does is to give P3 the complement rail and P4 the true rail, which keeps every other published device and its terminals. The published Y2 stack reappears as P9 and P10, so for Y2 the balancing stack is P3 and P4 by function and P9 and P10 by name. Figure 4 may renumber more widely. The text does not say.
+4. **Names, not circuit.** Choice 1 fixes the circuit up to names: every node has one stack with the true rail at VDD and one with the true rail at the node. The numbering above keeps the published order of P1, P2, P5 and P6 (choice 5 of the published cell) and puts every PMOS that T13 names at the VDD side. The mirror numbering, with the two devices of every stack exchanged, meets T13 equally and puts them all at the node side, where P3 and P11 would carry a middle node's charge at a=b=1. Applied to the published cell as well, it is the other order of its choice 5, which T10's clause on P1 and P5 favours. It was not taken, because it renames the published cell's PMOS, whose netlist, stick and tests use the present names.
+5. **Sizes.** The published 0.50 µm by 0.13 µm, one finger, for every PMOS and every NMOS, the inverter included. Nothing in the balance argument needs another size, and the screen below shows a 167 ps mean evaluation delay in a 1.15 ns evaluation half.
+
+The NOR half holds the same twenty devices with suffix _N, the same gates and the published N1_N to N4_N. uf/styles/dp2l.py builds it from _IMPROVED_STACKS with the published cell's lists, and cells/uf_dp2li_or2_1.py holds the sizes. A size entry under a device name ("N1", "P7_N") overrides the size of its type for that device alone.
+
+### Node states in evaluation
+
+After both pairs evaluate. "low" is a full discharge, and m nodes fall only to about one PMOS threshold.
+
+| a b | OR half low | NOR half low | Q | Q_N |
+|---|---|---|---|---|
+| 0 0 | Y1, m7 | X_N, Y2_N, m3_N, m11_N | 0 | 1 |
+| 0 1 | X, Y1, Y2, m1, m9, m11 | none | 1 | 0 |
+| 1 0 | X, Y1, m5, m7 | Y2_N, m3_N | 1 | 0 |
+| 1 1 | X, Y1, Y2, m1, m5, m9 | none | 1 | 0 |
+
+The full-swing nodes are those of the published cell, because the NMOS are. The functions therefore hold unchanged:
+
+    Q   = (A + B) . (A + A_N) . (B + B_N)
+    Q_N = A_N . B_N
+
+### Charge per input value (dual-rail cell)
+
+| a b | full-swing nodes low | middle nodes low |
+|---|---|---|
+| 0 0 | Y1, Y2_N, X_N | m7, m3_N, m11_N |
+| 0 1 | Y1, Y2, X | m1, m9, m11 |
+| 1 0 | Y1, Y2_N, X | m7, m3_N, m5 |
+| 1 1 | Y1, Y2, X | m1, m9, m5 |
+
+Every value discharges three full-swing nodes and three middle nodes, one of each for each role. Y1 falls at every value, with m1 (b=1) or m7 (b=0). Y2 falls with m9 (b=1), and Y2_N with m3_N in its place (b=0). X falls with m5 (a=1) or m11 (a=0, b=1), and X_N with m11_N in its place (a=0, b=0). The balance therefore rests on these nets having equal capacitance: X and X_N, Y2 and Y2_N, m1 and m7, m9 and m3_N, and m5, m11 and m11_N. cells/uf_dp2li_or2_1.py lists them in INNER_PAIRS, beside Y1 and Y1_N, so that the capacitance check covers the middle nodes too. A middle node swings about 0.8 V. In the screen below, removing P7's drain from m7 lowered the cycles with b=0 by 0.46 fJ, so a middle node with its two drains is worth about 0.9 fJ a cycle, and a 5 % mismatch between two middle nodes is about 0.2 % of E.
+
+The single-rail OR half alone is not balanced: it pulls 1, 3, 2 and 3 full-swing nodes low for the four values. Section 5's tables say the same, with NED 25.58 % for the improved single-rail OR against 0.40 % for the dual-rail cell (T17).
+
+The input rails see equal counts in the dual-rail cell: 6 gates on each of A and A_N, 12 gates and 4 source diffusions on each of B and B_N.
+
+### Check against section 4's sets
+
+Gate-on and gate-off sets of the OR half, against T13:
+
+| value | text | gate-on | gate-off | agrees |
+|---|---|---|---|---|
+| a=b=1 | N2, N5, P3, P11 | N2, N4, N5; P2, P3, P6, P7, P10, P11; INV_P | N1, N3, N6; P1, P4, P5, P8, P9, P12; INV_N | yes |
+| a=b=0 | N3, N6, P5, P9 | N1, N3, N6; P1, P4, P5, P8, P9, P12; INV_N | N2, N4, N5; P2, P3, P6, P7, P10, P11; INV_P | yes |
+
+The text names subsets again. Its PMOS are the gate-on devices at the VDD side, less one each time (P7 at a=b=1, P1 at a=b=0), and its NMOS are those of section 3, which leave out N4 and N1.
+
+By charge carried, the reading disagrees with T13 as section 3's does:
+
+- a=b=1: N2, N4 and N5 carry the charge of X, Y1 and Y2, and P2, P6 and P10 that of m1, m5 and m9. P3 and P11 lie between VDD and a middle node held at VDD and carry nothing.
+- a=b=0: only Y1 and m7 fall, through N1 and P8. N3, N6, P5 and P9 are gate-on but carry nothing, for the reasons given for section 3. No topology that meets section 2 can do better, because only Y1 of the OR half may fall at a=b=0, so at most one OR-half PMOS can carry charge there.
+
+Over both halves the count is constant, which is what T15 claims. At a=b=0 the NOR half carries through N3_N, N6_N, P4_N and P12_N, and at a=b=1 through none, so six devices carry charge at either value. The NOR half's share is derived here and not simulated, because the topology test measures the OR half only.
+
+### Why the cell still waits for every input pair
+
+Every balancing stack is gated by the pair of the NMOS that discharge its node. While the B pair is at 00, all eight PMOS of Y1 and Y2 are on and hold both nodes at VDD. While the A pair is at 00, all four PMOS of X are on and N5 and N6 are off. The argument of the published cell therefore holds as it stands. A stack conducts only while its own pair is at 00, and then every NMOS that could pull its node down is off, so no partial input state makes a path from VDD to a 0 rail.
+
+### Every rail is 0 in precharge
+
+In precharge every input rail is 0, so all 24 stack PMOS of the cell are on and charge X, Y1, Y2 and every middle node of both halves to VDD. Both inverters drive 0. Precharge does not wait, as in the published cell: if the B pair falls first while A is 1, X follows Y1 up through N5 to about VDD less one NMOS threshold, and Q falls before the A pair does.
+
+### Dropping one balancing PMOS
+
+Each node keeps one complete stack when any one of P7 to P12 is removed, and one stack is all the published cell has. The cell therefore keeps its function, its precharge and its one-rail output, and only its balance suffers:
+
+| removed | what changes | energy |
+|---|---|---|
+| a node-side device (P8, P10, P12) | its middle node no longer follows the node | one middle node less at one value of the pair, and one drain less on the node |
+| a VDD-side device (P7, P9, P11) | its middle node still follows the node through the node-side device, but floats at the other value of the pair | one drain less on the middle node. At the other value, the node-side device's gate couples the floating middle node above VDD, and VDD refills what it loses in the next precharge |
+
+The coupling in the second row was found in the screen below. Before it, a VDD-side device was expected to cost only its drain and to give a smaller NED than a node-side one. It gives a larger one.
+
+LVS fails on the missing device. The one-rail row does not: the screen gives no precharge and no one-rail violation with P7 or with P8 removed, against NED of 8.62 % and 5.09 % within one arrival condition. signoff's locked fault drop_balancing_pmos_one_rail expects the one-rail row to fail, which this topology does not do. The NED row would fail in both cases.
+
+### Schematic screen
+
+The balance bench was run on the schematic netlists at typ_1p20V_25C, as a guide to the topology and never as a figure of a row. A schematic has no wiring capacitance, and its device junctions take the model's defaults. Run from the checkout, at commit 69f6b9e:
+
+    .venv/bin/python -m uf.screen uf_dp2li_or2_1
+    .venv/bin/python -m uf.screen uf_dp2lp_or2_1
+    .venv/bin/python -m uf.screen uf_dp2li_or2_1 --drop P7
+    .venv/bin/python -m uf.screen uf_dp2li_or2_1 --drop P8
+
+uf/screen.py joins the continuation lines of spice/<cell>.spice into build/screen/<cell>/<corner>/schematic.spice (less the named device with --drop), writes the corner's header with uf.bench.corner_header and runs uf.bench.run with a step limit of 0.625 ps. ngspice's tolerances stay at their defaults (reltol 1e-3, abstol 1e-12 A, vntol 1e-6 V, chgtol 1e-14 C), so the step limit alone sets accuracy. The bench's union figures count the energy difference between arrival orders as data, so the screen also gives NED, NSD and NCD within each arrival condition (together, A leading, B leading) and the worst of them, with input charge counted as the bench counts it.
+
+| netlist | NED (%) | NSD (%) | NCD (%) | E (fJ) | union NED (%) | precharge violations | one-rail violations |
+|---|---|---|---|---|---|---|---|
+| uf_dp2li_or2_1 | 0.0018 | 0.0008 | 0.0056 | 24.420 to 25.740 | 5.1271 | 0 | 0 |
+| uf_dp2lp_or2_1 | 15.1488 | 6.1727 | 13.4036 | 18.793 to 23.394 | 19.6675 | 0 | 0 |
+| uf_dp2li_or2_1 less P7 | 8.6199 | 4.2973 | 6.9679 | 23.918 to 26.178 | 13.1915 | 0 | 0 |
+| uf_dp2li_or2_1 less P8 | 5.0895 | 2.5684 | 3.0801 | 22.519 to 25.012 | 9.9694 | 0 | 0 |
+
+NED, NSD and NCD are the worst within an arrival condition. The improved cell draws 24.943 fJ together, 24.420 fJ with A leading and 25.740 fJ with B leading, the same at every value to within 0.0005 fJ. In every run, E of cycle 2 from the waves agrees with ngspice's own integral to 0.0001 fJ. Each run took about 220 s of ngspice time on one thread (190 s for the published cell).
+
+Without P7, the values with b=1 draw about 0.87 fJ more than those with b=0, because m7 floats at b=1 and is coupled to 1.48 V by B. Without P8, they draw about 1.2 fJ more, because m7 no longer falls with Y1 at b=0.
 
 ## The topology test
 
-tests/test_topology.py simulates the schematic netlist spice/uf_dp2lp_or2_1.spice in ngspice and reads section 3's two worked examples (a=b=1 and a=b=0) against the derivation above. Run it from the checkout:
+tests/test_topology.py simulates the schematic netlists spice/uf_dp2lp_or2_1.spice and spice/uf_dp2li_or2_1.spice in ngspice, one run a cell, and reads the two worked examples (a=b=1 and a=b=0) of section 3 on the published cell and of section 4 on the improved one against the derivations above. Run it from the checkout:
 
     .venv/bin/python -m pytest -s tests/test_topology.py
 
-It needs ngspice on PATH and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). A missing tool, file or wave fails the test. The run takes about 7 s.
+It needs ngspice on PATH and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). A missing tool, file or wave fails the test. The run takes about 13 s.
 
 ### Testbench
 
@@ -185,23 +307,25 @@ Each state is entered from precharge, with every rail at 0 and every inner node 
 
 | test | asserts, for each state |
 |---|---|
-| test_entered_from_precharge | X, Y1, Y2, m1, m3, m5 and their _N twins start the window above 95 % of VDD, and Q and Q_N below 5 %. At its end, Q = a+b and Q_N = NOT(a+b) within 5 % of VDD. |
-| test_gate_on_reading | every device section 3 names conducting is gate-on at the end of the window, and every device it names off (P1 and P5 at a=b=1) is gate-off |
-| test_charge_carried_reading | the OR-half devices that carry charge are the predicted set (N2, N4, N5, P2, P4, P6 at a=b=1, N1 alone at a=b=0) |
+| test_entered_from_precharge | every inner net of the netlist (X, Y1, Y2 and the middle nodes of both halves) starts the window above 95 % of VDD, and Q and Q_N below 5 %. At its end, Q = a+b and Q_N = NOT(a+b) within 5 % of VDD. |
+| test_gate_on_reading | every device the text names conducting (T10, T11 or T13) is gate-on at the end of the window, and every device it names off (P1 and P5 at a=b=1, published cell) is gate-off |
+| test_charge_carried_reading | the OR-half devices that carry charge are the predicted set. Published: N2, N4, N5, P2, P4, P6 at a=b=1 and N1 alone at a=b=0. Improved: N2, N4, N5, P2, P6, P10 at a=b=1 and N1, P8 at a=b=0 |
 
 Gate-on is read from the simulated gate voltage, above VDD/2 for an NMOS and below it for a PMOS. The test prints the full gate-on set beside the text's, so you can also read section 2's example from it (N2, N4, N5 on and N1, N3, N6 off at a=b=1).
 
-The text's sets are printed beside the predicted and simulated sets but are never compared with them for equality, because no topology that satisfies section 2 can match them (see "Check against section 3's sets"). The inverter is printed and left out of every assertion.
+The text's sets are printed beside the predicted and simulated sets but are never compared with them for equality, because no topology that satisfies section 2 can match them (see "Check against section 3's sets" and "Check against section 4's sets"). The inverter is printed and left out of every assertion.
 
 ### Charge threshold
 
 A device's charge is the integral of the magnitude of its drain current over the window. A device with its channel off still passes charge, because its drain capacitance follows the drain net and gate edges couple into it. The test measures this floor in the same run on a spare NMOS and PMOS of the cell's size (0.5 µm by 0.13 µm), gate and source at their own rail, whose drains are swung from 1.2 V to 0 in 50 ps. The larger of the two drain charges is 0.557 fC.
 
-A device carries when its charge exceeds twice that floor, 1.114 fC. The factor of two was chosen after the first run of the test had been seen, so the margins below are those of a threshold set with the results in view. The second share allows for gate edges and for the channel charge that a stack partner dumps as it turns off, each of which is comparable with the drain's own charge. A fraction of the largest charge in the state (1 % or 10 %) is not used, because it counts devices on a discharged or coupled net as carrying. In the run below, the smallest carrier (P6 at a=b=1, 1.640 fC) lies 47 % above the threshold and the largest non-carrier (P3 at a=b=0, 0.968 fC) 13 % below it.
+A device carries when its charge exceeds twice that floor, 1.114 fC. The factor of two was chosen after the first run of the published cell's test had been seen, so its margins are those of a threshold set with the results in view. The improved cell's predictions were written before its first run, and the threshold was not changed for it. The second share allows for gate edges and for the channel charge that a stack partner dumps as it turns off, each of which is comparable with the drain's own charge. A fraction of the largest charge in the state (1 % or 10 %) is not used, because it counts devices on a discharged or coupled net as carrying. In the run below, the smallest carrier of the published cell (P6 at a=b=1, 1.640 fC) lies 47 % above the threshold and its largest non-carrier (P3 at a=b=0, 0.968 fC) 13 % below it. For the improved cell, the smallest carrier (P10 at a=b=1, 1.781 fC) lies 60 % above it and the largest non-carrier (P12 at a=b=1, 0.793 fC) 29 % below it.
 
 ### Results
 
-Run: `.venv/bin/python -m pytest -s tests/test_topology.py` at commit dbf9444, 6 passed. Charges are in fC over the evaluation window. In the text column, "on" marks a device that section 3 names conducting and "off" one it names off.
+Run: `.venv/bin/python -m pytest -s tests/test_topology.py` at commit 69f6b9e, 12 passed. The published cell's figures are those of the run at commit dbf9444, to the last digit. Charges are in fC over the evaluation window. In the text column, "on" marks a device that the text names conducting and "off" one it names off.
+
+#### Published cell (section 3)
 
 a=b=1 (A=1, A_N=0, B=1, B_N=0):
 
@@ -252,4 +376,63 @@ No device disagrees with the prediction in either state, and every device sectio
 
 Two effects lie outside the switch-level derivation. At a=b=0, X and Y2 float once P6 and P4 turn off, and the rising A_N and B_N couple them above VDD (1.417 V and 1.493 V). P1 and P3, which are gate-on, return to VDD the charge that the same edges couple into m1 and m3 (0.572 fC and 0.968 fC). Both stay below the threshold.
 
-Section 4's examples are not tested until the improved cell, uf_dp2li_or2_1, is built.
+#### Improved cell (section 4)
+
+a=b=1 (A=1, A_N=0, B=1, B_N=0):
+
+| device | text | predicted | simulated | charge (fC) |
+|---|---|---|---|---|
+| N1 | | | | 0.655 |
+| N2 | on | carries | carries | 10.497 |
+| N3 | | | | 0.635 |
+| N4 | | carries | carries | 3.617 |
+| N5 | on | carries | carries | 5.750 |
+| N6 | | | | 0.685 |
+| P1 | | | | 0.531 |
+| P2 | | carries | carries | 1.809 |
+| P3 | on | | | 0.503 |
+| P4 | | | | 0.767 |
+| P5 | | | | 0.516 |
+| P6 | | carries | carries | 1.796 |
+| P7 | | | | 0.513 |
+| P8 | | | | 0.765 |
+| P9 | | | | 0.533 |
+| P10 | | carries | carries | 1.781 |
+| P11 | on | | | 0.496 |
+| P12 | | | | 0.793 |
+| INV_P | | | | 5.540 |
+| INV_N | | | | 0.855 |
+
+a=b=0 (A=0, A_N=1, B=0, B_N=1):
+
+| device | text | predicted | simulated | charge (fC) |
+|---|---|---|---|---|
+| N1 | | carries | carries | 3.616 |
+| N2 | | | | 0.634 |
+| N3 | on | | | 0.248 |
+| N4 | | | | 0.144 |
+| N5 | | | | 0.081 |
+| N6 | on | | | 0.258 |
+| P1 | | | | 0.503 |
+| P2 | | | | 0.767 |
+| P3 | | | | 0.153 |
+| P4 | | | | 0.393 |
+| P5 | on | | | 0.495 |
+| P6 | | | | 0.247 |
+| P7 | | | | 0.533 |
+| P8 | | carries | carries | 1.781 |
+| P9 | on | | | 0.607 |
+| P10 | | | | 0.205 |
+| P11 | | | | 0.126 |
+| P12 | | | | 0.140 |
+| INV_P | | | | 0.036 |
+| INV_N | | | | 0.043 |
+
+Node voltages of the OR half and the outputs at the end of each window, from the same run:
+
+| state | X | Y1 | Y2 | m1 | m3 | m5 | m7 | m9 | m11 | Q | Q_N |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| a=b=1 | 0.000 | 0.000 | 0.000 | 0.421 | 1.200 | 0.422 | 1.200 | 0.420 | 1.200 | 1.200 | 0.000 |
+| a=b=0 | 1.387 | 0.000 | 1.476 | 1.200 | 1.476 | 1.200 | 0.420 | 1.200 | 1.387 | 0.000 | 1.200 |
+
+No device disagrees with the prediction in either state, and every device section 4 names is gate-on. Read as charge carried, T13 disagrees with the simulation as the derivation says it must. At a=b=1, P3 and P11 carry less than the threshold, and P2, P6, P10 and N4 carry charge besides N2 and N5. At a=b=0, only N1 and P8 carry charge (Y1 and m7). The middle nodes fall to 0.42 V as in the published cell. X and Y2 float at a=b=0, together with m11 and m3 behind the gate-on P12 and P4, and are coupled to 1.387 V and 1.476 V, a little less than in the published cell because of the middle node each carries.
