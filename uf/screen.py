@@ -3,9 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from uf import bench, metrics, sequence
+from uf import bench, metrics
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_S = 0.625e-12
@@ -32,33 +30,6 @@ def without(text, device):
     return "\n".join(kept) + "\n"
 
 
-def by_arrival(report, cycles):
-    """Rows of NED, NSD and NCD in % within each arrival condition, then the worst of each.
-
-    A figure over every cycle counts the energy difference between arrival orders as data, so
-    a topology is judged within each condition: together (hold and history) and each pair leading.
-    """
-    e, c, e_in = (report.per_cycle[key] for key in ("e_j", "c_a", "e_in_j"))
-    if not len(e) == len(c) == len(e_in) == len(cycles):
-        raise bench.BenchError(f"{len(cycles)} cycles for {len(e)} energies")
-    groups = {}
-    for k, cycle in enumerate(cycles):
-        groups.setdefault(cycle.arrival or "together", []).append(k)
-    rows = []
-    for name, index in groups.items():
-        own, total = e[index], (e + e_in)[index]
-        rows.append({"arrival": name, "cycles": len(index),
-                     "e_min_fj": 1e15 * float(np.min(own)), "e_max_fj": 1e15 * float(np.max(own)),
-                     "ned_pct": 100 * max(metrics.deviation(own), metrics.deviation(total, own)),
-                     "nsd_pct": 100 * max(metrics.spread(own), metrics.spread(total, own)),
-                     "ncd_pct": 100 * metrics.deviation(c[index])})
-    worst = {"arrival": "worst", "cycles": len(cycles)}
-    for key in ("e_min_fj", "e_max_fj", "ned_pct", "nsd_pct", "ncd_pct"):
-        pick = min if key == "e_min_fj" else max
-        worst[key] = pick(row[key] for row in rows)
-    return rows + [worst]
-
-
 def screen(cell, corner_name, step=STEP_S, drop=None):
     """Balance bench on the committed schematic netlist, less one device if asked."""
     source = ROOT / "spice" / f"{cell}.spice"
@@ -78,9 +49,7 @@ def screen(cell, corner_name, step=STEP_S, drop=None):
     header.write_text(bench.corner_header(corner_name))
 
     print(f"screen: {name} at {corner_name}, step limit {step * 1e12:g} ps, in {folder}", flush=True)
-    result = bench.run(cell, folder, float(bench.corner(corner_name)["vdd"]), header, netlist, step=step)
-    pairs = [pair[0] for pair in bench.dut(cell).pairs]
-    return result, by_arrival(result.report, sequence.balance(pairs))
+    return bench.run(cell, folder, float(bench.corner(corner_name)["vdd"]), header, netlist, step=step)
 
 
 def main(argv=None):
@@ -95,7 +64,7 @@ def main(argv=None):
     parser.add_argument("--drop", metavar="DEVICE", help="leave this device out of the netlist")
     args = parser.parse_args(argv)
     try:
-        result, rows = screen(args.cell, args.corner, args.step, args.drop)
+        result = screen(args.cell, args.corner, args.step, args.drop)
     except (bench.BenchError, metrics.MetricsError) as err:
         print(f"uf.screen: {err}", file=sys.stderr)
         return 1
@@ -108,12 +77,6 @@ def main(argv=None):
     print(f"screen: E of cycle {bench.CHECKED_CYCLE} is {waves:.4f} fJ from the waves and "
           f"{-1e15 * vdd * result.q_cycle_c:.4f} fJ from ngspice's integral")
 
-    # print the figures within each arrival condition
-    print("| arrival | cycles | E min (fJ) | E max (fJ) | NED (%) | NSD (%) | NCD (%) |")
-    print("|---|---|---|---|---|---|---|")
-    for row in rows:
-        print(f"| {row['arrival']} | {row['cycles']} | {row['e_min_fj']:.3f} | {row['e_max_fj']:.3f} "
-              f"| {row['ned_pct']:.4f} | {row['nsd_pct']:.4f} | {row['ncd_pct']:.4f} |")
     print(f"screen: ngspice took {result.wall_s:.1f} s wall and {result.cpu_s:.1f} s CPU")
     return 0
 

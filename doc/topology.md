@@ -267,7 +267,7 @@ The balance bench was run on the schematic netlists at typ_1p20V_25C, as a guide
     .venv/bin/python -m uf.screen uf_dp2li_or2_1 --drop P7
     .venv/bin/python -m uf.screen uf_dp2li_or2_1 --drop P8
 
-uf/screen.py joins the continuation lines of spice/<cell>.spice into build/screen/<cell>/<corner>/schematic.spice (less the named device with --drop), writes the corner's header with uf.bench.corner_header and runs uf.bench.run with a step limit of 0.625 ps. ngspice's tolerances stay at their defaults (reltol 1e-3, abstol 1e-12 A, vntol 1e-6 V, chgtol 1e-14 C), so the step limit alone sets accuracy. The bench's union figures count the energy difference between arrival orders as data, so the screen also gives NED, NSD and NCD within each arrival condition (together, A leading, B leading) and the worst of them, with input charge counted as the bench counts it.
+uf/screen.py joins the continuation lines of spice/<cell>.spice into build/screen/<cell>/<corner>/schematic.spice (less the named device with --drop), writes the corner's header with uf.bench.corner_header and runs uf.bench.run with a step limit of 0.625 ps. ngspice's tolerances stay at their defaults (reltol 1e-3, abstol 1e-12 A, vntol 1e-6 V, chgtol 1e-14 C), so the step limit alone sets accuracy. It prints the bench's figures, whose bounded ones (NED, NSD, NCD and the spreads) are the worst within one arrival condition (together, A leading, B leading), with the union figures beside them (doc/metrics.md).
 
 | netlist | NED (%) | NSD (%) | NCD (%) | E (fJ) | union NED (%) | precharge violations | one-rail violations |
 |---|---|---|---|---|---|---|---|
