@@ -94,3 +94,62 @@ def test_two_finger_device_fails(devs):
     two["N5"] = dataclasses.replace(devs["N5"], nf=2)
     with pytest.raises(LayoutError, match="N5 has 2 fingers"):
         draw(parse(STICK), two)
+
+
+def test_series_pair_shares_one_activ_without_contact(devs):
+    drawing = draw(parse(CASES / "layout_series.stick"), devs)
+    ly, cell = drawing.layout, drawing.cell
+    channels = (region(ly, cell, "Activ") & region(ly, cell, "GatPoly")).merged()
+    centres = sorted(box.center().x * ly.dbu for box in (p.bbox() for p in channels.each()))
+    assert centres == pytest.approx([2 * T.SITE, 3 * T.SITE])
+
+    # one Activ under the stack, and no Cont on it between the gates
+    stack = [p for p in region(ly, cell, "Activ").merged().each()
+             if T.VSS_TAP_Y[1] < p.bbox().bottom * ly.dbu and p.bbox().top * ly.dbu < T.VDD_TAP_Y[0]]
+    assert len(stack) == 1
+    between = db.Region(db.Box(round(2 * T.SITE / ly.dbu), stack[0].bbox().bottom,
+                               round(3 * T.SITE / ly.dbu), stack[0].bbox().top))
+    assert (region(ly, cell, "Cont") & between).is_empty()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_series_not_terminal", "uncontacted net (m1) is not a terminal of P5"),
+    ("layout_series_third_device", "uncontacted net (Y2) also reaches N6, P4 in the module"),
+])
+def test_uncontacted_net_must_join_its_two_neighbours_alone(devs, case, message):
+    path = CASES / f"{case}.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:4: {message}")):
+        draw(parse(path), devs)
+
+
+@pytest.mark.parametrize("name", ["P5", "P6"])
+def test_series_gates_keep_gat_b(devs, name):
+    # A poly contact pad is 0.30 um wide, so a gate up to 0.30 um long keeps Gat.b at one site.
+    path = CASES / "layout_series.stick"
+    longer = dict(devs)
+    longer[name] = dataclasses.replace(devs[name], l_um=0.30)
+    draw(parse(path), longer)
+    longer[name] = dataclasses.replace(devs[name], l_um=0.305)
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:5: gates of P5 and P6 would be 0.1775 um apart")):
+        draw(parse(path), longer)
+
+
+@pytest.mark.parametrize("name", ["P5", "P6"])
+def test_series_pair_of_unequal_width_fails(devs, name):
+    # One grid step wider on either side puts an Activ step 0.175 um from the wider gate.
+    path = CASES / "layout_series.stick"
+    wider = dict(devs)
+    wider[name] = dataclasses.replace(devs[name], w_um=0.505)
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:5: P5 and P6 differ in width")):
+        draw(parse(path), wider)
+
+
+def test_contact_keeps_cnt_f_from_gate(devs):
+    path = CASES / "layout_inverter.stick"
+    longer = dict(devs)
+    longer["INV_P"] = dataclasses.replace(devs["INV_P"], l_um=0.58)
+    draw(parse(path), longer)
+    longer["INV_P"] = dataclasses.replace(devs["INV_P"], l_um=0.585)
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:4: contact of Q at column 1 would be 0.1075 um "
+                                                    "from the gate of INV_P, under Cnt.f")):
+        draw(parse(path), longer)

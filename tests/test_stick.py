@@ -51,6 +51,25 @@ def test_items_on_last_column_read():
     assert (st.straps[0].low, st.straps[0].high) == (3, 4)
 
 
+def test_uncontacted_nets_take_no_column():
+    st = parse(CASES / "stick_uncontacted.stick")
+    p = [(it.kind, it.name, it.column) for it in st.rows["p"]]
+    assert p == [("net", "VDD", 1), ("device", "P1", 2), ("uncontacted", "m1", 2), ("device", "P2", 3),
+                 ("net", "Y1", 4), ("net", "Y2", 6), ("device", "P4", 7), ("uncontacted", "m3", 7),
+                 ("device", "P3", 8), ("net", "VDD", 9)]
+    assert [(r, a.name, net.name, b.name) for r, a, net, b in st.uncontacted()] == [
+        ("p", "P1", "m1", "P2"), ("p", "P4", "m3", "P3")]
+    # a column holds its device, never the uncontacted net written beside it
+    assert st.item("p", 2).name == "P1"
+    assert st.item("p", 7).name == "P4"
+
+
+def test_uncontacted_nets_reach_last_column():
+    st = parse(CASES / "stick_edge_uncontacted.stick")
+    assert st.rows["n"][-1].column == st.width - 1
+    assert len(st.uncontacted()) == 2
+
+
 BAD = {
     "stick_bad_statement.stick": "unknown statement 'wire'",
     "stick_bad_track_column.stick": "column must be a whole number, not 'nine'",
@@ -69,6 +88,22 @@ BAD = {
     "stick_past_lane.stick": "lane of A runs outside",
     "stick_past_riser.stick": "A at column 8 outside",
     "stick_past_m2.stick": "Y1 at column 8 outside",
+    "stick_past_uncontacted.stick": "Y3 falls on column 7",
+    "stick_bad_uncontacted_first.stick": "uncontacted net (Y1) must stand right after a device",
+    "stick_bad_uncontacted_after_net.stick": "uncontacted net (m1) must stand right after a device",
+    "stick_bad_uncontacted_after_break.stick": "uncontacted net (m1) must stand right after a device",
+    "stick_bad_uncontacted_pair.stick": "uncontacted net (m2) must stand right after a device",
+    "stick_bad_break_after_uncontacted.stick": "break right after uncontacted net (m1)",
+    "stick_bad_row_ends_uncontacted.stick": "ends on uncontacted net (m1)",
+    "stick_bad_uncontacted_name.stick": "uncontacted net '1m' is not a name",
+    "stick_bad_uncontacted_twice.stick": "uncontacted net (m1) is written twice (first at line 4)",
+    "stick_bad_uncontacted_contacted.stick": "net m1 is uncontacted at line 4 and contacted at column 6",
+    "stick_bad_uncontacted_track.stick": "'track' on uncontacted net m1",
+    "stick_bad_uncontacted_m2.stick": "'m2' on uncontacted net m1",
+    "stick_bad_uncontacted_pin.stick": "'pin' on uncontacted net m1",
+    "stick_bad_uncontacted_lane.stick": "'lane' on uncontacted net m1",
+    "stick_bad_uncontacted_riser.stick": "'riser' on uncontacted net m1",
+    "stick_bad_uncontacted_gate.stick": "'gate' on uncontacted net m1",
 }
 
 

@@ -16,8 +16,9 @@ DBU = 0.001
 
 class LayoutError(ValueError):
     """A stick that cannot be drawn, for example one with an unknown device, a gate that reaches
-    neither a lane nor a track of its net, GatPoly across a diffusion column, or Metal1 or GatPoly
-    of two nets that touch. The message names the stick file and line."""
+    neither a lane nor a track of its net, GatPoly across a diffusion column, an uncontacted net
+    that the module or the kit's rules do not allow, or Metal1 or GatPoly of two nets that touch.
+    The message names the stick file and line."""
 
 
 def _dbu(value):
@@ -185,20 +186,69 @@ class Generator:
             if not (0 <= s.low and s.high < nslots):
                 raise LayoutError(f"{self.where(s.line)}: slot out of 0..{nslots - 1}")
 
+    def check_series(self):
+        """Refuse an uncontacted net that the module or the kit's rules do not allow.
+
+        The net must be a source or drain of both neighbours and reach no other device of the
+        module, because nothing but the shared diffusion can join it. The two gates stand one site
+        apart, so their GatPoly, poly contact pads included, must keep Gat.b. Where the two widths
+        differ, the Activ step at the midpoint must keep Act.c from the wider gate.
+        """
+        row = self.row
+        for key, left, net, right in self.stick.uncontacted():
+            where = self.where(net.line)
+
+            # check the module's terminals
+            for it in (left, right):
+                dev = self.devices[it.name]
+                if net.name not in (dev.d, dev.s):
+                    raise LayoutError(f"{where}: uncontacted net ({net.name}) is not a terminal of {it.name}, "
+                                      f"whose diffusion nets are {dev.d} and {dev.s}")
+            others = [name for name, dev in self.devices.items()
+                      if name not in (left.name, right.name) and net.name in (dev.d, dev.g, dev.s, dev.b)]
+            if others:
+                raise LayoutError(f"{where}: uncontacted net ({net.name}) also reaches {', '.join(others)} "
+                                  f"in the module, so it cannot be left without a contact")
+
+            # check the gate spacing
+            a, b = self.devices[left.name], self.devices[right.name]
+            space = T.SITE - max(a.l_um / 2, row.poly_pad_half) - max(b.l_um / 2, row.poly_pad_half)
+            if space < self.r["Gat.b"] - 1e-9:
+                raise LayoutError(f"{where}: gates of {left.name} and {right.name} would be {space:.4f} um apart "
+                                  f"across ({net.name}), under Gat.b {self.r['Gat.b']:.3f} um")
+
+            # check the Activ step
+            if a.w_um != b.w_um:
+                wider = max((a, b), key=lambda dev: dev.w_um)
+                reach = T.SITE / 2 - wider.l_um / 2
+                if reach < self.r["Act.c"] - 1e-9:
+                    raise LayoutError(f"{where}: {left.name} and {right.name} differ in width, and the Activ step "
+                                      f"at ({net.name}) would be {reach:.4f} um from a gate, under Act.c "
+                                      f"{self.r['Act.c']:.3f} um")
+
     def activ(self):
-        """Activ under each device, shared with its neighbour across a diffusion net."""
+        """Activ under each device, shared with its neighbour across a diffusion net.
+
+        Across an uncontacted net each device's Activ ends at the midpoint between the two gates.
+        """
         ext = snap(self.row.cont / 2 + self.r["Cnt.c"], self.row.grid)
+        half = T.SITE / 2
         for key in ("p", "n"):
-            items = {it.column: it for it in self.stick.rows[key]}
-            for it in self.stick.rows[key]:
+            row = self.stick.rows[key]
+            items = {it.column: it for it in row if it.kind != "uncontacted"}
+            for i, it in enumerate(row):
                 if it.kind != "device":
                     continue
                 y1, y2 = self.band(key, self.devices[it.name].w_um)
-                left, right = self.x(it.column - 1), self.x(it.column + 1)
-                if it.column - 2 not in items:
-                    left -= ext
-                if it.column + 2 not in items:
-                    right += ext
+                x = self.x(it.column)
+                if i > 0 and row[i - 1].kind == "uncontacted":
+                    left = x - half
+                else:
+                    left = self.x(it.column - 1) - (ext if it.column - 2 not in items else 0)
+                if i + 1 < len(row) and row[i + 1].kind == "uncontacted":
+                    right = x + half
+                else:
+                    right = self.x(it.column + 1) + (ext if it.column + 2 not in items else 0)
                 self.d.box("Activ", left, y1, right, y2)
 
     def contacts(self):
@@ -227,6 +277,18 @@ class Generator:
                         or (twin is not None and twin.kind == "net" and twin.name == it.name)
                         or (it.name, it.column) in strapped or (it.name, it.column) in pins):
                     self.contacted[(key, it.column)] = it
+
+        # keep each contact Cnt.f from the gates beside it
+        for (key, column), it in self.contacted.items():
+            for side in (column - 1, column + 1):
+                dev = st.item(key, side)
+                if dev is None or dev.kind != "device":
+                    continue
+                space = T.SITE - row.cont / 2 - self.devices[dev.name].l_um / 2
+                if space < self.r["Cnt.f"] - 1e-9:
+                    raise LayoutError(f"{self.where(it.line)}: contact of {it.name} at column {column} would be "
+                                      f"{space:.4f} um from the gate of {dev.name}, under Cnt.f "
+                                      f"{self.r['Cnt.f']:.3f} um")
 
         # draw pads and stubs
         for (key, column), it in self.contacted.items():
@@ -428,6 +490,7 @@ class Generator:
 
     def draw(self):
         self.check_devices()
+        self.check_series()
         st = self.stick
 
         # find the poly contact slots between the widest devices

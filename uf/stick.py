@@ -12,9 +12,9 @@ class StickError(ValueError):
 
 @dataclass(frozen=True)
 class Item:
-    kind: str      # 'net' or 'device'
+    kind: str      # 'net', 'device' or 'uncontacted'
     name: str
-    column: int
+    column: int    # an uncontacted net takes no column of its own and keeps its left device's
     line: int
 
 
@@ -87,13 +87,24 @@ class Stick:
         return f"{self.path}:{line}"
 
     def item(self, row, column):
+        """The net or device on a column, never an uncontacted net."""
         for it in self.rows[row]:
-            if it.column == column:
+            if it.column == column and it.kind != "uncontacted":
                 return it
         return None
 
     def devices(self):
         return [it for r in ("p", "n") for it in self.rows[r] if it.kind == "device"]
+
+    def uncontacted(self):
+        """(row, left device, uncontacted net, right device) for each uncontacted net."""
+        found = []
+        for r in ("p", "n"):
+            items = self.rows[r]
+            for i, it in enumerate(items):
+                if it.kind == "uncontacted":
+                    found.append((r, items[i - 1], it, items[i + 1]))
+        return found
 
 
 def _int(text, path, line, what):
@@ -192,7 +203,12 @@ def parse(path, devices=None):
         if st.rows[r] and st.rows[r][-1].kind == "device":
             last = st.rows[r][-1]
             raise StickError(f"{path}:{last.line}: row {r} ends on device {last.name}; a row ends on a net")
+        if st.rows[r] and st.rows[r][-1].kind == "uncontacted":
+            last = st.rows[r][-1]
+            raise StickError(f"{path}:{last.line}: row {r} ends on uncontacted net ({last.name}); "
+                             "it must stand between two devices")
     _check_columns(st)
+    _check_uncontacted(st)
     return st
 
 
@@ -200,12 +216,25 @@ def _row(st, row, tokens, number, seen, devices):
     where = f"{st.path}:{number}"
     for tok in tokens:
         if tok == "|":
-            if st.rows[row] and st.rows[row][-1].kind == "device":
+            if st.rows[row] and st.rows[row][-1].kind != "net":
                 prev = st.rows[row][-1]
-                raise StickError(f"{where}: break right after device {prev.name}; a diffusion run ends on a net")
+                what = (f"uncontacted net ({prev.name})" if prev.kind == "uncontacted"
+                        else f"device {prev.name}")
+                raise StickError(f"{where}: break right after {what}; a diffusion run ends on a net")
             # end the diffusion run, leave the column empty
             st._next[row] += 1
             st._expect[row] = "net"
+            continue
+
+        # join two devices in series over an uncontacted net, which takes no column
+        match = re.fullmatch(r"\((.*)\)", tok)
+        if match:
+            net = _name(match.group(1), st.path, number, "uncontacted net")
+            prev = st.rows[row][-1] if st.rows[row] else None
+            if prev is None or prev.kind != "device":
+                raise StickError(f"{where}: uncontacted net ({net}) must stand right after a device")
+            st.rows[row].append(Item("uncontacted", net, prev.column, number))
+            st._expect[row] = "device"
             continue
         _name(tok, st.path, number, "token")
         kind = st._expect[row]
@@ -243,3 +272,29 @@ def _check_columns(st):
     for it in st.risers + st.straps:
         if not 1 <= it.column <= last:
             raise StickError(f"{st.where(it.line)}: {it.net} at column {it.column} outside columns 1..{last}")
+
+
+def _check_uncontacted(st):
+    # An uncontacted net joins exactly its two neighbours, so it appears once and nothing else
+    # may reach it.
+    first = {}
+    for r in ("p", "n"):
+        for it in st.rows[r]:
+            if it.kind != "uncontacted":
+                continue
+            if it.name in first:
+                raise StickError(f"{st.where(it.line)}: uncontacted net ({it.name}) is written twice "
+                                 f"(first at line {first[it.name]})")
+            first[it.name] = it.line
+    for r in ("p", "n"):
+        for it in st.rows[r]:
+            if it.kind == "net" and it.name in first:
+                raise StickError(f"{st.where(it.line)}: net {it.name} is uncontacted at line {first[it.name]} "
+                                 f"and contacted at column {it.column} of row {r}")
+    statements = (("track", st.tracks), ("lane", st.lanes), ("riser", st.risers), ("m2", st.straps),
+                  ("pin", st.pins), ("gate", st.gates))
+    for head, found in statements:
+        for it in found:
+            if it.net in first:
+                raise StickError(f"{st.where(it.line)}: '{head}' on uncontacted net {it.net} "
+                                 f"(line {first[it.net]}); it has no contact to reach")

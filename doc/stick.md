@@ -27,7 +27,7 @@ GatPoly lanes have two places, one below the NMOS row (`bottom`) and one above t
 |---|---|
 | `cell NAME` | The cell name. It must match the cell file. |
 | `width SITES` | The cell width in sites, at least 2. |
-| `p NET DEVICE NET ...` | The PMOS row, left to right, starting at column 1. |
+| `p NET DEVICE NET ...` | The PMOS row, left to right, starting at column 1. A net in parentheses takes no column (see "Devices in series"). |
 | `n NET DEVICE NET ...` | The NMOS row, in the same form. |
 | `gate COLUMN NET` | The PMOS and NMOS gates of the column are one GatPoly line of the net. |
 | `track SLOT NET FIRST LAST` | A Metal1 track on the slot carries the net from column FIRST to column LAST. |
@@ -58,6 +58,22 @@ A row alternates diffusion nets and devices. It starts with a net, and it must e
 
 Every device is placed once, PMOS devices in the `p` row and NMOS devices in the `n` row. The generator draws one-finger devices only.
 
+## Devices in series
+
+Two devices in series can share their diffusion without a contact. You write the net between them in parentheses, as in `VDD P5 (m5) P6 X`. Such an uncontacted net takes no column, so the two devices stand in neighbouring columns, one site apart, on one Activ. Written without parentheses, the net takes a column of its own and the two gates stand two sites apart.
+
+An uncontacted net stands between two devices of one diffusion run. It must be a source or drain of both, and no other device of the module may reach it, because nothing but the shared diffusion joins it. It appears once in the stick. It is never contacted elsewhere in a row, and no `track`, `lane`, `riser`, `m2`, `pin` or `gate` statement may name it.
+
+The generator checks each pair against the kit's rule table. The limits below follow from the 0.48 um site and from the poly contact pad of the template, whose side is Cnt.a plus twice Cnt.d.
+
+| rule | distance checked | what passes with the 0.48 um site |
+|---|---|---|
+| Gat.b | the GatPoly of the two gates, a poly contact pad counted where it is wider than the gate | gates up to 0.30 um long |
+| Act.c | the Activ step at the midpoint, where the two widths differ, and the wider gate | equal widths only |
+| Cnt.f | a contact in the column beside any gate and that gate, in every row | gates up to 0.58 um long |
+
+With equal widths the shared Activ has straight edges, so each gate keeps its Gat.c end caps as a lone device does.
+
 ## Connections
 
 A diffusion column next to a device gets a contact and a Metal1 pad when any of the following holds:
@@ -81,6 +97,6 @@ A device of the module that you leave out of the stick is not drawn and not repo
 
 Every error names the stick file and, where one statement is at fault, its line. A missing `cell` or `width` statement, or a file that cannot be read, is reported at line 0, and a file that is not UTF-8 at the line of its first bad byte.
 
-The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1.
+The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1. It also refuses an uncontacted net that does not stand between two devices, one that is written twice or also contacted, and a statement that names one.
 
-The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a pin that lies on no track, contact or stub of its net, and Metal1 or GatPoly of two nets that touch. The touching case names both nets and the position in um.
+The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a pin that lies on no track, contact or stub of its net, and Metal1 or GatPoly of two nets that touch. The touching case names both nets and the position in um. For devices in series, it refuses an uncontacted net that is not a source or drain of both neighbours or that reaches another device of the module, and a pair that breaks Gat.b or Act.c. A contact closer than Cnt.f to a gate is refused in any row. Each of these messages gives the distance and the rule.
