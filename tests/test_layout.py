@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from tech import template as T
-from tech.rules import layers
+from tech.rules import layers, rules
 from uf.layout import LayoutError, build, draw
 from uf.netlist import ROOT, devices, load_cell
 from uf.stick import parse
@@ -153,3 +153,10 @@ def test_contact_keeps_cnt_f_from_gate(devs):
     with pytest.raises(LayoutError, match=re.escape(f"{path}:4: contact of Q at column 1 would be 0.1075 um "
                                                     "from the gate of INV_P, under Cnt.f")):
         draw(parse(path), longer)
+
+
+def test_via_pad_reaches_its_own_metal_rather_than_leave_a_notch(devs):
+    drawing = draw(parse(CASES / "layout_via_pad_fill.stick"), devs)
+    q = drawing.nets["Metal1"]["Q"].merged()
+    assert q.space_check(round(rules()["M1.b"] / drawing.layout.dbu)).is_empty()
+

@@ -61,6 +61,13 @@ class Drawing:
         probe = db.Region(box).sized(_dbu(space) - 1)
         return any(not (probe & region).is_empty() for other, region in self.nets[layer].items() if other != net)
 
+    def notches(self, layer, net, box, space):
+        """True where `box` would leave a gap under `space` um to `layer` of its own net."""
+        merged = (self.nets[layer][net] + db.Region(box)).merged()
+        probe = db.Region(box).sized(_dbu(space))
+        return any(probe.interacting(db.Region(pair.bbox())).count() > 0
+                   for pair in merged.space_check(_dbu(space)).each())
+
     def shorts(self):
         """Pairs of nets whose shapes on one layer touch or overlap."""
         found = []
@@ -131,7 +138,8 @@ class Generator:
         """Metal1 pad of a Via1 (or a pin) on a slot, overhanging the track on one side.
 
         The pad takes the side whose neighbouring slot is free near this column, trying `prefer`
-        first (+1 up, -1 down).
+        first (+1 up, -1 down). Where the only metal beside the pad is its own net's, the pad is
+        stretched to the next slot instead, because a short overhang would leave a notch under M1.b.
         """
         row = self.row
         hw = row.m1_width / 2
@@ -141,16 +149,18 @@ class Generator:
         over = snap(tall - row.m1_width + row.grid / 2, row.grid)
         x, y = self.x(column), self.y(slot)
         space = self.r["M1.b"]
+        pitch = self.y(1) - self.y(0)
         options = []
-        for side in (prefer, -prefer):
-            if side > 0:
-                box = _box(x - row.via_along, y - hw, x + row.via_along, y + hw + over)
-            else:
-                box = _box(x - row.via_along, y - hw - over, x + row.via_along, y + hw)
-            options.append(box)
-            if not self.d.crowds("Metal1", net, box, space):
-                return box, side
-        return options[0], prefer
+        for reach in (over, pitch):
+            for side in (prefer, -prefer):
+                if side > 0:
+                    box = _box(x - row.via_along, y - hw, x + row.via_along, y + hw + reach)
+                else:
+                    box = _box(x - row.via_along, y - hw - reach, x + row.via_along, y + hw)
+                options.append((box, side))
+                if not self.d.crowds("Metal1", net, box, space) and not self.d.notches("Metal1", net, box, space):
+                    return box, side
+        return options[0]
 
     # drawing steps
     def check_devices(self):

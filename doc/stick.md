@@ -54,7 +54,7 @@ The following lines are taken from the stick of uf_dp2lp_or2_1:
 
 ## Rows
 
-A row alternates diffusion nets and devices. It starts with a net, and it must end on a net. Neighbouring devices share the diffusion net between them. A `|` leaves one column empty and ends the diffusion run. It must follow a net, not a device, and the next name is a net again. Several `p` (or `n`) lines continue one row from the column where the last one stopped.
+A row alternates diffusion nets and devices. It starts with a net, and it must end on a net. Neighbouring devices share the diffusion net between them. A `|` leaves one column empty and ends the diffusion run. It must follow a contacted net, and the next name is a net again. Several `p` (or `n`) lines continue one row from the column where the last one stopped.
 
 Every device is placed once, PMOS devices in the `p` row and NMOS devices in the `n` row. The generator draws one-finger devices only.
 
@@ -84,6 +84,8 @@ A diffusion column next to a device gets a contact and a Metal1 pad when any of 
 - an `m2` strap or a `pin` of its net stands on the column.
 
 A Metal1 stub joins a contact to a track of its net, or the contacts of the two rows to each other, only where no track of another net lies between them in that column. Where one does, you join the two ends with an `m2` strap.
+
+Each end of a strap stands on a Metal1 pad that is taller than a track and overhangs it on one side. The pad takes the side whose neighbouring slot is free at that column. Where that slot holds metal of the strap's own net, the pad reaches it, because a shorter overhang would leave a notch under M1.b. A strap therefore needs, at each end, a neighbouring slot that is free or holds its own net. Its two slots must be at least two apart, or its vias come closer than V1.b. A pin's shape is drawn the same way.
 
 Each gate must reach a lane of its net that covers the column, or a track of its net on a poly contact slot. A gate that stands alone in its column takes the track nearest its row. Without a `gate` statement, the two gates of a column are drawn apart. GatPoly on its way to a lane, a riser included, may cross a row only at an empty column or at a gate of the same net.
 
