@@ -8,7 +8,7 @@ import pytest
 
 from tech import template as T
 from tech.rules import layers, rules
-from uf.layout import LayoutError, build, draw
+from uf.layout import Generator, LayoutError, build, draw
 from uf.netlist import ROOT, devices, load_cell
 from uf.stick import parse
 
@@ -38,6 +38,7 @@ def test_cell_draws_with_boundary_and_one_gate_per_device(tmp_path, devs):
     assert [c.name for c in ly.top_cells()] == [CELL]
     cell = ly.top_cell()
     width = parse(STICK).width
+    assert width <= 36
     box = region(ly, cell, T.BOUNDARY).bbox()
     assert (box.left, box.bottom) == (0, 0)
     assert box.width() * ly.dbu == pytest.approx(width * T.SITE)
@@ -160,3 +161,49 @@ def test_via_pad_reaches_its_own_metal_rather_than_leave_a_notch(devs):
     q = drawing.nets["Metal1"]["Q"].merged()
     assert q.space_check(round(rules()["M1.b"] / drawing.layout.dbu)).is_empty()
 
+
+def twin(name, known):
+    """The NOR-half twin of an OR-half name and back. The rails are their own twins."""
+    if name + "_N" in known:
+        return name + "_N"
+    return name[:-2] if name.endswith("_N") else name
+
+
+def test_halves_mirror_about_the_middle(devs):
+    # N1 and N1_N change sides and so stay mirror images of each other.
+    stick = parse(STICK)
+    generator = Generator(stick, devs)
+    generator.draw()
+    known = {it.name for key in ("p", "n") for it in stick.rows[key]}
+    for key in ("p", "n"):
+        for it in stick.rows[key]:
+            if it.kind == "uncontacted":
+                continue
+            mirror = stick.item(key, stick.width - it.column)
+            print(f"row {key} column {it.column}: {it.name} mirrors {mirror.name}")
+            assert (mirror.kind, mirror.name) == (it.kind, twin(it.name, known))
+            if it.kind == "net":
+                assert ((key, it.column) in generator.contacted) == ((key, mirror.column) in generator.contacted)
+    found = {net.name for _, _, net, _ in stick.uncontacted()}
+    assert found == {"m1", "m3", "m5", "m1_N", "m3_N", "m5_N"}
+
+
+def test_n1_source_hangs_on_one_strap(devs):
+    # The planted fault cut_n1_source deletes one statement. Without it, N1's source contact must
+    # keep nothing but its own pad.
+    stick = parse(STICK)
+    n1 = next(it for it in stick.rows["n"] if it.name == "N1")
+    column = next(c for c in (n1.column - 1, n1.column + 1) if stick.item("n", c).name == devs["N1"].s)
+    straps = [s for s in stick.straps if (s.net, s.column) == (devs["N1"].s, column)]
+    assert len(straps) == 1
+    cut = dataclasses.replace(stick, straps=[s for s in stick.straps if s is not straps[0]])
+    drawing = draw(cut, devs)
+    dbu = drawing.layout.dbu
+    row = T.row()
+    x, y = T.column_x(column), row.slots[row.n_cont_slot]
+    probe = db.Region(db.Box(round(x / dbu) - 1, round(y / dbu) - 1, round(x / dbu) + 1, round(y / dbu) + 1))
+    piece = region(drawing.layout, drawing.cell, "Metal1").merged().interacting(probe)
+    box = piece.bbox()
+    assert piece.count() == 1
+    assert box.width() * dbu == pytest.approx(2 * row.cont_pad_half)
+    assert box.height() * dbu == pytest.approx(row.m1_width)

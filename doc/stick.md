@@ -42,14 +42,14 @@ Spans run left to right (FIRST no greater than LAST), and an `m2` strap runs bot
 The following lines are taken from the stick of uf_dp2lp_or2_1:
 
     cell uf_dp2lp_or2_1
-    width 54
-    p Q INV_P VDD | VDD P5 m5 P6 X | | | VDD P1 m1 P2 Y1 | | | Y2 P4 m3 P3 VDD
-    n Q INV_N VSS | B_N N3 Y2 N6 X N5 Y1 N1 B | | | Y1 N2 B_N N4 Y2
-    gate 2 X
-    track 3 B_N 5 48
-    lane bottom A_N 8 46
-    riser A_N 26 5
-    m2 Y1 11 1 6
+    width 36
+    p Q INV_P VDD | Y2 P4 (m3) P3 VDD P5 (m5) P6 X | Y1 P2 (m1) P1 VDD |
+    n Q INV_N VSS | Y2 N3 B_N N4 Y2 N6 X N5 Y1 N2 B_N N1_N Y1_N |
+    gate 6 B_N
+    track 3 B 7 29
+    lane bottom A_N 10 32
+    riser A 4 4
+    m2 Y1 16 0 2
     pin Q 1 4
 
 ## Rows
