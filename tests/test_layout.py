@@ -7,8 +7,8 @@ import klayout.db as db
 import pytest
 
 from tech import template as T
-from tech.rules import layers
-from uf.layout import LayoutError, build, draw
+from tech.rules import layers, rules
+from uf.layout import Generator, LayoutError, build, draw
 from uf.netlist import ROOT, devices, load_cell
 from uf.stick import parse
 
@@ -38,6 +38,7 @@ def test_cell_draws_with_boundary_and_one_gate_per_device(tmp_path, devs):
     assert [c.name for c in ly.top_cells()] == [CELL]
     cell = ly.top_cell()
     width = parse(STICK).width
+    assert width <= 36
     box = region(ly, cell, T.BOUNDARY).bbox()
     assert (box.left, box.bottom) == (0, 0)
     assert box.width() * ly.dbu == pytest.approx(width * T.SITE)
@@ -94,3 +95,115 @@ def test_two_finger_device_fails(devs):
     two["N5"] = dataclasses.replace(devs["N5"], nf=2)
     with pytest.raises(LayoutError, match="N5 has 2 fingers"):
         draw(parse(STICK), two)
+
+
+def test_series_pair_shares_one_activ_without_contact(devs):
+    drawing = draw(parse(CASES / "layout_series.stick"), devs)
+    ly, cell = drawing.layout, drawing.cell
+    channels = (region(ly, cell, "Activ") & region(ly, cell, "GatPoly")).merged()
+    centres = sorted(box.center().x * ly.dbu for box in (p.bbox() for p in channels.each()))
+    assert centres == pytest.approx([2 * T.SITE, 3 * T.SITE])
+
+    # one Activ under the stack, and no Cont on it between the gates
+    stack = [p for p in region(ly, cell, "Activ").merged().each()
+             if T.VSS_TAP_Y[1] < p.bbox().bottom * ly.dbu and p.bbox().top * ly.dbu < T.VDD_TAP_Y[0]]
+    assert len(stack) == 1
+    between = db.Region(db.Box(round(2 * T.SITE / ly.dbu), stack[0].bbox().bottom,
+                               round(3 * T.SITE / ly.dbu), stack[0].bbox().top))
+    assert (region(ly, cell, "Cont") & between).is_empty()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_series_not_terminal", "uncontacted net (m1) is not a terminal of P5"),
+    ("layout_series_third_device", "uncontacted net (Y2) also reaches N6, P4 in the module"),
+])
+def test_uncontacted_net_must_join_its_two_neighbours_alone(devs, case, message):
+    path = CASES / f"{case}.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:4: {message}")):
+        draw(parse(path), devs)
+
+
+@pytest.mark.parametrize("name", ["P5", "P6"])
+def test_series_gates_keep_gat_b(devs, name):
+    # A poly contact pad is 0.30 um wide, so a gate up to 0.30 um long keeps Gat.b at one site.
+    path = CASES / "layout_series.stick"
+    longer = dict(devs)
+    longer[name] = dataclasses.replace(devs[name], l_um=0.30)
+    draw(parse(path), longer)
+    longer[name] = dataclasses.replace(devs[name], l_um=0.305)
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:5: gates of P5 and P6 would be 0.1775 um apart")):
+        draw(parse(path), longer)
+
+
+@pytest.mark.parametrize("name", ["P5", "P6"])
+def test_series_pair_of_unequal_width_fails(devs, name):
+    # One grid step wider on either side puts an Activ step 0.175 um from the wider gate.
+    path = CASES / "layout_series.stick"
+    wider = dict(devs)
+    wider[name] = dataclasses.replace(devs[name], w_um=0.505)
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:5: P5 and P6 differ in width")):
+        draw(parse(path), wider)
+
+
+def test_contact_keeps_cnt_f_from_gate(devs):
+    path = CASES / "layout_inverter.stick"
+    longer = dict(devs)
+    longer["INV_P"] = dataclasses.replace(devs["INV_P"], l_um=0.58)
+    draw(parse(path), longer)
+    longer["INV_P"] = dataclasses.replace(devs["INV_P"], l_um=0.585)
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:4: contact of Q at column 1 would be 0.1075 um "
+                                                    "from the gate of INV_P, under Cnt.f")):
+        draw(parse(path), longer)
+
+
+def test_via_pad_reaches_its_own_metal_rather_than_leave_a_notch(devs):
+    drawing = draw(parse(CASES / "layout_via_pad_fill.stick"), devs)
+    q = drawing.nets["Metal1"]["Q"].merged()
+    assert q.space_check(round(rules()["M1.b"] / drawing.layout.dbu)).is_empty()
+
+
+def twin(name, known):
+    """The NOR-half twin of an OR-half name and back. The rails are their own twins."""
+    if name + "_N" in known:
+        return name + "_N"
+    return name[:-2] if name.endswith("_N") else name
+
+
+def test_halves_mirror_about_the_middle(devs):
+    # N1 and N1_N change sides and so stay mirror images of each other.
+    stick = parse(STICK)
+    generator = Generator(stick, devs)
+    generator.draw()
+    known = {it.name for key in ("p", "n") for it in stick.rows[key]}
+    for key in ("p", "n"):
+        for it in stick.rows[key]:
+            if it.kind == "uncontacted":
+                continue
+            mirror = stick.item(key, stick.width - it.column)
+            print(f"row {key} column {it.column}: {it.name} mirrors {mirror.name}")
+            assert (mirror.kind, mirror.name) == (it.kind, twin(it.name, known))
+            if it.kind == "net":
+                assert ((key, it.column) in generator.contacted) == ((key, mirror.column) in generator.contacted)
+    found = {net.name for _, _, net, _ in stick.uncontacted()}
+    assert found == {"m1", "m3", "m5", "m1_N", "m3_N", "m5_N"}
+
+
+def test_n1_source_hangs_on_one_strap(devs):
+    # The planted fault cut_n1_source deletes one statement. Without it, N1's source contact must
+    # keep nothing but its own pad.
+    stick = parse(STICK)
+    n1 = next(it for it in stick.rows["n"] if it.name == "N1")
+    column = next(c for c in (n1.column - 1, n1.column + 1) if stick.item("n", c).name == devs["N1"].s)
+    straps = [s for s in stick.straps if (s.net, s.column) == (devs["N1"].s, column)]
+    assert len(straps) == 1
+    cut = dataclasses.replace(stick, straps=[s for s in stick.straps if s is not straps[0]])
+    drawing = draw(cut, devs)
+    dbu = drawing.layout.dbu
+    row = T.row()
+    x, y = T.column_x(column), row.slots[row.n_cont_slot]
+    probe = db.Region(db.Box(round(x / dbu) - 1, round(y / dbu) - 1, round(x / dbu) + 1, round(y / dbu) + 1))
+    piece = region(drawing.layout, drawing.cell, "Metal1").merged().interacting(probe)
+    box = piece.bbox()
+    assert piece.count() == 1
+    assert box.width() * dbu == pytest.approx(2 * row.cont_pad_half)
+    assert box.height() * dbu == pytest.approx(row.m1_width)

@@ -27,7 +27,7 @@ GatPoly lanes have two places, one below the NMOS row (`bottom`) and one above t
 |---|---|
 | `cell NAME` | The cell name. It must match the cell file. |
 | `width SITES` | The cell width in sites, at least 2. |
-| `p NET DEVICE NET ...` | The PMOS row, left to right, starting at column 1. |
+| `p NET DEVICE NET ...` | The PMOS row, left to right, starting at column 1. A net in parentheses takes no column (see "Devices in series"). |
 | `n NET DEVICE NET ...` | The NMOS row, in the same form. |
 | `gate COLUMN NET` | The PMOS and NMOS gates of the column are one GatPoly line of the net. |
 | `track SLOT NET FIRST LAST` | A Metal1 track on the slot carries the net from column FIRST to column LAST. |
@@ -42,21 +42,37 @@ Spans run left to right (FIRST no greater than LAST), and an `m2` strap runs bot
 The following lines are taken from the stick of uf_dp2lp_or2_1:
 
     cell uf_dp2lp_or2_1
-    width 54
-    p Q INV_P VDD | VDD P5 m5 P6 X | | | VDD P1 m1 P2 Y1 | | | Y2 P4 m3 P3 VDD
-    n Q INV_N VSS | B_N N3 Y2 N6 X N5 Y1 N1 B | | | Y1 N2 B_N N4 Y2
-    gate 2 X
-    track 3 B_N 5 48
-    lane bottom A_N 8 46
-    riser A_N 26 5
-    m2 Y1 11 1 6
+    width 36
+    p Q INV_P VDD | Y2 P4 (m3) P3 VDD P5 (m5) P6 X | Y1 P2 (m1) P1 VDD |
+    n Q INV_N VSS | Y2 N3 B_N N4 Y2 N6 X N5 Y1 N2 B_N N1_N Y1_N |
+    gate 6 B_N
+    track 3 B 7 29
+    lane bottom A_N 10 32
+    riser A 4 4
+    m2 Y1 16 0 2
     pin Q 1 4
 
 ## Rows
 
-A row alternates diffusion nets and devices. It starts with a net, and it must end on a net. Neighbouring devices share the diffusion net between them. A `|` leaves one column empty and ends the diffusion run. It must follow a net, not a device, and the next name is a net again. Several `p` (or `n`) lines continue one row from the column where the last one stopped.
+A row alternates diffusion nets and devices. It starts with a net, and it must end on a net. Neighbouring devices share the diffusion net between them. A `|` leaves one column empty and ends the diffusion run. It must follow a contacted net, and the next name is a net again. Several `p` (or `n`) lines continue one row from the column where the last one stopped.
 
 Every device is placed once, PMOS devices in the `p` row and NMOS devices in the `n` row. The generator draws one-finger devices only.
+
+## Devices in series
+
+Two devices in series can share their diffusion without a contact. You write the net between them in parentheses, as in `VDD P5 (m5) P6 X`. Such an uncontacted net takes no column, so the two devices stand in neighbouring columns, one site apart, on one Activ. Written without parentheses, the net takes a column of its own and the two gates stand two sites apart.
+
+An uncontacted net stands between two devices of one diffusion run. It must be a source or drain of both, and no other device of the module may reach it, because nothing but the shared diffusion joins it. It appears once in the stick. It is never contacted elsewhere in a row, and no `track`, `lane`, `riser`, `m2`, `pin` or `gate` statement may name it.
+
+The generator checks each pair against the kit's rule table. The limits below follow from the 0.48 um site and from the poly contact pad of the template, whose side is Cnt.a plus twice Cnt.d.
+
+| rule | distance checked | what passes with the 0.48 um site |
+|---|---|---|
+| Gat.b | the GatPoly of the two gates, a poly contact pad counted where it is wider than the gate | gates up to 0.30 um long |
+| Act.c | the Activ step at the midpoint, where the two widths differ, and the wider gate | equal widths only |
+| Cnt.f | a contact in the column beside any gate and that gate, in every row | gates up to 0.58 um long |
+
+With equal widths the shared Activ has straight edges, so each gate keeps its Gat.c end caps as a lone device does.
 
 ## Connections
 
@@ -68,6 +84,8 @@ A diffusion column next to a device gets a contact and a Metal1 pad when any of 
 - an `m2` strap or a `pin` of its net stands on the column.
 
 A Metal1 stub joins a contact to a track of its net, or the contacts of the two rows to each other, only where no track of another net lies between them in that column. Where one does, you join the two ends with an `m2` strap.
+
+Each end of a strap stands on a Metal1 pad that is taller than a track and overhangs it on one side. The pad takes the side whose neighbouring slot is free at that column. Where that slot holds metal of the strap's own net, the pad reaches it, because a shorter overhang would leave a notch under M1.b. A strap therefore needs, at each end, a neighbouring slot that is free or holds its own net. Its two slots must be at least two apart, or its vias come closer than V1.b. A pin's shape is drawn the same way.
 
 Each gate must reach a lane of its net that covers the column, or a track of its net on a poly contact slot. A gate that stands alone in its column takes the track nearest its row. Without a `gate` statement, the two gates of a column are drawn apart. GatPoly on its way to a lane, a riser included, may cross a row only at an empty column or at a gate of the same net.
 
@@ -81,6 +99,6 @@ A device of the module that you leave out of the stick is not drawn and not repo
 
 Every error names the stick file and, where one statement is at fault, its line. A missing `cell` or `width` statement, or a file that cannot be read, is reported at line 0, and a file that is not UTF-8 at the line of its first bad byte.
 
-The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1.
+The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1. It also refuses an uncontacted net that does not stand between two devices, one that is written twice or also contacted, and a statement that names one.
 
-The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a pin that lies on no track, contact or stub of its net, and Metal1 or GatPoly of two nets that touch. The touching case names both nets and the position in um.
+The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a pin that lies on no track, contact or stub of its net, and Metal1 or GatPoly of two nets that touch. The touching case names both nets and the position in um. For devices in series, it refuses an uncontacted net that is not a source or drain of both neighbours or that reaches another device of the module, and a pair that breaks Gat.b or Act.c. A contact closer than Cnt.f to a gate is refused in any row. Each of these messages gives the distance and the rule.
