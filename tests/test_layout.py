@@ -207,3 +207,57 @@ def test_n1_source_hangs_on_one_strap(devs):
     assert piece.count() == 1
     assert box.width() * dbu == pytest.approx(2 * row.cont_pad_half)
     assert box.height() * dbu == pytest.approx(row.m1_width)
+
+
+IMPROVED = "uf_dp2li_or2_1"
+IMPROVED_STICK = ROOT / "cells" / f"{IMPROVED}.stick"
+
+
+@pytest.fixture(scope="module")
+def improved_devs():
+    return devices(load_cell(IMPROVED))
+
+
+def test_improved_or_draws_every_device(tmp_path, improved_devs):
+    gds = build(IMPROVED, out=tmp_path / f"{IMPROVED}.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    stick = parse(IMPROVED_STICK)
+    print(f"{IMPROVED}: {len(stick.devices())} devices on {stick.width} sites")
+    assert stick.width == 42
+    assert len(stick.devices()) == len(improved_devs) == 40
+    assert gates(ly, ly.top_cell()) == 40
+
+
+def test_improved_or_halves_mirror_about_the_shared_vdd(improved_devs):
+    # every item's mirror is its _N twin, with no exchange between the halves
+    stick = parse(IMPROVED_STICK)
+    generator = Generator(stick, improved_devs)
+    generator.draw()
+    known = {it.name for key in ("p", "n") for it in stick.rows[key]}
+    for key in ("p", "n"):
+        for it in stick.rows[key]:
+            if it.kind == "uncontacted":
+                continue
+            mirror = stick.item(key, stick.width - it.column)
+            assert (mirror.kind, mirror.name) == (it.kind, twin(it.name, known))
+            if it.kind == "net":
+                assert ((key, it.column) in generator.contacted) == ((key, mirror.column) in generator.contacted)
+    middles = {"m1", "m3", "m5", "m7", "m9", "m11"}
+    assert {net.name for _, _, net, _ in stick.uncontacted()} == middles | {m + "_N" for m in middles}
+
+
+def test_improved_or_drawing_mirrors_but_for_the_pass_sources(improved_devs):
+    # The halves differ only where N1 to N4 take their sources from the other rail of B.
+    stick = parse(IMPROVED_STICK)
+    drawing = draw(stick, improved_devs)
+    ly, cell = drawing.layout, drawing.cell
+    width = round(stick.width * T.SITE / ly.dbu)
+    sources = {it.column for it in stick.rows["n"] if it.kind == "net" and it.name in ("B", "B_N")}
+    assert sources == {12, 16, 20, 22, 26, 30}
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Metal1.pin", "NWell", "pSD"):
+        shapes = region(ly, cell, name).merged()
+        differ = shapes ^ shapes.transformed(db.Trans(db.Trans.M90, width, 0)).merged()
+        columns = {round(p.bbox().center().x * ly.dbu / T.SITE, 3) for p in differ.each()}
+        print(f"{name}: {differ.count()} differing pieces, at columns {sorted(columns)}")
+        assert columns <= sources
