@@ -123,6 +123,32 @@ def test_uncontacted_net_must_join_its_two_neighbours_alone(devs, case, message)
         draw(parse(path), devs)
 
 
+def test_left_out_series_device_ends_the_activ_act_c_past_its_gate(devs):
+    # P6 is left out: P5 alone on its Activ, which stops Act.c past the gate, and nothing in column 3
+    drawing = draw(parse(CASES / "layout_series_left_out.stick"), devs)
+    ly, cell = drawing.layout, drawing.cell
+    dbu = ly.dbu
+    assert gates(ly, cell) == 1
+    stack = [p.bbox() for p in region(ly, cell, "Activ").merged().each()
+             if T.VSS_TAP_Y[1] < p.bbox().bottom * dbu and p.bbox().top * dbu < T.VDD_TAP_Y[0]]
+    assert len(stack) == 1
+    gate_edge = 2 * T.SITE + devs["P5"].l_um / 2
+    tail = stack[0].right * dbu - gate_edge
+    print(f"Activ ends {tail:.3f} um past P5's gate, Act.c {rules()['Act.c']:.3f} um")
+    assert rules()["Act.c"] - 1e-9 <= tail < rules()["Act.c"] + T.row().grid
+    column = db.Region(db.Box(round((3 * T.SITE - 0.1) / dbu), 0, round((3 * T.SITE + 0.1) / dbu),
+                              round(T.HEIGHT / dbu)))
+    assert (region(ly, cell, "GatPoly") & column).is_empty()
+    assert (region(ly, cell, "Activ") & column & db.Region(stack[0])).is_empty()
+
+
+def test_left_out_series_device_refused_when_its_partner_is_drawn(devs):
+    path = CASES / "layout_series_left_out_drawn.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:4: uncontacted net (m5) ends a run at an empty place, "
+                                                    "but P6 also reaches it")):
+        draw(parse(path), devs)
+
+
 @pytest.mark.parametrize("name", ["P5", "P6"])
 def test_series_gates_keep_gat_b(devs, name):
     # A poly contact pad is 0.30 um wide, so a gate up to 0.30 um long keeps Gat.b at one site.

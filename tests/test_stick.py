@@ -64,6 +64,20 @@ def test_uncontacted_nets_take_no_column():
     assert st.item("p", 7).name == "P4"
 
 
+def test_left_out_devices_keep_their_columns():
+    # '.' takes the column of the device it stands for, and the uncontacted net beside it keeps one device
+    st = parse(CASES / "stick_left_out.stick")
+    p = [(it.kind, it.name, it.column) for it in st.rows["p"]]
+    print(p)
+    assert p == [("net", "VDD", 1), ("device", "P1", 2), ("uncontacted", "m1", 2), ("empty", ".", 3),
+                 ("net", "Y1", 4), ("net", "Y2", 6), ("empty", ".", 7), ("uncontacted", "m3", 7),
+                 ("device", "P3", 8), ("net", "VDD", 9), ("empty", ".", 10), ("net", "X", 11)]
+    assert [(r, a.name, net.name, b.name) for r, a, net, b in st.uncontacted()] == [
+        ("p", "P1", "m1", "."), ("p", ".", "m3", "P3")]
+    assert [st.item("p", c) for c in (3, 7, 10)] == [None, None, None]
+    assert [it.name for it in st.devices()] == ["P1", "P3", "N1"]
+
+
 def test_uncontacted_nets_reach_last_column():
     st = parse(CASES / "stick_edge_uncontacted.stick")
     assert st.rows["n"][-1].column == st.width - 1
@@ -104,6 +118,10 @@ BAD = {
     "stick_bad_uncontacted_lane.stick": "'lane' on uncontacted net m1",
     "stick_bad_uncontacted_riser.stick": "'riser' on uncontacted net m1",
     "stick_bad_uncontacted_gate.stick": "'gate' on uncontacted net m1",
+    "stick_bad_left_out_both.stick": "uncontacted net (m1) has no device on either side",
+    "stick_bad_left_out_net.stick": "'.' stands in a device's place, not a net's",
+    "stick_bad_row_ends_empty.stick": "ends on an empty device place",
+    "stick_bad_break_after_empty.stick": "break right after an empty device place",
 }
 
 

@@ -1,4 +1,5 @@
 """Layout generator."""
+import math
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -205,17 +206,28 @@ class Generator:
         differ, the Activ step at the midpoint must keep Act.c from the wider gate.
         """
         row = self.row
+        drawn = {it.name for it in self.stick.devices()}
         for key, left, net, right in self.stick.uncontacted():
             where = self.where(net.line)
+            beside = [it for it in (left, right) if it.kind == "device"]
 
             # check the module's terminals
-            for it in (left, right):
+            for it in beside:
                 dev = self.devices[it.name]
                 if net.name not in (dev.d, dev.s):
                     raise LayoutError(f"{where}: uncontacted net ({net.name}) is not a terminal of {it.name}, "
                                       f"whose diffusion nets are {dev.d} and {dev.s}")
             others = [name for name, dev in self.devices.items()
                       if name not in (left.name, right.name) and net.name in (dev.d, dev.g, dev.s, dev.b)]
+
+            # Beside an empty place the net ends the run. The device left out there may reach it in the
+            # module, but no device that the stick draws may, because nothing would join the two.
+            if len(beside) == 1:
+                reached = [name for name in others if name in drawn]
+                if reached:
+                    raise LayoutError(f"{where}: uncontacted net ({net.name}) ends a run at an empty place, "
+                                      f"but {', '.join(reached)} also reaches it in the module")
+                continue
             if others:
                 raise LayoutError(f"{where}: uncontacted net ({net.name}) also reaches {', '.join(others)} "
                                   f"in the module, so it cannot be left without a contact")
@@ -239,24 +251,28 @@ class Generator:
     def activ(self):
         """Activ under each device, shared with its neighbour across a diffusion net.
 
-        Across an uncontacted net each device's Activ ends at the midpoint between the two gates.
+        Across an uncontacted net each device's Activ ends at the midpoint between the two gates. Where
+        the net ends the run at an empty place, the Activ ends Act.c past the gate instead.
         """
         ext = snap(self.row.cont / 2 + self.r["Cnt.c"], self.row.grid)
         half = T.SITE / 2
         for key in ("p", "n"):
             row = self.stick.rows[key]
-            items = {it.column: it for it in row if it.kind != "uncontacted"}
+            items = {it.column: it for it in row if it.kind in ("net", "device")}
             for i, it in enumerate(row):
                 if it.kind != "device":
                     continue
                 y1, y2 = self.band(key, self.devices[it.name].w_um)
                 x = self.x(it.column)
+                # Round the tail up, so that it keeps Act.c whatever the gate length.
+                grid = self.row.grid
+                tail = round(math.ceil((self.devices[it.name].l_um / 2 + self.r["Act.c"]) / grid - 1e-6) * grid, 6)
                 if i > 0 and row[i - 1].kind == "uncontacted":
-                    left = x - half
+                    left = x - (tail if row[i - 2].kind == "empty" else half)
                 else:
                     left = self.x(it.column - 1) - (ext if it.column - 2 not in items else 0)
                 if i + 1 < len(row) and row[i + 1].kind == "uncontacted":
-                    right = x + half
+                    right = x + (tail if row[i + 2].kind == "empty" else half)
                 else:
                     right = self.x(it.column + 1) + (ext if it.column + 2 not in items else 0)
                 self.d.box("Activ", left, y1, right, y2)

@@ -12,7 +12,7 @@ class StickError(ValueError):
 
 @dataclass(frozen=True)
 class Item:
-    kind: str      # 'net', 'device' or 'uncontacted'
+    kind: str      # 'net', 'device', 'uncontacted' or 'empty' (a device left out, written '.')
     name: str
     column: int    # an uncontacted net takes no column of its own and keeps its left device's
     line: int
@@ -87,9 +87,9 @@ class Stick:
         return f"{self.path}:{line}"
 
     def item(self, row, column):
-        """The net or device on a column, never an uncontacted net."""
+        """The net or device on a column, never an uncontacted net or an empty device place."""
         for it in self.rows[row]:
-            if it.column == column and it.kind != "uncontacted":
+            if it.column == column and it.kind in ("net", "device"):
                 return it
         return None
 
@@ -97,7 +97,10 @@ class Stick:
         return [it for r in ("p", "n") for it in self.rows[r] if it.kind == "device"]
 
     def uncontacted(self):
-        """(row, left device, uncontacted net, right device) for each uncontacted net."""
+        """(row, left device, uncontacted net, right device) for each uncontacted net.
+
+        One of the two devices may be an empty place ('.'), where the stick leaves a device out.
+        """
         found = []
         for r in ("p", "n"):
             items = self.rows[r]
@@ -200,9 +203,10 @@ def parse(path, devices=None):
     if st.width is None:
         raise StickError(f"{path}:0: no 'width' statement")
     for r in ("p", "n"):
-        if st.rows[r] and st.rows[r][-1].kind == "device":
+        if st.rows[r] and st.rows[r][-1].kind in ("device", "empty"):
             last = st.rows[r][-1]
-            raise StickError(f"{path}:{last.line}: row {r} ends on device {last.name}; a row ends on a net")
+            what = f"device {last.name}" if last.kind == "device" else "an empty device place"
+            raise StickError(f"{path}:{last.line}: row {r} ends on {what}; a row ends on a net")
         if st.rows[r] and st.rows[r][-1].kind == "uncontacted":
             last = st.rows[r][-1]
             raise StickError(f"{path}:{last.line}: row {r} ends on uncontacted net ({last.name}); "
@@ -218,8 +222,8 @@ def _row(st, row, tokens, number, seen, devices):
         if tok == "|":
             if st.rows[row] and st.rows[row][-1].kind != "net":
                 prev = st.rows[row][-1]
-                what = (f"uncontacted net ({prev.name})" if prev.kind == "uncontacted"
-                        else f"device {prev.name}")
+                what = {"uncontacted": f"uncontacted net ({prev.name})", "device": f"device {prev.name}",
+                        "empty": "an empty device place"}[prev.kind]
                 raise StickError(f"{where}: break right after {what}; a diffusion run ends on a net")
             # end the diffusion run, leave the column empty
             st._next[row] += 1
@@ -231,10 +235,22 @@ def _row(st, row, tokens, number, seen, devices):
         if match:
             net = _name(match.group(1), st.path, number, "uncontacted net")
             prev = st.rows[row][-1] if st.rows[row] else None
-            if prev is None or prev.kind != "device":
+            if prev is None or prev.kind not in ("device", "empty"):
                 raise StickError(f"{where}: uncontacted net ({net}) must stand right after a device")
             st.rows[row].append(Item("uncontacted", net, prev.column, number))
             st._expect[row] = "device"
+            continue
+
+        # leave a device's place empty
+        if tok == ".":
+            if st._expect[row] != "device":
+                raise StickError(f"{where}: '.' stands in a device's place, not a net's")
+            items = st.rows[row]
+            if len(items) >= 2 and items[-1].kind == "uncontacted" and items[-2].kind == "empty":
+                raise StickError(f"{where}: uncontacted net ({items[-1].name}) has no device on either side")
+            items.append(Item("empty", ".", st._next[row], number))
+            st._next[row] += 1
+            st._expect[row] = "net"
             continue
         _name(tok, st.path, number, "token")
         kind = st._expect[row]

@@ -27,7 +27,7 @@ GatPoly lanes have two places, one below the NMOS row (`bottom`) and one above t
 |---|---|
 | `cell NAME` | The cell name. It must match the cell file. |
 | `width SITES` | The cell width in sites, at least 2. |
-| `p NET DEVICE NET ...` | The PMOS row, left to right, starting at column 1. A net in parentheses takes no column (see "Devices in series"). |
+| `p NET DEVICE NET ...` | The PMOS row, left to right, starting at column 1. A net in parentheses takes no column (see "Devices in series"), and `.` stands for a device left out (see "Incomplete sticks"). |
 | `n NET DEVICE NET ...` | The NMOS row, in the same form. |
 | `gate COLUMN NET` | The PMOS and NMOS gates of the column are one GatPoly line of the net. |
 | `track SLOT NET FIRST LAST` | A Metal1 track on the slot carries the net from column FIRST to column LAST. |
@@ -95,10 +95,12 @@ A pin must lie on a track, a contact, or the stub between the two rows, of its o
 
 A device of the module that you leave out of the stick is not drawn and not reported. Completeness is left to LVS.
 
+Inside a diffusion run you write `.` in the place of a device that you leave out, as in `Y1 P8 (m7) . VDD`. The `.` takes the device's column, draws nothing there and ends the run on both sides, so every other column keeps its place. An uncontacted net beside it then belongs to its one remaining device, whose Activ ends Act.c past its gate. The device left out may reach that net in the module, but a device that the stick draws may not. A `.` between two contacted nets leaves the column empty, as `|` does.
+
 ## Errors
 
 Every error names the stick file and, where one statement is at fault, its line. A missing `cell` or `width` statement, or a file that cannot be read, is reported at line 0, and a file that is not UTF-8 at the line of its first bad byte.
 
-The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1. It also refuses an uncontacted net that does not stand between two devices, one that is written twice or also contacted, and a statement that names one.
+The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1. It also refuses an uncontacted net that does not stand between two devices or between a device and a `.`, one that is written twice or also contacted, and a statement that names one. A `.` must stand in a device's place, and a row may not end on one or put a `|` after one.
 
-The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a pin that lies on no track, contact or stub of its net, and Metal1 or GatPoly of two nets that touch. The touching case names both nets and the position in um. For devices in series, it refuses an uncontacted net that is not a source or drain of both neighbours or that reaches another device of the module, and a pair that breaks Gat.b or Act.c. A contact closer than Cnt.f to a gate is refused in any row. Each of these messages gives the distance and the rule.
+The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a pin that lies on no track, contact or stub of its net, and Metal1 or GatPoly of two nets that touch. The touching case names both nets and the position in um. For devices in series, it refuses an uncontacted net that is not a source or drain of both neighbours or that reaches another device of the module, and a pair that breaks Gat.b or Act.c. Beside a `.` it refuses an uncontacted net that is not a source or drain of its one device or that another device of the stick reaches in the module. A contact closer than Cnt.f to a gate is refused in any row. Each of these messages gives the distance and the rule.
