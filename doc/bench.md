@@ -62,3 +62,34 @@ ngspice's time for one bench run at the 1.25 ps step, from the command logs of t
 | sg13g2_xnor2_1 | 41 | 38.5 | 37.3 | 36.6 |
 
 CPU time was within 1 % of wall time in every run.
+
+## Results of uf_dp2li_or2_1
+
+The improved OR was benched on the netlist that `make extract` wrote from the layout of commit fac0732 (SHA-256 add5fd11421add69fa0ceac1198131bd800b947154361a9c2dd5c260fbbd0d57), with `.venv/bin/python -m uf.bench uf_dp2li_or2_1 --corner <corner>` at that commit, the three corners side by side. The step limit was STEP_S (1.25 ps) and ngspice's tolerances were its defaults (reltol 1e-3, abstol 1e-12 A, vntol 1e-6 V, chgtol 1e-14 C). Each bounded figure is the worst within one arrival condition, and the union figures and arrival_pct stand beside them.
+
+| figure | limit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|---|
+| ned_pct | 1 | 4.8505 | 4.8625 | 4.3587 |
+| nsd_pct | 0.3 | 2.1080 | 2.0871 | 2.0834 |
+| ncd_pct | 5 | 9.8246 | 9.7623 | 9.4403 |
+| delay_spread_pct | 10 | 4.9933 | 5.0371 | 4.8877 |
+| precharge_spread_pct | 10 | 2.1024 | 2.0418 | 2.0750 |
+| skew_eval_ps | 15 | 1.1179 | 1.8604 | 0.9926 |
+| skew_pre_ps | 15 | 1.0863 | 1.8641 | 0.6874 |
+| precharge_violations | 0 | 0 | 0 | 0 |
+| one_rail_violations | 0 | 0 | 0 | 0 |
+| ned_own_pct | | 3.3201 | 3.3927 | 3.0623 |
+| ned_union_pct | | 7.8966 | 7.8749 | 7.3572 |
+| nsd_union_pct | | 2.3116 | 2.2423 | 2.2430 |
+| ncd_union_pct | | 24.7263 | 23.6236 | 30.2990 |
+| delay_spread_union_pct | | 26.6037 | 15.6880 | 36.9151 |
+| precharge_spread_union_pct | | 51.6313 | 32.3932 | 76.5468 |
+| arrival_pct | | 4.5407 | 4.3248 | 4.6886 |
+
+NED, NSD and NCD miss their limits at every corner. At every corner NED is worst with B leading, between cycle 6 (AB 00) and cycle 24 (AB 11), and NCD between cycle 18 (AB 10) and cycle 12 (AB 01). The schematic screen of doc/topology.md balances the same topology to 0.0018 %, so the miss comes from the drawing.
+
+At typ_1p20V_25C, with both pairs together, the cell draws 29.93, 29.13, 30.00 and 29.06 fJ for AB 00, 01, 10 and 11, so the values with b = 0 cost about 0.87 fJ more. The extracted netlist holds 0.171 fF between Y1 and Y2 and 0.163 fF between Y1_N and Y2_N, because Y1's track on slot 0 runs under the NMOS contacts of X and Y2 on its way from column 6 to column 18 (and Y1_N's likewise). With b = 0, Y1 falls while Y2 keeps its charge, and with b = 1 both fall, so every such coupling is paid only at b = 0, in both halves. X to Y2 (0.135 fF) and X to Y1 (0.091 fF) are paid at AB 10 and AB 00. The input drivers add the rest of NED: B_N's driver draws 29.59 fJ where B's draws 29.25 fJ.
+
+NCD follows the input rails' coupling to VDD. A runs on the GatPoly lane above the PMOS row, under the VDD rail, and couples 1.74 fF to VDD, where A_N on the lane below the NMOS row couples 0.48 fF. When the A pair falls 60 ps after the B pair, the cycles with a = 1 (AB 10, 11) peak at 245 to 247 uA in precharge and those with a = 0 at 223 uA.
+
+Note that the NMOS of the output inverter, with its break, stands between the cell's edge and N5/N6, so whichever of Y1 and Y2 sits beside the inverter has to reach its PMOS stacks past X and the other node. A layout that meets the limits needs a floor plan in which no inner net runs beside another inner net's contacts, and in which A and A_N couple alike to VDD (for example lanes that change over between the halves, which takes empty columns in both rows at the centre).

@@ -108,3 +108,15 @@ Each pair's ratio is the worse of its two levels. C of each net in fF, at 0 V an
 | Y2_N | 4.34273 | 4.18413 | 4.49189 | 4.30827 | 4.25047 | 4.09098 |
 
 This layout misses the 1.05 bound on X/X_N at every corner. The extracted wiring of X_N is 1.52 fF against 1.16 fF for X, mostly because B couples 0.54 fF to X_N (Cw28) where B_N couples 0.20 fF to X (Cw36). The transistors on the two nets match.
+
+### Improved OR
+
+Figures of uf_dp2li_or2_1, from `.venv/bin/python -m uf.checks uf_dp2li_or2_1 --corner <corner>` at commit fac0732, on the netlist that `make extract` wrote from the layout of that commit (SHA-256 add5fd11421add69fa0ceac1198131bd800b947154361a9c2dd5c260fbbd0d57). Each ratio is the worse of its two levels.
+
+| corner | cap_ratio | worst | Q | X | Y1 | Y2 | m1/m7 | m9/m3_N | m5/m11 | m11/m11_N | pmos_sizes | nmos_sizes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.006009 | Y2/Y2_N at VDD | 1.000022 | 1.000171 | 1.000091 | 1.006009 | 1.000196 | 1.000000 | 1.002351 | 1.000000 | 1 | 1 |
+| slow_1p08V_125C | 1.005789 | Y2/Y2_N at VDD | 1.000021 | 1.000168 | 1.000088 | 1.005789 | 1.000193 | 1.000000 | 1.002323 | 1.000000 | 1 | 1 |
+| fast_1p32V_m40C | 1.006178 | Y2/Y2_N at VDD | 1.000023 | 1.000172 | 1.000093 | 1.006178 | 1.000196 | 1.000000 | 1.002360 | 1.000000 | 1 | 1 |
+
+Y2 is 0.022 fF heavier than Y2_N at every corner. N3 and N4 take their sources from B_N in the OR half and from B in the NOR half, and B_N's source straps reach slot 5 where B's reach slot 4, so the two halves differ there and nowhere else in their drawing.

@@ -258,6 +258,8 @@ The coupling in the second row was found in the screen below. Before it, a VDD-s
 
 LVS fails on the missing device. The one-rail row does not: the screen gives no precharge and no one-rail violation with P7 or with P8 removed, against NED of 8.62 % and 5.09 % within one arrival condition. signoff's locked fault drop_balancing_pmos_one_rail expects the one-rail row to fail, which this topology does not do. The NED row would fail in both cases.
 
+The drawn cell behaves the same way. tests/faults/drop_balancing_pmos.patch leaves P7 out of the stick, and `signoff run signoff/uf_r1.toml --only faults` at commit fac0732 ran the balance bench on that layout: no precharge and no one-rail violation at any corner, with NED at 1.6269 % (typ_1p20V_25C), 1.6879 % (slow_1p08V_125C) and 1.7394 % (fast_1p32V_m40C). These are below the 4.36 % to 4.86 % of the complete drawn cell, because the b = 1 cycles that P7's absence makes dearer offset the b = 0 cycles that the drawn cell's wiring makes dearer (doc/bench.md, "Results of uf_dp2li_or2_1").
+
 ### Schematic screen
 
 The balance bench was run on the schematic netlists at typ_1p20V_25C, as a guide to the topology and never as a figure of a row. A schematic has no wiring capacitance, and its device junctions take the model's defaults. Run from the checkout, at commit 69f6b9e:
