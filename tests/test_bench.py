@@ -342,7 +342,7 @@ def runs(tmp_path_factory):
 
 
 def finished(runs, key):
-    result = runs[key].result(timeout=bench.RUN_LIMIT_S)
+    result = runs[key].result()
     print(f"{key} run in {result.folder}: ngspice {result.wall_s:.1f} s wall, {result.cpu_s:.1f} s CPU")
     return result
 

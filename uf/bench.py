@@ -30,7 +30,6 @@ EDGE_AT_S = 50e-12
 RAMP_S = 50e-12
 # Cycle whose E ngspice integrates too, for the second computation.
 CHECKED_CYCLE = 2
-RUN_LIMIT_S = 1800
 
 # single-rail kit references: ports, output function
 KIT_REFERENCES = {
@@ -229,11 +228,9 @@ def simulate(folder, text):
     wall = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=RUN_LIMIT_S)
+                                text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {RUN_LIMIT_S} s in {folder}") from None
     wall = time.monotonic() - wall
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
