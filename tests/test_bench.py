@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from uf import bench, sequence
+from uf import bench, sequence, step_study
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "uf_dp2lp_or2_1"
@@ -16,7 +16,6 @@ CORNER = "typ_1p20V_25C"
 EXTRACTED = ROOT / "build" / "extracted"
 # The deck writes times with seven significant digits, which resolves 0.01 ps at 95 ns.
 TIME_TOLERANCE_S = 5e-14
-STEP_MOVE_POINTS = 0.02
 THREAD_RATIO = 1.2
 CHARGE_TOLERANCE = 5e-3
 
@@ -31,12 +30,17 @@ def netlist(name):
     return path
 
 
-def written_deck(name, header="header.spice"):
+def written_deck(name, header="header.spice", count=None):
     dut = bench.dut(name)
     path = netlist(name)
     inner = bench.inner_nets(path.read_text(), name, dut.ports)
-    cycles = sequence.balance([pair[0] for pair in dut.pairs])
+    cycles = bench.bench_cycles(dut, count)
     return dut, cycles, inner, bench.deck(dut, cycles, vdd(), header, path, inner)
+
+
+def first_value_cycles(dut):
+    """Together and leading cycles of the first hold value."""
+    return sequence.REPEATS + len(dut.pairs)
 
 
 def element_lines(text):
@@ -191,7 +195,47 @@ def test_stop_time_and_step(or2_deck):
     print(f"tran stops at {float(words[2]) * 1e9:.4f} ns, cycle 41 ends at {end * 1e9:.4f} ns")
     assert cycles[-1].index == 41
     assert near(float(words[2]), end)
-    assert float(words[4]) == pytest.approx(bench.STEP_S, rel=1e-6)
+    assert float(words[4]) == pytest.approx(bench.SETTINGS.step_s, rel=1e-6)
+
+
+def test_deck_states_its_tolerances(or2_deck):
+    text = or2_deck[3]
+    lines = text.splitlines()
+    stated = f"tolerances: {bench.SETTINGS.text()}"
+    options = [line for line in lines if line.lower().startswith(".options")]
+    print(f"{lines[1]}\n{options}")
+    assert lines[0].startswith("* balance bench of") and lines[1] == f"* {stated}"
+    assert options == [bench.SETTINGS.options()]
+    assert f"echo \"{stated}\"" in lines
+
+    # check every tolerance is written with its value
+    values = dict(word.split("=") for word in options[0].split()[1:])
+    assert {name: float(value) for name, value in values.items()} == {
+        "reltol": bench.SETTINGS.reltol, "chgtol": bench.SETTINGS.chgtol, "trtol": bench.SETTINGS.trtol,
+        "abstol": bench.SETTINGS.abstol, "vntol": bench.SETTINGS.vntol}
+
+
+def test_first_value_deck_stops_after_its_cycles():
+    dut = bench.dut(CELL)
+    count = first_value_cycles(dut)
+    _, cycles, _, text = written_deck(CELL, count=count)
+    end = cycles[-1].start() + sequence.CYCLE_S
+    stop = float(control_line(text, "tran")[2])
+    print(f"{count} cycles: {', '.join(c.label([p[0] for p in dut.pairs]) for c in cycles)}; "
+          f"tran stops at {stop * 1e9:.4f} ns")
+    assert count == 6 and len(cycles) == count
+    assert {c.value for c in cycles} == {(0, 0)} and [c.arrival for c in cycles] == [None] * 4 + ["A", "B"]
+    assert bench.bench_cycles(dut)[count].value != (0, 0)
+    assert near(stop, end)
+    for rail, points in input_points(text, dut).items():
+        assert points[-1][0] < end, f"{rail} moves after the last cycle"
+
+
+@pytest.mark.parametrize("count", [0, 1, 42, 6.0, "6"])
+def test_cycle_count_out_of_range(count):
+    with pytest.raises(bench.BenchError) as err:
+        bench.bench_cycles(bench.dut(CELL), count)
+    print(f"{count!r}: {err.value}")
 
 
 def test_save_line(or2_deck):
@@ -329,14 +373,15 @@ def runs(tmp_path_factory):
     """Every ngspice run of this file, started together."""
     # Run each bench in a process of its own: the CPU time is taken from getrusage of the
     # children, which would mix concurrent runs started from threads of one process.
-    jobs = {"step": (CELL, bench.STEP_S), "half_step": (CELL, bench.STEP_S / 2),
-            "reference": (REFERENCE, bench.STEP_S)}
+    count = first_value_cycles(bench.dut(CELL))
+    jobs = {"short": (CELL, bench.SETTINGS, count), "short_reference": (CELL, bench.REFERENCE_SETTINGS, count),
+            "single_rail": (REFERENCE, bench.SETTINGS, None)}
     pool = ProcessPoolExecutor(max_workers=len(jobs), mp_context=multiprocessing.get_context("spawn"))
     futures = {}
-    for key, (name, step) in jobs.items():
+    for key, (name, settings, cycles) in jobs.items():
         folder, supply, header, path = bench.outside_signoff(name, CORNER, tmp_path_factory.mktemp(key))
-        print(f"starting {name} at {CORNER}, step {step * 1e12:g} ps, in {folder}")
-        futures[key] = pool.submit(bench.run, name, folder, supply, header, path, step)
+        print(f"starting {name} at {CORNER}, {cycles or 'all'} cycles, {settings.text()}, in {folder}")
+        futures[key] = pool.submit(bench.run, name, folder, supply, header, path, settings, cycles)
     yield futures
     pool.shutdown(cancel_futures=True)
 
@@ -348,7 +393,7 @@ def finished(runs, key):
 
 
 def test_one_thread(runs):
-    result = finished(runs, "step")
+    result = finished(runs, "short_reference")
     lines = (result.folder / ".spiceinit").read_text().rstrip().splitlines()
     print(f"CPU over wall {result.cpu_s / result.wall_s:.3f}; .spiceinit ends with {lines[-1]!r}")
     assert lines[-1].strip() == "set num_threads=1"
@@ -356,23 +401,27 @@ def test_one_thread(runs):
     assert result.cpu_s <= THREAD_RATIO * result.wall_s
 
 
-def test_halving_the_step(runs):
-    coarse, fine = finished(runs, "step"), finished(runs, "half_step")
-    step = float(control_line((fine.folder / "bench.cir").read_text(), "tran")[4])
-    assert step == pytest.approx(bench.STEP_S / 2, rel=1e-6)
-    moves = []
-    for name in ("ned_pct", "ncd_pct"):
-        a, b = coarse.report[name], fine.report[name]
-        assert a is not None and b is not None, f"{name} not measured"
-        moves.append(abs(a - b))
-        print(f"{name}: {a:.4f} at {bench.STEP_S * 1e12:g} ps, {b:.4f} at {step * 1e12:g} ps, "
-              f"moved {moves[-1]:.4f} points")
-    assert max(moves) < STEP_MOVE_POINTS
+def test_settings_against_the_reference(runs):
+    reference, result = finished(runs, "short_reference"), finished(runs, "short")
+    assert float(control_line((reference.folder / "bench.cir").read_text(), "tran")[4]) == \
+        pytest.approx(bench.REFERENCE_SETTINGS.step_s, rel=1e-6)
+    assert f"tolerances: {bench.SETTINGS.text()}" in (result.folder / "ngspice.log").read_text()
+    assert len(result.cycles) == first_value_cycles(bench.dut(CELL))
+
+    # print every cycle's E and each figure
+    for cycle, a, b in zip(result.cycles, reference.energies_j, result.energies_j):
+        print(f"cycle {cycle.index}: E {a * 1e15:.5f} fJ at the reference, {b * 1e15:.5f} fJ at the "
+              f"bench's settings, moved {abs(b - a) * 1e15:.5f} fJ")
+    agreement = step_study.compare(reference, result)
+    for name, limit in step_study.WITHIN_POINTS.items():
+        print(f"{name}: {reference.report[name]:.4f} at the reference, {result.report[name]:.4f} at the "
+              f"bench's settings, moved {agreement.moves[name]:.4f} points (limit {limit})")
+    assert not agreement.misses, "; ".join(agreement.misses)
 
 
 def test_cycle_energy_against_ngspice(runs):
-    result = finished(runs, "step")
-    energy = float(result.report.per_cycle["e_j"][bench.CHECKED_CYCLE - 1])
+    result = finished(runs, "short")
+    energy = float(result.energies_j[bench.CHECKED_CYCLE - 1])
     integral = -vdd() * result.q_cycle_c
     print(f"E of cycle {bench.CHECKED_CYCLE}: uf.metrics {energy * 1e15:.4f} fJ, "
           f"ngspice integ {integral * 1e15:.4f} fJ (q_cycle {result.q_cycle_c:.4e} C)")
@@ -381,7 +430,7 @@ def test_cycle_energy_against_ngspice(runs):
 
 
 def test_single_rail_reference(runs):
-    result = finished(runs, "reference")
+    result = finished(runs, "single_rail")
     errors, delay = result.report["logic_errors"], result.report["delay_mean_ps"]
     print(f"{REFERENCE}: logic_errors = {errors}, delay_mean_ps = "
           f"{'not measured' if delay is None else f'{delay:.4f}'}")

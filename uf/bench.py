@@ -7,7 +7,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,15 +20,38 @@ KIT_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
 DRIVER, LOAD = "sg13g2_buf_1", "sg13g2_inv_1"
 
-# Step limit, chosen by halving on the extracted uf_dp2lp_or2_1 at typ_1p20V_25C until NED and
-# NCD moved by less than 0.02 points (python -m uf.bench uf_dp2lp_or2_1 --halve; doc/bench.md has
-# the run). E settles by 5 ps; the peak current of NCD needs 1.25 ps.
-STEP_S = 1.25e-12
 # Ideal edges into the drivers: each starts this long after its half-cycle begins.
 EDGE_AT_S = 50e-12
 RAMP_S = 50e-12
 # Cycle whose E ngspice integrates too, for the second computation.
 CHECKED_CYCLE = 2
+
+
+@dataclass(frozen=True)
+class Settings:
+    """Step limit and tolerances of one ngspice run; the defaults are ngspice's own."""
+    step_s: float
+    reltol: float = 1e-3
+    chgtol: float = 1e-14
+    trtol: float = 7.0
+    abstol: float = 1e-12
+    vntol: float = 1e-6
+
+    def options(self):
+        return (f".options reltol={self.reltol:g} chgtol={self.chgtol:g} trtol={self.trtol:g} "
+                f"abstol={self.abstol:g} vntol={self.vntol:g}")
+
+    def text(self):
+        return (f"step limit {self.step_s * 1e12:g} ps, reltol {self.reltol:g}, chgtol {self.chgtol:g}, "
+                f"trtol {self.trtol:g}, abstol {self.abstol:g}, vntol {self.vntol:g}")
+
+
+# ngspice's default chgtol (1e-14 C) is more than the whole charge of a femtofarad node, so its
+# truncation-error control never acts and the step limit alone sets the accuracy. The bench lets
+# that control act instead. `make step-study` holds these settings to REFERENCE_SETTINGS on every
+# cycle's E and on NED, NSD and NCD (doc/bench.md has the run).
+SETTINGS = Settings(step_s=50e-12, reltol=1e-5, chgtol=1e-18)
+REFERENCE_SETTINGS = Settings(step_s=0.625e-12)
 
 # single-rail kit references: ports, output function
 KIT_REFERENCES = {
@@ -156,11 +178,11 @@ def input_waves(dut_, cycles, vdd):
     return rails
 
 
-def deck(dut_, cycles, vdd, header, netlist, inner, step=STEP_S):
+def deck(dut_, cycles, vdd, header, netlist, inner, settings=SETTINGS):
     """The ngspice deck of one bench run."""
     stop = cycles[-1].start() + sequence.CYCLE_S
-    lines = [f"* balance bench of {dut_.name}",
-             f".include {header}", f".include {netlist}", ".include kit_cells.spice", ""]
+    lines = [f"* balance bench of {dut_.name}", f"* tolerances: {settings.text()}",
+             f".include {header}", f".include {netlist}", ".include kit_cells.spice", settings.options(), ""]
 
     # supply the cell alone
     lines.append(f"Vdut vdut 0 {vdd}")
@@ -183,8 +205,8 @@ def deck(dut_, cycles, vdd, header, netlist, inner, step=STEP_S):
              + [f"v({r})" for r in dut_.inputs() + dut_.output_rails()]
              + [f"v(xdut.{n})" for n in inner])
     checked = cycles[CHECKED_CYCLE - 1].start()
-    lines += ["", ".control", "save " + " ".join(saved),
-              f"tran 1p {stop:.6e} 0 {step:.3e}",
+    lines += ["", ".control", f"echo \"tolerances: {settings.text()}\"", "save " + " ".join(saved),
+              f"tran 1p {stop:.6e} 0 {settings.step_s:.3e}",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt " + " ".join(saved),
               f"meas tran q_cycle INTEG i(vdut) from={checked:.6e} to={checked + sequence.CYCLE_S:.6e}",
@@ -251,6 +273,13 @@ def measured_charge(folder):
     return float(m.group(1))
 
 
+@dataclass(frozen=True)
+class Span:
+    start: float
+    end: float
+    label: str
+
+
 @dataclass
 class Result:
     report: metrics.Report
@@ -258,21 +287,36 @@ class Result:
     wall_s: float
     cpu_s: float
     q_cycle_c: float
+    settings: Settings
+    cycles: list
+    energies_j: list
+    points: int
 
 
-def run(name, folder, vdd, header, netlist, step=STEP_S):
-    """Write, simulate and measure one bench run."""
+def bench_cycles(dut_, count=None):
+    """The bench's cycle list, or its first `count` cycles."""
+    cycles = sequence.balance([pair[0] for pair in dut_.pairs])
+    if count is None:
+        return cycles
+    if not isinstance(count, int) or not CHECKED_CYCLE <= count <= len(cycles):
+        raise BenchError(f"{dut_.name}: a run of {count!r} cycles; the bench runs "
+                         f"{CHECKED_CYCLE} to {len(cycles)}")
+    return cycles[:count]
+
+
+def run(name, folder, vdd, header, netlist, settings=SETTINGS, count=None):
+    """Write, simulate and measure one bench run, of every cycle or of the first `count`."""
     dut_ = dut(name)
     folder = Path(folder)
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"no such file {path}")
     inner = inner_nets(Path(netlist).read_text(), name, dut_.ports)
-    cycles = sequence.balance([pair[0] for pair in dut_.pairs])
+    cycles = bench_cycles(dut_, count)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "kit_cells.spice").write_text(kit_subckts([DRIVER, LOAD]))
     wall, cpu = simulate(folder, deck(dut_, cycles, vdd, Path(header).resolve(), Path(netlist).resolve(),
-                                      inner, step))
+                                      inner, settings))
 
     # measure
     table = metrics.read_table(folder / "waves.txt")
@@ -285,7 +329,13 @@ def run(name, folder, vdd, header, netlist, step=STEP_S):
         report = metrics.balance_report(run_, cell, cycles, expected)
     else:
         report = metrics.single_rail_report(run_, cell, cycles, expected)
-    return Result(report, folder, wall, cpu, measured_charge(folder))
+
+    # E of every cycle, for comparing runs
+    names = [pair[0] for pair in dut_.pairs]
+    spans = [Span(c.start(), c.start() + sequence.CYCLE_S, c.label(names)) for c in cycles]
+    energy = metrics.energies(run_.time, run_.i_vdd, vdd, spans, str(folder), negative_ok=not dut_.dual)
+    return Result(report, folder, wall, cpu, measured_charge(folder), settings, cycles, list(energy),
+                  len(table.time))
 
 
 def from_signoff():
@@ -310,59 +360,23 @@ def outside_signoff(name, corner_name, folder=None):
     return folder, float(corner(corner_name)["vdd"]), header, netlist
 
 
-def _halving_run(args):
-    name, corner_name, step = args
-    folder = ROOT / "build" / "bench" / name / f"step_{step * 1e12:g}ps"
-    result = run(name, *outside_signoff(name, corner_name, folder), step=step)
-    return step, result.report["ned_pct"], result.report["ncd_pct"], result.wall_s
-
-
-def halve(name, corner_name, first=10e-12, least=0.3e-12, within=0.02):
-    """Halve the step limit until NED and NCD move by less than `within` points.
-
-    Every step down to `least` runs at once, one ngspice thread each, in a pool sized by the CPUs
-    this process may use; the steps are then read from the coarsest.
-    """
-    steps = []
-    step = first
-    while step >= least:
-        steps.append(step)
-        step /= 2
-    workers = min(len(steps), len(os.sched_getaffinity(0)))
-    with ProcessPoolExecutor(workers) as pool:
-        results = list(pool.map(_halving_run, [(name, corner_name, s) for s in steps]))
-    print("| step (ps) | ned_pct | ncd_pct | ngspice wall (s) |\n|---|---|---|---|")
-    for step, ned, ncd, wall in results:
-        print(f"| {step * 1e12:g} | {ned:.4f} | {ncd:.4f} | {wall:.1f} |")
-    for (step, ned, ncd, _), (finer, ned2, ncd2, _) in zip(results, results[1:]):
-        moved = max(abs(ned - ned2), abs(ncd - ncd2))
-        if moved < within:
-            print(f"bench: {step * 1e12:g} ps moves NED and NCD by {moved:.4f} points against "
-                  f"{finer * 1e12:g} ps")
-            return step
-    raise BenchError(f"NED and NCD still move by {within} points at {steps[-1] * 1e12:g} ps")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uf.bench", description="Balance bench of one cell.")
     parser.add_argument("cell")
     parser.add_argument("--corner", help="run outside signoff at this corner, on build/extracted/CELL.spice")
-    parser.add_argument("--step", type=float, default=STEP_S, help="step limit in s")
-    parser.add_argument("--halve", action="store_true", help="settle the step limit by halving")
     args = parser.parse_args(argv)
     try:
-        if args.halve:
-            halve(args.cell, args.corner or "typ_1p20V_25C")
-            return 0
         where = outside_signoff(args.cell, args.corner) if args.corner else from_signoff()
         print(f"bench: {args.cell} in {where[0]}", flush=True)
-        result = run(args.cell, *where, step=args.step)
+        print(f"bench: ngspice tolerances: {SETTINGS.text()}", flush=True)
+        result = run(args.cell, *where)
     except (BenchError, metrics.MetricsError) as err:
         print(f"uf.bench: {err}", file=sys.stderr)
         return 1
     for line in result.report.lines():
         print(line)
-    print(f"bench: ngspice took {result.wall_s:.1f} s wall and {result.cpu_s:.1f} s CPU")
+    print(f"bench: ngspice took {result.wall_s:.1f} s wall and {result.cpu_s:.1f} s CPU "
+          f"for {result.points} time points")
     return 0
 
 
