@@ -25,6 +25,11 @@ CELLS = uf_dp2lp_or2_1
 # Kit cells benched beside ours, as the study's references.
 KIT_REFERENCES = sg13g2_xor2_1 sg13g2_xnor2_1
 
+# Cells and corners of `make step-study`, each CELL or CELL:CORNER,CORNER (typical when none is given).
+# Add each new dual-rail cell at typical and its worst corner, for example
+# make step-study STEP_STUDY="uf_dp2li_or2_1:typ_1p20V_25C,fast_1p32V_m40C"
+STEP_STUDY = uf_dp2lp_or2_1:typ_1p20V_25C,fast_1p32V_m40C sg13g2_xor2_1:typ_1p20V_25C
+
 GENERATORS := $(wildcard uf/*.py uf/styles/*.py tech/*.py)
 # Generators write to build/; `make views` copies the small text views to the committed spice/
 # and lef/, and signoff's [[rebuilt]] check compares the committed ones with a fresh build.
@@ -32,7 +37,7 @@ SPICE := $(CELLS:%=build/views/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef)
 
-.PHONY: all venv venv-python test cells extract views signoff study lib block-ned clean
+.PHONY: all venv venv-python test cells extract views signoff study step-study lib block-ned clean
 
 all: venv cells views
 
@@ -92,6 +97,10 @@ signoff: cells
 # the study's table, from the balance benches of the last signoff run
 study: $(VENV_STAMP)
 	$(PY) -m uf.study
+
+# The bench's settings against a 0.625 ps run, outside CI: about 20 CPU-minutes for the default list.
+step-study: $(VENV_STAMP) extract
+	$(PY) -m uf.step_study $(STEP_STUDY)
 
 lib:
 	@echo "make lib: not built yet; characterisation and Liberty are step 7 of the plan's order of work" >&2
