@@ -98,7 +98,7 @@ signoff: cells
 study: $(VENV_STAMP)
 	$(PY) -m uf.study
 
-# The bench's settings against a 0.625 ps run, outside CI: about 20 CPU-minutes for the default list.
+# The bench's settings against a 0.625 ps run, outside CI: about 35 CPU-minutes for the default list.
 step-study: $(VENV_STAMP) extract
 	$(PY) -m uf.step_study $(STEP_STUDY)
 

@@ -82,12 +82,14 @@ def test_other_cycles_fail():
 
 # choice of settings
 
-def study(cpu, misses):
-    """Fake results of two cells for the reference, COARSE and FINE."""
+def study(cpu, misses, halved_moves=()):
+    """Fake results of two cells for the reference, its halved run, COARSE and FINE."""
     pairs = [("uf_dp2lp_or2_1", "typ_1p20V_25C"), ("sg13g2_xor2_1", "typ_1p20V_25C")]
     results = {}
     for pair in pairs:
         results[(*pair, bench.REFERENCE_SETTINGS)] = result(cpu=100.0, settings=bench.REFERENCE_SETTINGS)
+        figures = {"ncd_pct": BASE["ncd_pct"] + 0.01} if pair[0] in halved_moves else {}
+        results[(*pair, step_study.HALVED)] = result(figures, cpu=1.0, settings=step_study.HALVED)
         for settings in (COARSE, FINE):
             figures = {"nsd_pct": BASE["nsd_pct"] + 0.01} if settings in misses else {}
             results[(*pair, settings)] = result(figures, cpu=cpu[settings], settings=settings)
@@ -99,16 +101,17 @@ def study(cpu, misses):
 def test_cheapest_within_is_chosen(order, cheaper):
     cpu = {COARSE: 30.0, FINE: 40.0} if cheaper == "coarse" else {COARSE: 40.0, FINE: 30.0}
     pairs, results = study(cpu, misses=[])
-    lines, chosen, totals = step_study.table(pairs, order, results)
+    lines, chosen, totals, unsettled = step_study.table(pairs, order, results, step_study.HALVED)
     print("\n".join(lines))
     assert chosen == (COARSE if cheaper == "coarse" else FINE)
     assert totals[chosen] == [60.0, True]
+    assert unsettled == [] and step_study.HALVED not in totals
 
 
 @pytest.mark.parametrize("order", [[COARSE, FINE], [FINE, COARSE]])
 def test_cheaper_settings_that_miss_are_not_chosen(order):
     pairs, results = study({COARSE: 30.0, FINE: 40.0}, misses=[COARSE])
-    lines, chosen, totals = step_study.table(pairs, order, results)
+    lines, chosen, totals, unsettled = step_study.table(pairs, order, results, step_study.HALVED)
     print("\n".join(lines))
     assert chosen == FINE and totals[COARSE][1] is False
     assert any("nsd_pct moved 0.0100 points" in line for line in lines)
@@ -116,6 +119,16 @@ def test_cheaper_settings_that_miss_are_not_chosen(order):
     # no settings within
     pairs, results = study({COARSE: 30.0, FINE: 40.0}, misses=[COARSE, FINE])
     assert step_study.table(pairs, order, results)[1] is None
+
+
+def test_reference_moved_by_halving_is_unsettled():
+    pairs, results = study({COARSE: 30.0, FINE: 40.0}, misses=[], halved_moves=["sg13g2_xor2_1"])
+    lines, chosen, totals, unsettled = step_study.table(pairs, [COARSE, FINE], results, step_study.HALVED)
+    print("\n".join(lines))
+    print(unsettled)
+    assert unsettled == [("sg13g2_xor2_1", "typ_1p20V_25C", ["ncd_pct moved 0.0100 points"])]
+    assert sum("(reference halved)" in line for line in lines) == 2
+    assert chosen == COARSE and step_study.HALVED not in totals
 
 
 # cells and corners

@@ -50,7 +50,7 @@ class Settings:
 # truncation-error control never acts and the step limit alone sets the accuracy. The bench lets
 # that control act instead. `make step-study` holds these settings to REFERENCE_SETTINGS on every
 # cycle's E and on NED, NSD and NCD (doc/bench.md has the run).
-SETTINGS = Settings(step_s=50e-12, reltol=1e-5, chgtol=1e-18)
+SETTINGS = Settings(step_s=50e-12, reltol=3e-6, chgtol=1e-18)
 REFERENCE_SETTINGS = Settings(step_s=0.625e-12)
 
 # single-rail kit references: ports, output function

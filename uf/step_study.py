@@ -17,13 +17,16 @@ WITHIN_POINTS = {"ned_pct": 0.002, "nsd_pct": 0.002, "ncd_pct": 0.005}
 WITHIN_FJ = 0.001
 
 # Settings tried against bench.REFERENCE_SETTINGS besides the bench's own: each moves one of
-# its values by a step either way.
+# its values by a step.
 CANDIDATES = [
-    bench.Settings(step_s=100e-12, reltol=1e-5, chgtol=1e-18),
-    bench.Settings(step_s=50e-12, reltol=3e-5, chgtol=1e-18),
-    bench.Settings(step_s=50e-12, reltol=1e-5, chgtol=1e-17),
-    bench.Settings(step_s=50e-12, reltol=1e-5, chgtol=1e-19),
+    bench.Settings(step_s=100e-12, reltol=3e-6, chgtol=1e-18),
+    bench.Settings(step_s=50e-12, reltol=1e-5, chgtol=1e-18),
+    bench.Settings(step_s=50e-12, reltol=1e-6, chgtol=1e-18),
+    bench.Settings(step_s=50e-12, reltol=3e-6, chgtol=1e-17),
 ]
+# The reference at half its step limit: a reference that this moves by more than the tolerances
+# cannot judge the candidates.
+HALVED = bench.Settings(step_s=bench.REFERENCE_SETTINGS.step_s / 2)
 
 
 @dataclass
@@ -114,26 +117,32 @@ def run_all(pairs, candidates, root, count=None, workers=None):
     return results
 
 
-def table(pairs, candidates, results):
-    """Markdown rows of every run, and the settings that meet every tolerance most cheaply."""
+def table(pairs, candidates, results, halved=None):
+    """Markdown rows of every run, the settings that meet every tolerance most cheaply, and the
+    cells and corners whose reference the halved run moves past a tolerance."""
     lines = ["| cell | corner | settings | ned_pct | nsd_pct | ncd_pct | largest abs dE (fJ) | time points | "
              "CPU (s) | within |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     totals = {settings: [0.0, True] for settings in candidates}
-    reference_cpu = 0.0
+    reference_cpu, unsettled = 0.0, []
     for cell, corner in pairs:
         reference = results[cell, corner, bench.REFERENCE_SETTINGS]
         reference_cpu += reference.cpu_s
         figures = " | ".join(f"{reference.report[name]:.4f}" for name in WITHIN_POINTS)
         lines.append(f"| {cell} | {corner} | {label(bench.REFERENCE_SETTINGS)} (reference) | {figures} | "
                      f"| {reference.points} | {reference.cpu_s:.1f} | |")
-        for settings in candidates:
+        for settings in ([halved] if halved else []) + list(candidates):
             result = results[cell, corner, settings]
             agreement = compare(reference, result)
             figures = " | ".join(f"{result.report[name]:.4f} ({agreement.moves[name]:.4f})" for name in WITHIN_POINTS)
-            lines.append(f"| {cell} | {corner} | {label(settings)} | {figures} | "
+            name = f"{label(settings)} (reference halved)" if settings == halved else label(settings)
+            lines.append(f"| {cell} | {corner} | {name} | {figures} | "
                          f"{agreement.energy_fj:.5f} (cycle {agreement.cycle}) | {result.points} | {result.cpu_s:.1f} | "
                          f"{'; '.join(agreement.misses) or 'yes'} |")
+            if settings == halved:
+                if agreement.misses:
+                    unsettled.append((cell, corner, agreement.misses))
+                continue
             totals[settings][0] += result.cpu_s
             totals[settings][1] &= not agreement.misses
 
@@ -145,7 +154,7 @@ def table(pairs, candidates, results):
         lines.append(f"| {label(settings)} | {cpu:.1f} | {cpu / reference_cpu:.2f} | {'yes' if within else 'no'} |")
     meeting = [s for s, (_, within) in totals.items() if within]
     chosen = min(meeting, key=lambda s: totals[s][0]) if meeting else None
-    return lines, chosen, totals
+    return lines, chosen, totals, unsettled
 
 
 def main(argv=None):
@@ -160,17 +169,23 @@ def main(argv=None):
     candidates = list(dict.fromkeys([bench.SETTINGS] + CANDIDATES))
     try:
         pairs = targets(args.cells)
-        results = run_all(pairs, candidates, args.out)
-        lines, chosen, totals = table(pairs, candidates, results)
+        results = run_all(pairs, [HALVED] + candidates, args.out)
+        lines, chosen, totals, unsettled = table(pairs, candidates, results, HALVED)
     except (bench.BenchError, FileNotFoundError) as err:
         print(f"uf.step_study: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines))
 
-    # judge the bench's own settings
+    # judge the reference and the bench's own settings
+    for cell, corner, misses in unsettled:
+        print(f"step-study: the reference of {cell} at {corner} is not settled: at half its step limit, "
+              f"{'; '.join(misses)}")
     print(f"step-study: cheapest within every tolerance: {label(chosen) if chosen else 'none'}")
     if not totals[bench.SETTINGS][1]:
         print(f"step-study: the bench's settings ({label(bench.SETTINGS)}) miss a tolerance", file=sys.stderr)
+        return 1
+    if unsettled:
+        print("step-study: a reference that is not settled leaves the comparison undecided", file=sys.stderr)
         return 1
     if chosen != bench.SETTINGS:
         print(f"step-study: the bench's settings ({label(bench.SETTINGS)}) meet every tolerance, "
