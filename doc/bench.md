@@ -28,15 +28,101 @@ You can also run it on the netlists of `make extract`, at one corner, into build
     make extract
     .venv/bin/python -m uf.bench uf_dp2lp_or2_1 --corner typ_1p20V_25C
 
-Each run folder holds the deck (bench.cir), the kit's .spiceinit with `set num_threads=1` appended, the saved waves (waves.txt) and ngspice's log. The bench prints every figure as `name = value` and ends with ngspice's wall and CPU time. It exits 1 with a message when ngspice fails, a file is missing or a figure's input is refused.
+Each run folder holds the deck (bench.cir), the kit's .spiceinit with `set num_threads=1` appended, the saved waves (waves.txt) and ngspice's log. The bench first prints ngspice's step limit and tolerances, then every figure as `name = value`, and ends with ngspice's wall and CPU time and the number of time points it took. It exits 1 with a message when ngspice fails, a file is missing or a figure's input is refused. No wall-clock limit is placed on ngspice: its own step control bounds a run, and signoff bounds the benches it runs.
 
 ngspice-45 starts two OpenMP threads unless told otherwise, and two such runs on two cores slow each other down many times over. Every run folder's .spiceinit therefore sets one thread, and tests/test_bench.py holds a run's CPU time within 1.2 times its wall time.
 
-## Step limit
+## Simulator settings
 
-The step limit (STEP_S in uf/bench.py) was settled by halving it on the extracted uf_dp2lp_or2_1 at typ_1p20V_25C until NED and NCD moved by less than 0.02 points:
+The bench runs ngspice with the settings named SETTINGS in uf/bench.py. Each comparison below is made against a reference run at a 0.625 ps step limit with ngspice's default tolerances (REFERENCE_SETTINGS).
 
-    .venv/bin/python -m uf.bench uf_dp2lp_or2_1 --halve
+| setting | bench | reference run |
+|---|---|---|
+| step limit (tran) | 50 ps | 0.625 ps |
+| reltol | 3e-6 | 1e-3 |
+| chgtol | 1e-18 C | 1e-14 C |
+| trtol | 7 | 7 |
+| abstol | 1e-12 A | 1e-12 A |
+| vntol | 1e-6 V | 1e-6 V |
+
+ngspice's default chgtol (1e-14 C) is larger than the whole charge of a femtofarad node, so with the defaults its truncation-error control never acts and the number of steps follows the step limit. With chgtol at 1e-18 C and reltol at 3e-6 the control does act, placing short steps at the edges and long ones between them, and the step limit rarely binds: the published OR takes about 45000 time points for its 41 cycles at typ_1p20V_25C, against 153000 at 0.625 ps.
+
+Every deck states its settings three times: in its second line (`* tolerances: step limit 50 ps, reltol 3e-06, ...`), in its `.options` line and tran line, and in an `echo` that puts the same line into ngspice.log. `python -m uf.bench` prints it before the figures.
+
+A setting is accepted when, on every run of the study, it keeps these within the reference run's:
+
+| figure | tolerance |
+|---|---|
+| ned_pct | 0.002 points |
+| nsd_pct | 0.002 points |
+| ncd_pct | 0.005 points |
+| E of every cycle | 0.001 fJ |
+
+The tolerances are tight because an improved cell's NED can be a hundred times smaller than the published OR's. Two cycles off by 0.01 fJ in opposite senses would move a NED of 26 fJ cycles by 0.075 points.
+
+## Step study
+
+`make step-study` runs the whole bench of each cell and corner at the reference settings, at half the reference's step limit, and at the bench's settings and their neighbours (CANDIDATES in uf/step_study.py), in a pool sized by the CPUs the process may use, one ngspice thread each. It prints one table row per run, with each figure and how far it moved from the reference, the largest change of a cycle's E, the time points and the CPU time, and then the settings that meet every tolerance at the least CPU. It exits 1 when the bench's settings miss a tolerance, or when the run at half the reference's step limit moves the reference past a tolerance, because such a reference cannot judge the others.
+
+The cells and corners are the Makefile's STEP_STUDY, each written CELL or CELL:CORNER,CORNER (typical when none is given). Each new dual-rail cell must be studied at typical and at its worst corner before its rows are read, for example:
+
+    make step-study STEP_STUDY="uf_dp2li_or2_1:typ_1p20V_25C,fast_1p32V_m40C"
+
+The run below is `taskset -c 4-7 make step-study` at commit 2db2d2f, four runs at a time (35.6 CPU-minutes and 9.3 minutes of wall time with its `make extract`). Each figure is followed by how far it moved from the reference, in points.
+
+| cell | corner | settings | ned_pct | nsd_pct | ncd_pct | largest abs dE (fJ) | time points | CPU (s) | within |
+|---|---|---|---|---|---|---|---|---|---|
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 0.625 ps (reference) | 8.3431 | 2.2764 | 39.8453 | | 153315 | 167.2 | |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 0.3125 ps (reference halved) | 8.3444 (0.0013) | 2.2764 (0.0000) | 39.8442 (0.0011) | 0.00052 (cycle 11) | 306034 | 337.8 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 8.3436 (0.0005) | 2.2765 (0.0001) | 39.8500 (0.0046) | 0.00022 (cycle 22) | 45337 | 71.3 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 100 ps, reltol 3e-06, chgtol 1e-18 | 8.3437 (0.0006) | 2.2765 (0.0001) | 39.8500 (0.0047) | 0.00024 (cycle 20) | 44887 | 70.4 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-05, chgtol 1e-18 | 8.3448 (0.0017) | 2.2766 (0.0002) | 39.8474 (0.0021) | 0.00063 (cycle 22) | 31142 | 55.4 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 8.3433 (0.0002) | 2.2765 (0.0001) | 39.8445 (0.0008) | 0.00009 (cycle 12) | 63578 | 110.0 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-17 | 8.3432 (0.0001) | 2.2764 (0.0000) | 39.8462 (0.0009) | 0.00037 (cycle 6) | 36081 | 60.0 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 0.625 ps (reference) | 9.5123 | 2.4534 | 43.7527 | | 153315 | 165.1 | |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 0.3125 ps (reference halved) | 9.5134 (0.0011) | 2.4535 (0.0001) | 43.7453 (0.0074) | 0.00049 (cycle 12) | 306034 | 326.9 | ncd_pct moved 0.0074 points |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 3e-06, chgtol 1e-18 | 9.5138 (0.0016) | 2.4536 (0.0002) | 43.7481 (0.0047) | 0.00032 (cycle 24) | 46179 | 75.7 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 100 ps, reltol 3e-06, chgtol 1e-18 | 9.5144 (0.0022) | 2.4537 (0.0003) | 43.7432 (0.0095) | 0.00044 (cycle 39) | 45623 | 76.8 | ned_pct moved 0.0022 points; ncd_pct moved 0.0095 points |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-05, chgtol 1e-18 | 9.5156 (0.0034) | 2.4538 (0.0004) | 43.7400 (0.0127) | 0.00106 (cycle 12) | 31494 | 55.1 | ned_pct moved 0.0034 points; ncd_pct moved 0.0127 points; E of cycle 12 moved 0.00106 fJ |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-06, chgtol 1e-18 | 9.5133 (0.0010) | 2.4536 (0.0002) | 43.7462 (0.0066) | 0.00027 (cycle 19) | 65168 | 101.9 | ncd_pct moved 0.0066 points |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 3e-06, chgtol 1e-17 | 9.5132 (0.0010) | 2.4534 (0.0000) | 43.7525 (0.0003) | 0.00044 (cycle 18) | 36763 | 68.5 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 0.625 ps (reference) | 197.4488 | 378.8018 | 99.9999 | | 152823 | 62.5 | |
+| sg13g2_xor2_1 | typ_1p20V_25C | 0.3125 ps (reference halved) | 197.4587 (0.0099) | 378.8016 (0.0002) | 99.9999 (0.0000) | 0.00290 (cycle 25) | 305542 | 115.9 | ned_pct moved 0.0099 points; E of cycle 25 moved 0.00290 fJ |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 197.4429 (0.0059) | 378.7987 (0.0030) | 99.9999 (0.0000) | 0.00094 (cycle 41) | 8871 | 5.1 | ned_pct moved 0.0059 points; nsd_pct moved 0.0030 points |
+| sg13g2_xor2_1 | typ_1p20V_25C | 100 ps, reltol 3e-06, chgtol 1e-18 | 197.4428 (0.0060) | 378.7979 (0.0038) | 99.9999 (0.0000) | 0.00095 (cycle 41) | 8013 | 4.8 | ned_pct moved 0.0060 points; nsd_pct moved 0.0038 points |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 1e-05, chgtol 1e-18 | 197.4435 (0.0053) | 378.7982 (0.0036) | 99.9999 (0.0000) | 0.00149 (cycle 41) | 6604 | 4.8 | ned_pct moved 0.0053 points; nsd_pct moved 0.0036 points; E of cycle 41 moved 0.00149 fJ |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 197.4437 (0.0051) | 378.7993 (0.0025) | 99.9999 (0.0000) | 0.00070 (cycle 25) | 11827 | 8.8 | ned_pct moved 0.0051 points; nsd_pct moved 0.0025 points |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-17 | 197.4404 (0.0084) | 378.7985 (0.0032) | 99.9999 (0.0000) | 0.00121 (cycle 25) | 7212 | 5.2 | ned_pct moved 0.0084 points; nsd_pct moved 0.0032 points; E of cycle 25 moved 0.00121 fJ |
+
+| settings | CPU (s), every run | share of the reference's | within everywhere |
+|---|---|---|---|
+| 0.625 ps (reference) | 394.9 | 1.00 | |
+| 50 ps, reltol 3e-06, chgtol 1e-18 (the bench) | 152.1 | 0.39 | no |
+| 100 ps, reltol 3e-06, chgtol 1e-18 | 152.0 | 0.38 | no |
+| 50 ps, reltol 1e-05, chgtol 1e-18 | 115.3 | 0.29 | no |
+| 50 ps, reltol 1e-06, chgtol 1e-18 | 220.8 | 0.56 | no |
+| 50 ps, reltol 3e-06, chgtol 1e-17 | 133.7 | 0.34 | no |
+
+This run exits 1, and no setting meets every tolerance on every row. The reference itself is not settled to the tolerances on two of the three rows: halving its step moves the published OR's NCD at fast_1p32V_m40C by 0.0074 points, and the kit XOR's NED by 0.0099 points and the E of its cycle 25 by 0.0029 fJ. On the kit XOR even that halved run, and every candidate, misses. Note that the XOR's NED is near 197 % because it takes the spread of E plus the input charge over the XOR's own largest E of 15.6 fJ, and one of its cycles returns charge (E of -2.69 fJ in the typical run of the cost table below), so 0.002 points is a relative change of 1e-5. Until the reference is settled, the XOR row cannot pick a setting.
+
+The bench's settings were therefore chosen on the published OR's rows. At 50 ps, reltol 3e-6 and chgtol 1e-18 every figure of both corners stays within its tolerance. Every cheaper neighbour misses somewhere: a 100 ps step limit and reltol 1e-5 (the setting first proposed in design review finding S4) miss at fast_1p32V_m40C, and chgtol 1e-17, which meets the full runs, moves the NCD of the first hold value's six cycles by 0.0066 points in the CI comparison below (tests/test_bench.py at commit 2db2d2f with SETTINGS changed to chgtol 1e-17). Against the published OR's references the bench needs 0.44 times their CPU time.
+
+## Check in CI
+
+A whole study costs more than half an hour of CPU, so CI runs a short one. tests/test_bench.py runs the published OR at typ_1p20V_25C for the first hold value's cycles only (four with both pairs together, then one with each pair leading: six cycles), once at the bench's settings and once at the reference settings. It fails when any cycle's E moves by more than 0.001 fJ, or NED, NSD or NCD over those cycles by more than 0.002, 0.002 or 0.005 points. The two runs and a whole run of the kit XOR at the bench's settings start together, and the file takes about 32 s of wall time and 55 s of CPU time.
+
+| figure over cycles 1 to 6 | reference | bench | moved |
+|---|---|---|---|
+| ned_pct | 4.5015 | 4.5018 | 0.0003 |
+| nsd_pct | 1.5102 | 1.5103 | 0.0001 |
+| ncd_pct | 9.2323 | 9.2348 | 0.0025 |
+| largest change of a cycle's E | | | 0.00019 fJ (cycle 6) |
+
+These come from `.venv/bin/python -m pytest -q -s tests/test_bench.py` at commit 2db2d2f. The run of the first cycles is the `count` argument of `uf.bench.run`, which signoff never passes, so signoff always sees the whole bench.
+
+## Earlier step limit (project finding F1)
+
+Before these settings, the bench used ngspice's default tolerances and a step limit of 1.25 ps, settled by halving it on the extracted uf_dp2lp_or2_1 at typ_1p20V_25C until NED and NCD moved by less than 0.02 points. The table below comes from `.venv/bin/python -m uf.bench uf_dp2lp_or2_1 --halve` at commit 6f4cac7, with the six steps side by side (the option has since been removed).
 
 | step limit (ps) | ned_pct | ncd_pct |
 |---|---|---|
@@ -47,18 +133,16 @@ The step limit (STEP_S in uf/bench.py) was settled by halving it on the extracte
 | 0.625 | 8.3431 | 39.8453 |
 | 0.3125 | 8.3444 | 39.8442 |
 
-These figures come from that command, run on the tree of the commit that added the step study (see `git log -- uf/bench.py`), with the six steps side by side. NED settles by 2.5 ps, but the peak current of NCD keeps moving: 1.25 ps is the first step that moves both figures by less than 0.02 points against half of it (0.0134 points), so STEP_S is 1.25 ps. E alone settles much sooner, which is why a coarser step looked sufficient before the bench existed.
-
-tests/test_bench.py runs the bench at STEP_S and at half of it on every `make test`, and fails if either figure moves by 0.02 points or more.
+NED settled by 2.5 ps, but the peak current of NCD kept moving, and 1.25 ps was the first step that moved both figures by less than 0.02 points against half of it. Because the default chgtol kept the truncation-error control idle, every run took as many steps as its step limit allowed.
 
 ## Cost
 
-ngspice's time for one bench run at the 1.25 ps step, from the command logs of the signoff stage of `.ci/run` at commit dbf9444 on this machine (signoff ran the runs side by side on six cores):
+ngspice's time for one bench run at the bench's settings, from `python -m uf.bench CELL --corner CORNER` at commit 2db2d2f, three runs at a time under `taskset -c 4-7`:
 
 | cell | cycles | typ_1p20V_25C (s) | slow_1p08V_125C (s) | fast_1p32V_m40C (s) |
 |---|---|---|---|---|
-| uf_dp2lp_or2_1 | 41 | 102.4 | 107.5 | 97.3 |
-| sg13g2_xor2_1 | 41 | 35.8 | 40.5 | 37.3 |
-| sg13g2_xnor2_1 | 41 | 38.5 | 37.3 | 36.6 |
+| uf_dp2lp_or2_1 | 41 | 65.0 | 74.8 | 68.4 |
+| sg13g2_xor2_1 | 41 | 5.5 | 7.9 | 6.3 |
+| sg13g2_xnor2_1 | 41 | 6.2 | 5.8 | 6.7 |
 
-CPU time was within 1 % of wall time in every run.
+CPU time equalled wall time to 0.1 s in every run. The nine runs take 246.6 s together, against 533.2 s at the 1.25 ps step limit (the published OR 307.2 s, each kit reference about 113 s, from the signoff stage of `.ci/run` at commit dbf9444 on six cores). The published OR costs 0.68 times what it did, and each kit reference about a sixth, because a static CMOS gate lets the step control take long steps wherever its inputs hold.
