@@ -146,3 +146,5 @@ ngspice's time for one bench run at the bench's settings, from `python -m uf.ben
 | sg13g2_xnor2_1 | 41 | 6.2 | 5.8 | 6.7 |
 
 CPU time equalled wall time to 0.1 s in every run. The nine runs take 246.6 s together, against 533.2 s at the 1.25 ps step limit (the published OR 307.2 s, each kit reference about 113 s, from the signoff stage of `.ci/run` at commit dbf9444 on six cores). The published OR costs 0.68 times what it did, and each kit reference about a sixth, because a static CMOS gate lets the step control take long steps wherever its inputs hold.
+
+`taskset -c 4-7 signoff run signoff/uf_r1.toml --only spec` at commit 2051f47 ran the same nine benches, each with the same number of time points, in 1.6 minutes of wall time (the published OR 71.2 to 84.9 s a corner, each kit reference 5.4 to 6.2 s).
