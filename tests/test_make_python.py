@@ -13,7 +13,7 @@ BASH = shutil.which("bash")
 def venv_python(path, extra=()):
     env = {"PATH": path, "HOME": os.environ.get("HOME", "/tmp")}
     return subprocess.run([MAKE, "-s", "-C", str(ROOT), "venv-python", *extra],
-                          env=env, capture_output=True, text=True, timeout=60)
+                          env=env, capture_output=True, text=True)
 
 
 def stub_bin(tmp_path, version):

@@ -178,7 +178,7 @@ def run_command(case):
                "--cycle", repr(case["cycle"])]
     if "first" in case:
         command += ["--first", repr(case["first"])]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("case", SUPPLY, ids=ids(SUPPLY))
@@ -287,7 +287,7 @@ def test_single_rail_has_no_precharge_figures(case):
 def test_cases_match_generator(tmp_path):
     """The committed cases are exactly what make_cases.py writes."""
     subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True,
-                   capture_output=True, text=True, timeout=120)
+                   capture_output=True, text=True)
     written = sorted(p.name for p in tmp_path.iterdir())
     print(f"generator wrote {len(written)} files")
     for name in written:

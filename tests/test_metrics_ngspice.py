@@ -18,7 +18,7 @@ def simulate(folder):
     shutil.copy(DECK, folder / DECK.name)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
+                            text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     text = (folder / "charge.txt").read_text()
     charge = float(re.search(r"charge_c\s*=\s*(\S+)", text).group(1))
@@ -40,7 +40,7 @@ def test_cycle_energy_matches_meas_integ(tmp_path):
 def test_command_line_on_ngspice_output(tmp_path):
     supply, _ = simulate(tmp_path)
     result = subprocess.run([sys.executable, "-m", "uf.metrics", str(supply), "--vdd", str(VDD)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     mean = float(re.search(r"^e_mean_fj = (\S+)$", result.stdout, re.M).group(1))

@@ -151,5 +151,6 @@ def test_garbled_targets_fail(words):
 
 def test_label_names_what_differs_from_ngspice():
     print(step_study.label(bench.REFERENCE_SETTINGS), "|", step_study.label(COARSE))
-    assert step_study.label(bench.REFERENCE_SETTINGS) == "0.625 ps"
+    assert step_study.label(bench.REFERENCE_SETTINGS) == "0.625 ps, reltol 1e-06, chgtol 1e-18"
+    assert step_study.label(step_study.HALVED) == "0.3125 ps, reltol 1e-06, chgtol 1e-18"
     assert step_study.label(COARSE) == "100 ps, reltol 1e-05, chgtol 1e-18"

@@ -4,7 +4,7 @@ import multiprocessing
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 from uf import bench
@@ -26,7 +26,7 @@ CANDIDATES = [
 ]
 # The reference at half its step limit: a reference that this moves by more than the tolerances
 # cannot judge the candidates.
-HALVED = bench.Settings(step_s=bench.REFERENCE_SETTINGS.step_s / 2)
+HALVED = replace(bench.REFERENCE_SETTINGS, step_s=bench.REFERENCE_SETTINGS.step_s / 2)
 
 
 @dataclass
