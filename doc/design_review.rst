@@ -3,8 +3,9 @@ Design review
 
 This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
 review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
-changes after the first cell. F1 is a finding of the project's own runs. Each row gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it.
+changes after the first cell, and S1 to S5 from the review of the change after the balance bench.
+F1 and F2 are findings of the project's own runs. Each row gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
 configuration could pass. *Wrong figure* means a cell is passed or failed on a figure that does
@@ -207,8 +208,74 @@ signoff/pending).
        at typ_1p20V_25C, NCD moves 0.134 points from 5 ps to 2.5 ps, and only 1.25 ps moves it by
        less than 0.02 points against half of it.
      - budget, wrong figure
-     - STEP_S is 1.25 ps, about 3.6 times the run time of 5 ps. The release-2 cost estimate must
-       use it.
-     - python -m uf.bench uf_dp2lp_or2_1 --halve (doc/bench.md); tests/test_bench.py runs STEP_S
-       against half of it
-     - answered for milestone 1; the release-2 measurement takes it up
+     - The step limit was 1.25 ps until S4's settings replaced it. The halving table stays in
+       doc/bench.md as the record of how the old limit was set.
+     - doc/bench.md, "Step limit before the settings study"
+     - answered; superseded by S4
+   * - S1
+     - 10.3 minutes of wall time on two cores printed a budget line of 19.0 (W + C/2 counted the
+       pooled CPU twice).
+     - budget
+     - The line projects each stage to two cores from its wall W, its CPU C and the N CPUs it may
+       use: C - (C - W) N / (2 (N - 1)), never less than W, which is W itself on one or two CPUs.
+       .ci/budget.awk computes it, and CI fails over 60 minutes.
+     - tests/test_ci_budget.py (two and one CPUs give the wall time, a hand calculation on eight,
+       60 minutes within and 60.01 over, garbled and empty stage lists fail); the closing note's
+       ``taskset -c 0,1`` rehearsal
+     - answered
+   * - S2
+     - The sum of wiring, AD/AS/PD/PS junction and gate capacitance gave 0.46 fF on m1 where
+       ngspice gave 0.96 fF, so 0.03 fF of extra wiring read 1.065 against a true 1.031.
+     - wrong figure
+     - cap_ratio takes C of each net from ngspice small-signal analysis on signoff extract's
+       netlist, every other net held at its precharge level, both nets of a pair at 0 V and at
+       VDD. The static sum (zero-bias junction from the kit's PSP parameters, gate-edge term, gate
+       and wiring) is the second computation.
+     - tests/test_checks.py: test_closed_form, test_missing_net_fails, test_zero_capacitance_fails,
+       test_static_sum_of_an_off_drain, test_static_sum_of_the_published_or (Q within 10 % at both
+       levels); layout_uf_dp2lp_or2_1 and layout_uf_dp2li_or2_1 in signoff; doc/checks.md
+     - answered. The static sum lies within 10 % only on nets of source and drain terminals (Q,
+       Y1); on X, which carries the inverter's gates, and on m1 it lies 11 to 21 % off
+       (doc/checks.md), so it stands as the second computation on Q alone.
+   * - S3
+     - The 0.625 ps comparison ran in ``make test``: about 9 CPU-minutes, against about 8 minutes
+       saved on two cores.
+     - budget
+     - The full comparison is ``make step-study``, outside CI, recorded in doc/bench.md. CI compares
+       the first hold value's six cycles at the bench's settings with the reference.
+     - tests/test_bench.py::test_settings_against_the_reference; tests/test_step_study.py
+     - answered
+   * - S4
+     - Tolerances of 0.02 points were set on a cell whose NED is a hundred times the improved
+       cell's. Two cycles off by 0.01 fJ in opposite senses move NED by 0.075 points.
+     - wrong figure
+     - The bench takes the cheapest settings that keep NED and NSD within 0.002 points, NCD within
+       0.005 points and every cycle's E within 0.001 fJ of the 0.625 ps reference (F2), on the
+       published OR at typical and fast, the kit XOR and the improved OR at typical and its worst
+       corner.
+     - ``make step-study`` (doc/bench.md, "Settings"); tests/test_step_study.py (each tolerance
+       just inside and just past, an unsettled reference)
+     - answered
+   * - S5
+     - A reconstruction of the improved OR is balanced to 0.0015 % within each arrival order but
+       draws 24.42, 24.94 and 25.74 fJ for A leading, together and B leading, so the union NED of
+       5.13 % would fail a cell that is balanced for every fixed order.
+     - wrong figure
+     - Every bounded figure is computed within each arrival condition (together; each pair
+       leading) and is the worst over conditions. The union figures and arrival_pct are printed
+       beside. A condition that cannot give a spread is refused, never read as 0.
+     - tests/test_metrics.py: test_balance_case with bal_arrival_example (the plan's example on
+       the bench's 41 cycles), bal_worst_a_leading, bal_worst_b_leading, the *_over and *_inside
+       cases of each bounded figure in one condition, and the refusals bal_condition_one_cycle,
+       bal_condition_missing, bal_condition_draws_nothing; test_conditions_of_the_balance_order
+     - answered
+   * - F2
+     - The first step study held the candidates to a 0.625 ps run at ngspice's default tolerances.
+       Halving that run's step moved the kit XOR's NED by 0.0099 points and the published OR's NCD
+       at fast_1p32V_m40C by 0.0074, more than the tolerances it judges.
+     - wrong figure
+     - The reference keeps 0.625 ps at reltol 1e-6 and chgtol 1e-18, and the study runs it again at
+       half the step. A reference that moves past a tolerance leaves the comparison undecided, and
+       the study fails.
+     - ``make step-study``; tests/test_step_study.py (an unsettled reference)
+     - answered

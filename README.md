@@ -41,16 +41,17 @@ The kit is found at `$PDK_ROOT` (default /opt/pdk), with `PDK=ihp-sg13g2`.
 
 ## Cell sources
 
-Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place with device sizes), its ports, the function of each output rail, the legal input states, the precharge condition and the complementary inner node pairs. cells/<cell>.stick is its layout plan: device columns on the 0.48 um site grid, shared diffusion, joined gate columns, Metal1 tracks on nine slots, GatPoly lanes above and below the rows, Metal2 straps and pins (doc/stick.md describes each statement). tech/template.py fixes the row from the kit's sg13g2_stdcell and rule table.
+Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place with device sizes), its ports, the function of each output rail, the legal input states, the precharge condition and the complementary inner node pairs. cells/<cell>.stick is its layout plan: device columns on the 0.48 um site grid, shared diffusion (contacted, or uncontacted between two series gates one site apart), joined gate columns, Metal1 tracks on nine slots, GatPoly lanes above and below the rows, Metal2 straps and pins (doc/stick.md describes each statement). tech/template.py fixes the row from the kit's sg13g2_stdcell and rule table.
 
 ## Documents
 
 | document | holds |
 |---|---|
 | doc/stick.md | the stick file format |
-| doc/topology.md | the published DP2L OR, device by device, derived from the DP2L study's text |
+| doc/topology.md | the published and the improved DP2L OR, device by device, derived from the DP2L study's text, with the topology test and the schematic screen |
 | doc/metrics.md | the balance figures (NED, NSD, NCD, delays, skews, spreads, rail invariants), their units and definitions, and `python -m uf.metrics` |
-| doc/bench.md | the balance bench: testbench, how to run it, the step limit and its study |
+| doc/bench.md | the balance bench: testbench, how to run it, the simulator settings and their study |
+| doc/checks.md | the layout bench: cap_ratio from small-signal capacitance, size classes, the static sum |
 | doc/study.md | the study's figures per cell and corner, beside the documents' own |
 | doc/design_review.rst | the review findings, each with its severity, fix, covering test or run, and state |
 
