@@ -19,6 +19,7 @@ END = "<!-- figures: end -->"
 # cells of the study so far, with the style of the documents' figures beside each
 CELLS = {
     "uf_dp2lp_or2_1": "dp2lp",
+    "uf_dp2li_or2_1": "dp2li",
     "sg13g2_xor2_1": "cmos",
     "sg13g2_xnor2_1": "cmos",
 }
@@ -27,6 +28,8 @@ COLUMNS = [
     ("NED (%)", "ned_pct", "{:.2f}"),
     ("NED own (%)", "ned_own_pct", "{:.2f}"),
     ("NED in (%)", "ned_in_pct", "{:.2f}"),
+    ("NED union (%)", "ned_union_pct", "{:.2f}"),
+    ("arrival (%)", "arrival_pct", "{:.2f}"),
     ("NSD (%)", "nsd_pct", "{:.3f}"),
     ("NCD (%)", "ncd_pct", "{:.1f}"),
     ("delay (ps)", "delay_mean_ps", "{:.1f}"),
