@@ -351,7 +351,7 @@ def test_missing_netlist_fails(tmp_path, route):
     header.write_text(bench.corner_header(CORNER))
     with pytest.raises(bench.BenchError) as err:
         if route == "outside signoff":
-            bench.outside_signoff("uf_dp2li_or2_1", CORNER, tmp_path / "run")
+            bench.outside_signoff("uf_notdrawn_1", CORNER, tmp_path / "run")
         else:
             bench.run(CELL, tmp_path / "run", vdd(), header, tmp_path / "no_such_netlist.spice")
     print(f"{route}: {err.value}")
@@ -412,8 +412,11 @@ def test_settings_against_the_reference(runs):
     for cycle, a, b in zip(result.cycles, reference.energies_j, result.energies_j):
         print(f"cycle {cycle.index}: E {a * 1e15:.5f} fJ at the reference, {b * 1e15:.5f} fJ at the "
               f"bench's settings, moved {abs(b - a) * 1e15:.5f} fJ")
-    agreement = step_study.compare(reference, result)
-    for name, limit in step_study.WITHIN_POINTS.items():
+    # A leading condition holds one cycle of the first value, too few for a spread, so the short
+    # run is judged on its union figures.
+    within = {name.replace("_pct", "_union_pct"): limit for name, limit in step_study.WITHIN_POINTS.items()}
+    agreement = step_study.compare(reference, result, within)
+    for name, limit in within.items():
         print(f"{name}: {reference.report[name]:.4f} at the reference, {result.report[name]:.4f} at the "
               f"bench's settings, moved {agreement.moves[name]:.4f} points (limit {limit})")
     assert not agreement.misses, "; ".join(agreement.misses)

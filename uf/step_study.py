@@ -37,7 +37,7 @@ class Agreement:
     misses: list
 
 
-def compare(reference, result):
+def compare(reference, result, within=WITHIN_POINTS):
     """How far a run's figures and cycle energies lie from the reference run's."""
     if [c.index for c in reference.cycles] != [c.index for c in result.cycles]:
         raise bench.BenchError(f"{result.folder} ran {len(result.cycles)} cycles, "
@@ -45,7 +45,7 @@ def compare(reference, result):
     if len(reference.energies_j) != len(reference.cycles) or len(result.energies_j) != len(result.cycles):
         raise bench.BenchError(f"{result.folder}: the cycle energies do not match the cycle list")
     moves, misses = {}, []
-    for name, limit in WITHIN_POINTS.items():
+    for name, limit in within.items():
         values = reference.report[name], result.report[name]
         if None in values:
             raise bench.BenchError(f"{name} not measured in {reference.folder if values[0] is None else result.folder}")
