@@ -188,6 +188,122 @@ def test_via_pad_reaches_its_own_metal_rather_than_leave_a_notch(devs):
     assert q.space_check(round(rules()["M1.b"] / drawing.layout.dbu)).is_empty()
 
 
+def net_region(drawing, layer, net):
+    return drawing.nets[layer][net].merged()
+
+
+def column_box(column, y1, y2, dbu=0.001):
+    x = T.column_x(column)
+    return db.Region(db.Box(round((x - 0.01) / dbu), round(y1 / dbu), round((x + 0.01) / dbu), round(y2 / dbu)))
+
+
+def test_bus_joins_two_vias_and_ends_by_its_last_column(devs):
+    # a via at each end column's cap, half a Metal2 width past a column without one
+    drawing = draw(parse(CASES / "layout_bus.stick"), devs)
+    ly, cell, dbu = drawing.layout, drawing.cell, drawing.layout.dbu
+    row, r = T.row(), rules()
+    assert region(ly, cell, "Via1").merged().count() == 2
+    m2 = net_region(drawing, "Metal2", "X")
+    assert m2.count() == 1
+    box = m2.bbox()
+    left = T.column_x(2) - (row.via / 2 + r["V1.c1"])
+    right = T.column_x(6) + row.m2_width / 2
+    print(f"bus of X from {box.left * dbu:.3f} to {box.right * dbu:.3f} um")
+    assert box.left * dbu == pytest.approx(left)
+    assert box.right * dbu == pytest.approx(right)
+
+    # The via on the gate's poly contact has little Metal1 under it, so its pad grows to M1.d.
+    m1 = net_region(drawing, "Metal1", "X")
+    y = row.slots[4]
+    piece = m1.interacting(column_box(2, y - 0.01, y + 0.01))
+    area = sum(poly.area() for poly in piece.each()) * dbu * dbu
+    print(f"Metal1 of X under the via at column 2: {area:.4f} um2")
+    assert area >= r["M1.d"] - 1e-9
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_bus_no_bus", "via of X at column 2 slot 4 meets no bus of it on that slot"),
+    ("layout_bus_no_metal1", "via of X at column 5 slot 4 meets no Metal1 of it there"),
+])
+def test_via_needs_bus_and_metal1_of_its_net(devs, case, message):
+    path = CASES / f"{case}.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:{error_line(path)}: {message}")):
+        draw(parse(path), devs)
+
+
+def error_line(path):
+    lines = path.read_text().splitlines()
+    return next(i for i, text in enumerate(lines, start=1) if text.rstrip().endswith("# error"))
+
+
+def test_gate_whose_lane_lies_across_a_contact_takes_the_track(devs):
+    drawing = draw(parse(CASES / "layout_lane_gives_way.stick"), devs)
+    row = T.row()
+    poly = net_region(drawing, "GatPoly", "A")
+    # P5's gate at column 2 stops at its poly contact; N5's at column 3 reaches the lane
+    assert (poly & column_box(2, row.lane_bottom[1], row.n_act_bottom)).is_empty()
+    assert not (poly & column_box(3, row.lane_bottom[0], row.lane_bottom[1])).is_empty()
+
+
+def test_gate_without_a_way_past_the_other_row_fails(devs):
+    path = CASES / "layout_lane_blocked.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:{error_line(path)}: GatPoly of A at column 2 "
+                                                    "would cross net Y1 in row n")):
+        draw(parse(path), devs)
+
+
+def test_gate_reaches_every_lane_over_its_column(devs):
+    drawing = draw(parse(CASES / "layout_two_lanes.stick"), devs)
+    row = T.row()
+    poly = net_region(drawing, "GatPoly", "A")
+    piece = poly.interacting(column_box(2, row.slots[4] - 0.01, row.slots[4] + 0.01))
+    box = piece.bbox()
+    dbu = drawing.layout.dbu
+    assert piece.count() == 1
+    assert box.bottom * dbu == pytest.approx(row.lane_bottom[0])
+    assert box.top * dbu == pytest.approx(row.lane_top[1])
+
+
+def test_bridge_joins_the_two_lanes(devs):
+    drawing = draw(parse(CASES / "layout_bridge.stick"), devs)
+    assert net_region(drawing, "GatPoly", "A").count() == 1
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_bridge_one_lane", "bridge of A at column 4 needs a lane of it on both sides, and finds bottom"),
+    ("layout_bridge_across", "GatPoly of A at column 3 would cross net VSS in row n"),
+])
+def test_bridge_needs_both_lanes_and_empty_rows(devs, case, message):
+    path = CASES / f"{case}.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:{error_line(path)}: {message}")):
+        draw(parse(path), devs)
+
+
+@pytest.mark.parametrize("net, column, rail", [("VSS", 4, T.VSS_RAIL_Y), ("VDD", 5, T.VDD_RAIL_Y)])
+def test_rail_bar_runs_on_to_its_rail(devs, net, column, rail):
+    drawing = draw(parse(CASES / "layout_rail_bar.stick"), devs)
+    row = T.row()
+    metal = net_region(drawing, "Metal1", net)
+    slot = 0 if net == "VSS" else 8
+    piece = metal.interacting(column_box(column, row.slots[slot] - 0.01, row.slots[slot] + 0.01))
+    assert piece.count() == 1
+    assert not (piece & column_box(column, rail[0], rail[1])).is_empty()
+
+
+def test_stub_gives_way_to_another_nets_via_and_bar(devs):
+    # Y1's NMOS contact at column 5 keeps its pad and its stub to nothing past B's bar and via
+    drawing = draw(parse(CASES / "layout_stub_gives_way.stick"), devs)
+    row = T.row()
+    y1 = net_region(drawing, "Metal1", "Y1")
+    assert (y1 & column_box(5, row.slots[2], row.slots[6])).is_empty()
+    assert not (y1 & column_box(4, row.slots[7], row.slots[8])).is_empty()
+
+
+def test_jog_joins_buses_on_two_slots(devs):
+    drawing = draw(parse(CASES / "layout_jog.stick"), devs)
+    assert net_region(drawing, "Metal2", "B").count() == 1
+
+
 def twin(name, known):
     """The NOR-half twin of an OR-half name and back. The rails are their own twins."""
     if name + "_N" in known:

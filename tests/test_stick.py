@@ -38,6 +38,11 @@ def test_good_stick_reads():
     assert [(l.side, l.net, l.first, l.last) for l in st.lanes] == [("bottom", "A_N", 3, 7), ("top", "A", 2, 8)]
     assert [(r.net, r.column, r.slot) for r in st.risers] == [("A_N", 5, 3)]
     assert [(s.net, s.column, s.low, s.high) for s in st.straps] == [("Y1", 5, 1, 6)]
+    assert [(b.slot, b.net, b.first, b.last) for b in st.buses] == [(3, "B", 2, 9)]
+    assert [(v.net, v.column, v.slot) for v in st.vias] == [("B", 4, 3)]
+    assert [(b.net, b.column, b.low, b.high) for b in st.bars] == [("VSS", 6, 0, 1)]
+    assert [(j.net, j.column, j.low, j.high) for j in st.jogs] == [("B", 9, 3, 5)]
+    assert [(b.net, b.column) for b in st.bridges] == [("A", 6)]
 
 
 def test_items_on_last_column_read():
@@ -45,8 +50,10 @@ def test_items_on_last_column_read():
     last = st.width - 1
     assert st.rows["p"][-1].column == st.rows["n"][-1].column == last
     assert st.tracks[0].first == 1
-    for it in (st.gates[0], st.pins[0], st.risers[0], st.straps[0]):
+    for it in (st.gates[0], st.pins[0], st.risers[0], st.straps[0], st.vias[0], st.bars[0], st.jogs[0],
+               st.bridges[0]):
         assert it.column == last
+    assert st.buses[0].last == last
     assert st.tracks[0].last == st.lanes[0].last == last
     assert (st.straps[0].low, st.straps[0].high) == (3, 4)
 
@@ -94,6 +101,11 @@ BAD = {
     "stick_bad_break_after_device.stick": "break right after device N2",
     "stick_bad_m2_order.stick": "bottom to top",
     "stick_bad_m2_one_slot.stick": "bottom to top",
+    "stick_bad_bar_order.stick": "bar slots run bottom to top, 1 >= 1",
+    "stick_bad_bridge.stick": "'bridge' takes a net and a column",
+    "stick_past_bus.stick": "bus of B runs outside columns 1..7",
+    "stick_past_via.stick": "B at column 8 outside",
+    "stick_bad_uncontacted_bus.stick": "'bus' on uncontacted net m1",
     "stick_past_row.stick": "N4 falls on column 8",
     "stick_past_track.stick": "outside columns 1..7",
     "stick_past_track_left.stick": "outside columns 1..7",

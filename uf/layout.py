@@ -18,8 +18,8 @@ DBU = 0.001
 class LayoutError(ValueError):
     """A stick that cannot be drawn, for example one with an unknown device, a gate that reaches
     neither a lane nor a track of its net, GatPoly across a diffusion column, an uncontacted net
-    that the module or the kit's rules do not allow, or Metal1 or GatPoly of two nets that touch.
-    The message names the stick file and line."""
+    that the module or the kit's rules do not allow, a via off its net's bus or Metal1, or Metal1,
+    Metal2 or GatPoly of two nets that touch. The message names the stick file and line."""
 
 
 def _dbu(value):
@@ -112,12 +112,15 @@ class Generator:
                 if t.net == net and t.first <= column <= t.last and (slot is None or t.slot == slot)]
 
     def blocked(self, net, column, low, high):
-        """A track of another net lies strictly between slots low and high in this column.
+        """A track, via or bar of another net lies strictly between slots low and high in this column.
 
-        No Metal1 stub is drawn across such a track. The stick joins the two ends with a Metal2
-        strap instead.
+        No Metal1 stub is drawn across such a track, via or bar. The stick joins the two ends with a
+        Metal2 strap instead, or leaves them to other metal of the net.
         """
-        return any(t.net != net and t.first <= column <= t.last and low < t.slot < high for t in self.stick.tracks)
+        st = self.stick
+        return (any(t.net != net and t.first <= column <= t.last and low < t.slot < high for t in st.tracks)
+                or any(v.net != net and v.column == column and low < v.slot < high for v in st.vias)
+                or any(b.net != net and b.column == column and b.low < high and low < b.high for b in st.bars))
 
     def m1_pad(self, net, column, slot):
         """Metal1 over a Cont on a slot, its end caps along the track."""
@@ -190,10 +193,10 @@ class Generator:
 
         # check slot numbers
         nslots = len(self.row.slots)
-        for it in self.stick.tracks + self.stick.pins + self.stick.risers:
+        for it in self.stick.tracks + self.stick.pins + self.stick.risers + self.stick.buses + self.stick.vias:
             if not 0 <= it.slot < nslots:
                 raise LayoutError(f"{self.where(it.line)}: slot {it.slot} does not exist; slots are 0..{nslots - 1}")
-        for s in self.stick.straps:
+        for s in self.stick.straps + self.stick.bars + self.stick.jogs:
             if not (0 <= s.low and s.high < nslots):
                 raise LayoutError(f"{self.where(s.line)}: slot out of 0..{nslots - 1}")
 
@@ -346,6 +349,9 @@ class Generator:
                     if not self.blocked(t.net, column, min(cs, t.slot), max(cs, t.slot)):
                         self.m1_stub(t.net, column, self.y(cs), ty)
 
+    def lanes_of(self, net, column):
+        return [lane for lane in self.stick.lanes if lane.net == net and lane.first <= column <= lane.last]
+
     def lane_of(self, net, column):
         for lane in self.stick.lanes:
             if lane.net == net and lane.first <= column <= lane.last:
@@ -381,7 +387,12 @@ class Generator:
                           f"{it.kind} {it.name} in row {key}")
 
     def gate(self, pair, column, net):
-        """Draw one gate line, out to a lane of its net or to a poly contact on a track of it."""
+        """Draw one gate line, out to a lane of its net or to a poly contact on a track or via of it.
+
+        The gate reaches every lane of its net over the column. A lone gate whose lane lies across the
+        other row, where the row holds anything but an empty column or a gate of its net, takes a
+        track or via of its net instead when one reaches it.
+        """
         row = self.row
         first = next(iter(pair.values()))
         l_half = self.devices[first.name].l_um / 2
@@ -391,20 +402,27 @@ class Generator:
             y1, y2 = self.band(key, self.devices[it.name].w_um)
             ys += [y1 - row.endcap, y2 + row.endcap]
 
-        # reach a lane
-        lane = self.lane_of(net, column)
-        if lane is not None:
-            if lane.side == "bottom":
-                if "n" not in pair:
-                    self.crossing("n", column, net, first.line)
-                ys.append(row.lane_bottom[0])
-            else:
-                if "p" not in pair:
-                    self.crossing("p", column, net, first.line)
-                ys.append(row.lane_top[1])
+        # find the tracks and vias on a poly contact slot
+        candidates = [t for t in self.tracks_of(net, column) if t.slot in self.gate_slots]
+        candidates += [v for v in self.stick.vias
+                       if v.net == net and v.column == column and v.slot in self.gate_slots]
+
+        # reach every lane of the net over the column
+        reached = []
+        for lane in self.lanes_of(net, column):
+            across = "n" if lane.side == "bottom" else "p"
+            try:
+                if across not in pair:
+                    self.crossing(across, column, net, first.line)
+            except LayoutError:
+                if not candidates:
+                    raise
+                continue
+            reached.append(lane)
+            ys.append(row.lane_bottom[0] if lane.side == "bottom" else row.lane_top[1])
+        lane = reached[0] if reached else None
 
         # reach a track, nearest the row for a lone gate
-        candidates = [t for t in self.tracks_of(net, column) if t.slot in self.gate_slots]
         if candidates:
             if set(pair) == {"n"}:
                 track = min(candidates, key=lambda t: t.slot)
@@ -450,6 +468,119 @@ class Generator:
             x = self.x(rs.column)
             self.d.box("GatPoly", x - half, min(end, y), x + half, max(end, y), rs.net)
             self.poly_contact(rs.net, rs.column, rs.slot)
+
+    def bridges(self):
+        """GatPoly from the lane below the NMOS row to the lane above the PMOS row of one net."""
+        row = self.row
+        half = self.r["Gat.a"] / 2
+        for b in self.stick.bridges:
+            sides = {lane.side for lane in self.stick.lanes
+                     if lane.net == b.net and lane.first <= b.column <= lane.last}
+            if sides != {"bottom", "top"}:
+                raise LayoutError(f"{self.where(b.line)}: bridge of {b.net} at column {b.column} needs a lane of it "
+                                  f"on both sides, and finds {', '.join(sorted(sides)) or 'none'}")
+            self.crossing("n", b.column, b.net, b.line)
+            self.crossing("p", b.column, b.net, b.line)
+            x = self.x(b.column)
+            self.d.box("GatPoly", x - half, row.lane_bottom[0], x + half, row.lane_top[1], b.net)
+
+    def bars(self):
+        """Metal1 bars, each straight up a column from one slot to another.
+
+        A bar of VSS or VDD runs on to its rail, as a contact of the rail net does, unless a track,
+        via or bar of another net lies between.
+        """
+        rails = {"VSS": (T.VSS_RAIL_Y[1], 0), "VDD": (T.VDD_RAIL_Y[0], len(self.row.slots) - 1)}
+        for b in self.stick.bars:
+            low, high = self.y(b.low), self.y(b.high)
+            if b.net in rails:
+                edge, end_slot = rails[b.net]
+                if b.net == "VSS" and not self.blocked(b.net, b.column, -1, b.low):
+                    low = edge
+                elif b.net == "VDD" and not self.blocked(b.net, b.column, b.high, end_slot + 1):
+                    high = edge
+            self.m1_stub(b.net, b.column, low, high)
+
+    def buses(self):
+        """Metal2 along a slot, and jogs straight up a column from one slot to another.
+
+        A bus ends half a Metal2 width past its end columns, so that it meets a jog there squarely,
+        and V1.c1 past a via that stands on an end column.
+        """
+        row = self.row
+        half = row.m2_width / 2
+        cap = row.via / 2 + self.r["V1.c1"]
+        ends = {(v.net, v.column, v.slot) for v in self.stick.vias}
+        for b in self.stick.buses:
+            y = self.y(b.slot)
+            left = cap if (b.net, b.first, b.slot) in ends else half
+            right = cap if (b.net, b.last, b.slot) in ends else half
+            self.d.box("Metal2", self.x(b.first) - left, y - half, self.x(b.last) + right, y + half, b.net)
+        for j in self.stick.jogs:
+            x = self.x(j.column)
+            self.d.box("Metal2", x - half, self.y(j.low) - half, x + half, self.y(j.high) + half, j.net)
+
+    def bus_via_pad(self, net, column, slot):
+        """Metal1 pad of a via centred on a slot: V1.c across, V1.c1 along the bus.
+
+        Where the pad would leave a notch under M1.b against its own net's Metal1, or the piece of
+        Metal1 it joins would stay under M1.d, it grows toward a neighbouring slot, first by the
+        least overhang and then up to that slot, on the side that crowds no other net.
+        """
+        row = self.row
+        x, y = self.x(column), self.y(slot)
+        hw = row.m1_width / 2
+        space = self.r["M1.b"]
+        pitch = self.y(1) - self.y(0)
+        tall = max(2 * row.via_across, self.r["M1.d"] / (2 * row.via_along))
+        over = snap(tall - row.m1_width + row.grid / 2, row.grid)
+        base = _box(x - row.via_along, y - row.via_across, x + row.via_along, y + row.via_across)
+        metal = self.d.nets["Metal1"][net]
+
+        def fits(box):
+            piece = (metal + db.Region(box)).merged().interacting(db.Region(box))
+            area = sum(poly.area() for poly in piece.each()) * DBU * DBU
+            return (area >= self.r["M1.d"] - 1e-9 and not self.d.notches("Metal1", net, box, space)
+                    and not self.d.crowds("Metal1", net, box, space))
+
+        if fits(base):
+            return base
+        for reach in (over, pitch):
+            for side in (+1, -1):
+                if side > 0:
+                    grown = _box(x - row.via_along, y - row.via_across, x + row.via_along, y + hw + reach)
+                else:
+                    grown = _box(x - row.via_along, y - hw - reach, x + row.via_along, y + row.via_across)
+                if fits(grown):
+                    return grown
+        return base
+
+    def vias(self):
+        """A Via1 centred on a bus of its net, over Metal1 of that net.
+
+        The Metal1 under the via must already be drawn (a track, contact, poly contact or bar). Its
+        pad takes V1.c across and V1.c1 along the bus. Where the net's Metal1 there would stay under
+        the least area (M1.d), the pad grows to the side whose neighbouring slot is free.
+        """
+        row = self.row
+        h = row.via / 2
+        for v in self.stick.vias:
+            x, y = self.x(v.column), self.y(v.slot)
+            where = self.where(v.line)
+            if not any(b.net == v.net and b.slot == v.slot and b.first <= v.column <= b.last
+                       for b in self.stick.buses):
+                raise LayoutError(f"{where}: via of {v.net} at column {v.column} slot {v.slot} meets no bus of it "
+                                  "on that slot")
+            point = db.Region(_box(x - 0.001, y - 0.001, x + 0.001, y + 0.001))
+            metal = self.d.nets["Metal1"][v.net]
+            if (metal & point).is_empty():
+                raise LayoutError(f"{where}: via of {v.net} at column {v.column} slot {v.slot} meets no Metal1 "
+                                  "of it there")
+
+            # pad the via, and grow the pad where it would leave a notch or too little Metal1
+            pad = self.bus_via_pad(v.net, v.column, v.slot)
+            self.d.shape("Metal1", pad, v.net)
+            self.d.box("Via1", x - h, y - h, x + h, y + h)
 
     def straps(self):
         """Metal2 straps: a Via1 on each end slot, its Metal1 pad turned toward the free side."""
@@ -530,10 +661,14 @@ class Generator:
         self.activ()
         self.contacts()
         self.tracks()
+        self.bars()
         self.gates()
         self.lanes()
+        self.bridges()
         self.frame()
         self.straps()
+        self.buses()
+        self.vias()
         self.pins()
 
         # refuse touching nets

@@ -68,6 +68,48 @@ class Strap:
     line: int
 
 
+@dataclass(frozen=True)
+class Bus:
+    slot: int
+    net: str
+    first: int
+    last: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Via:
+    net: str
+    column: int
+    slot: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Bar:
+    net: str
+    column: int
+    low: int
+    high: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Jog:
+    net: str
+    column: int
+    low: int
+    high: int
+    line: int
+
+
+@dataclass(frozen=True)
+class Bridge:
+    net: str
+    column: int
+    line: int
+
+
 @dataclass
 class Stick:
     path: str
@@ -80,6 +122,11 @@ class Stick:
     lanes: list = field(default_factory=list)
     risers: list = field(default_factory=list)
     straps: list = field(default_factory=list)
+    buses: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+    bars: list = field(default_factory=list)
+    bridges: list = field(default_factory=list)
+    jogs: list = field(default_factory=list)
     _next: dict = field(default_factory=lambda: {"p": 1, "n": 1})
     _expect: dict = field(default_factory=lambda: {"p": "net", "n": "net"})
 
@@ -167,17 +214,18 @@ def parse(path, devices=None):
                 raise StickError(f"{where}: 'gate' takes a column and a net")
             st.gates.append(Gate(_int(args[0], path, number, "column"),
                                  _name(args[1], path, number, "net"), number))
-        elif head == "track":
+        elif head in ("track", "bus"):
             if len(args) != 4:
-                raise StickError(f"{where}: 'track' takes a slot, a net and two columns")
+                raise StickError(f"{where}: '{head}' takes a slot, a net and two columns")
             slot = _int(args[0], path, number, "slot")
             net = _name(args[1], path, number, "net")
-            a, b = _span(args[2], args[3], path, number, "track")
-            st.tracks.append(Track(slot, net, a, b, number))
-        elif head in ("pin", "riser"):
+            a, b = _span(args[2], args[3], path, number, head)
+            kind, found = (Track, st.tracks) if head == "track" else (Bus, st.buses)
+            found.append(kind(slot, net, a, b, number))
+        elif head in ("pin", "riser", "via"):
             if len(args) != 3:
                 raise StickError(f"{where}: '{head}' takes a net, a column and a slot")
-            kind, found = (Pin, st.pins) if head == "pin" else (Riser, st.risers)
+            kind, found = {"pin": (Pin, st.pins), "riser": (Riser, st.risers), "via": (Via, st.vias)}[head]
             found.append(kind(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
                               _int(args[2], path, number, "slot"), number))
         elif head == "lane":
@@ -185,15 +233,21 @@ def parse(path, devices=None):
                 raise StickError(f"{where}: 'lane' takes bottom or top, a net and two columns")
             a, b = _span(args[2], args[3], path, number, "lane")
             st.lanes.append(Lane(args[0], _name(args[1], path, number, "net"), a, b, number))
-        elif head == "m2":
+        elif head in ("m2", "bar", "jog"):
             if len(args) != 4:
-                raise StickError(f"{where}: 'm2' takes a net, a column and two slots")
+                raise StickError(f"{where}: '{head}' takes a net, a column and two slots")
             lo = _int(args[2], path, number, "slot")
             hi = _int(args[3], path, number, "slot")
             if hi <= lo:
-                raise StickError(f"{where}: m2 slots run bottom to top, {lo} >= {hi}")
-            st.straps.append(Strap(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
-                                   lo, hi, number))
+                raise StickError(f"{where}: {head} slots run bottom to top, {lo} >= {hi}")
+            kind, found = {"m2": (Strap, st.straps), "bar": (Bar, st.bars), "jog": (Jog, st.jogs)}[head]
+            found.append(kind(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
+                              lo, hi, number))
+        elif head == "bridge":
+            if len(args) != 2:
+                raise StickError(f"{where}: 'bridge' takes a net and a column")
+            st.bridges.append(Bridge(_name(args[0], path, number, "net"), _int(args[1], path, number, "column"),
+                                     number))
         else:
             raise StickError(f"{where}: unknown statement '{head}'")
 
@@ -273,9 +327,10 @@ def _check_columns(st):
             if not 1 <= it.column <= last:
                 raise StickError(f"{st.where(it.line)}: {it.name} falls on column {it.column}, "
                                  f"outside columns 1..{last} of a {st.width}-site cell")
-    for t in st.tracks:
-        if not (1 <= t.first and t.last <= last):
-            raise StickError(f"{st.where(t.line)}: track of {t.net} runs outside columns 1..{last}")
+    for head, found in (("track", st.tracks), ("bus", st.buses)):
+        for t in found:
+            if not (1 <= t.first and t.last <= last):
+                raise StickError(f"{st.where(t.line)}: {head} of {t.net} runs outside columns 1..{last}")
     for g in st.gates:
         if not 1 <= g.column <= last:
             raise StickError(f"{st.where(g.line)}: gate column {g.column} outside columns 1..{last}")
@@ -285,7 +340,7 @@ def _check_columns(st):
     for lane in st.lanes:
         if not (1 <= lane.first and lane.last <= last):
             raise StickError(f"{st.where(lane.line)}: lane of {lane.net} runs outside columns 1..{last}")
-    for it in st.risers + st.straps:
+    for it in st.risers + st.straps + st.vias + st.bars + st.bridges + st.jogs:
         if not 1 <= it.column <= last:
             raise StickError(f"{st.where(it.line)}: {it.net} at column {it.column} outside columns 1..{last}")
 
@@ -308,7 +363,8 @@ def _check_uncontacted(st):
                 raise StickError(f"{st.where(it.line)}: net {it.name} is uncontacted at line {first[it.name]} "
                                  f"and contacted at column {it.column} of row {r}")
     statements = (("track", st.tracks), ("lane", st.lanes), ("riser", st.risers), ("m2", st.straps),
-                  ("pin", st.pins), ("gate", st.gates))
+                  ("pin", st.pins), ("gate", st.gates), ("bus", st.buses), ("via", st.vias), ("bar", st.bars),
+                  ("bridge", st.bridges), ("jog", st.jogs))
     for head, found in statements:
         for it in found:
             if it.net in first:
