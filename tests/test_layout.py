@@ -366,7 +366,7 @@ def test_improved_or_draws_every_device(tmp_path, improved_devs):
     ly.read(str(gds))
     stick = parse(IMPROVED_STICK)
     print(f"{IMPROVED}: {len(stick.devices())} devices on {stick.width} sites")
-    assert stick.width == 42
+    assert stick.width == 60
     assert len(stick.devices()) == len(improved_devs) == 40
     assert gates(ly, ly.top_cell()) == 40
 
@@ -389,17 +389,32 @@ def test_improved_or_halves_mirror_about_the_shared_vdd(improved_devs):
     assert {net.name for _, _, net, _ in stick.uncontacted()} == middles | {m + "_N" for m in middles}
 
 
-def test_improved_or_drawing_mirrors_but_for_the_pass_sources(improved_devs):
-    # The halves differ only where N1 to N4 take their sources from the other rail of B.
+def test_improved_or_drawing_mirrors_but_for_b_and_the_change_over(improved_devs):
+    # The halves differ where the gates and sources of B and B_N meet the other Metal2 bus and
+    # where the input rails change over in the middle. The poly lanes are not mirrored.
     stick = parse(IMPROVED_STICK)
     drawing = draw(stick, improved_devs)
     ly, cell = drawing.layout, drawing.cell
     width = round(stick.width * T.SITE / ly.dbu)
-    sources = {it.column for it in stick.rows["n"] if it.kind == "net" and it.name in ("B", "B_N")}
-    assert sources == {12, 16, 20, 22, 26, 30}
-    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Metal1.pin", "NWell", "pSD"):
+    rails = ("B", "B_N")
+    columns_b = {it.column for key in ("p", "n") for it in stick.rows[key]
+                 if (it.kind == "net" and it.name in rails)
+                 or (it.kind == "device" and improved_devs[it.name].g in rails)}
+    assert columns_b == {1, 2, 3, 5, 6, 7, 21, 22, 23, 25, 26, 27,
+                         33, 34, 35, 37, 38, 39, 53, 54, 55, 57, 58, 59}
+    # the mirror of each layer
+    for name in ("Cont", "Metal1", "Via1", "Metal2"):
         shapes = region(ly, cell, name).merged()
         differ = shapes ^ shapes.transformed(db.Trans(db.Trans.M90, width, 0)).merged()
-        columns = {round(p.bbox().center().x * ly.dbu / T.SITE, 3) for p in differ.each()}
-        print(f"{name}: {differ.count()} differing pieces, at columns {sorted(columns)}")
-        assert columns <= sources
+        columns = {p.bbox().center().x * ly.dbu / T.SITE for p in differ.each()}
+        print(f"{name}: {differ.count()} differing pieces, at columns {sorted(round(c, 3) for c in columns)}")
+        for column in columns:
+            assert round(column) in columns_b or 26.5 < column < 33.5 or column < 1.5 or column > 58.5
+
+    # gates, wells and pins mirror exactly
+    gate_shapes = (region(ly, cell, "Activ") & region(ly, cell, "GatPoly")).merged()
+    for name, shapes in [("gates", gate_shapes)] + [(name, region(ly, cell, name).merged())
+                                                     for name in ("Activ", "Metal1.pin", "NWell", "pSD")]:
+        differ = shapes ^ shapes.transformed(db.Trans(db.Trans.M90, width, 0))
+        print(f"{name}: {differ.count()} differing pieces")
+        assert differ.is_empty()
