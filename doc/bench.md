@@ -151,31 +151,44 @@ CPU time equalled wall time to 0.1 s in every run. The nine runs take 246.6 s to
 
 ## Results of uf_dp2li_or2_1
 
-The improved OR was benched on the netlist that `make extract` wrote from the layout of commit fac0732 (SHA-256 add5fd11421add69fa0ceac1198131bd800b947154361a9c2dd5c260fbbd0d57), with `.venv/bin/python -m uf.bench uf_dp2li_or2_1 --corner <corner>` at that commit, the three corners side by side. The step limit was STEP_S (1.25 ps) and ngspice's tolerances were its defaults (reltol 1e-3, abstol 1e-12 A, vntol 1e-6 V, chgtol 1e-14 C). Each bounded figure is the worst within one arrival condition, and the union figures and arrival_pct stand beside them.
+The improved OR was benched on the netlist that `make extract` wrote from the 60-site layout of commit 79e8a7f (SHA-256 99e5f6dcc3c46c74af84351b05ef1a0e280ffbc59df5d6b425c66b6adc1ef426), with `.venv/bin/python -m uf.bench uf_dp2li_or2_1 --corner <corner>` at that commit, the three corners side by side. The bench ran at its SETTINGS (step limit 50 ps, reltol 3e-6, chgtol 1e-18 C, trtol 7, abstol 1e-12 A, vntol 1e-6 V) and took 43294 to 46402 time points a corner. Each bounded figure is the worst within one arrival condition, and the union figures and arrival_pct stand beside them.
 
 | figure | limit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| ned_pct | 1 | 4.8505 | 4.8625 | 4.3587 |
-| nsd_pct | 0.3 | 2.1080 | 2.0871 | 2.0834 |
-| ncd_pct | 5 | 9.8246 | 9.7623 | 9.4403 |
-| delay_spread_pct | 10 | 4.9933 | 5.0371 | 4.8877 |
-| precharge_spread_pct | 10 | 2.1024 | 2.0418 | 2.0750 |
-| skew_eval_ps | 15 | 1.1179 | 1.8604 | 0.9926 |
-| skew_pre_ps | 15 | 1.0863 | 1.8641 | 0.6874 |
+| ned_pct | 1 | 0.5846 | 0.6393 | 0.4936 |
+| nsd_pct | 0.3 | 0.2151 | 0.2264 | 0.2091 |
+| ncd_pct | 5 | 1.7535 | 0.7319 | 3.2575 |
+| delay_spread_pct | 10 | 2.7852 | 2.6715 | 2.5421 |
+| precharge_spread_pct | 10 | 0.4482 | 0.2030 | 0.8771 |
+| skew_eval_ps | 15 | 3.3528 | 5.5245 | 2.1968 |
+| skew_pre_ps | 15 | 0.3814 | 0.2184 | 0.5862 |
 | precharge_violations | 0 | 0 | 0 | 0 |
 | one_rail_violations | 0 | 0 | 0 | 0 |
-| ned_own_pct | | 3.3201 | 3.3927 | 3.0623 |
-| ned_union_pct | | 7.8966 | 7.8749 | 7.3572 |
-| nsd_union_pct | | 2.3116 | 2.2423 | 2.2430 |
-| ncd_union_pct | | 24.7263 | 23.6236 | 30.2990 |
-| delay_spread_union_pct | | 26.6037 | 15.6880 | 36.9151 |
-| precharge_spread_union_pct | | 51.6313 | 32.3932 | 76.5468 |
-| arrival_pct | | 4.5407 | 4.3248 | 4.6886 |
+| ned_own_pct | | 0.2658 | 0.2557 | 0.2248 |
+| ned_union_pct | | 3.2004 | 3.0030 | 3.1709 |
+| nsd_union_pct | | 0.7629 | 0.6167 | 0.8305 |
+| ncd_union_pct | | 17.5108 | 16.2992 | 18.4762 |
+| delay_spread_union_pct | | 19.3702 | 10.0517 | 30.1865 |
+| precharge_spread_union_pct | | 37.5985 | 22.1089 | 57.4195 |
+| arrival_pct | | 3.0719 | 2.7899 | 2.8477 |
 
-NED, NSD and NCD miss their limits at every corner. At every corner NED is worst with B leading, between cycle 6 (AB 00) and cycle 24 (AB 11), and NCD between cycle 18 (AB 10) and cycle 12 (AB 01). The schematic screen of doc/topology.md balances the same topology to 0.0018 %, so the miss comes from the drawing.
+Every row of the specification is met at every corner. The stretch goal of 0.40 % NED is not. At typical and slow, NED is worst with B leading, between cycle 6 (AB 00) and cycle 24 (AB 11). At fast it is worst with both pairs together, between cycle 25 (AB 00) and cycle 19 (AB 11).
 
-At typ_1p20V_25C, with both pairs together, the cell draws 29.93, 29.13, 30.00 and 29.06 fJ for AB 00, 01, 10 and 11, so the values with b = 0 cost about 0.87 fJ more. The extracted netlist holds 0.171 fF between Y1 and Y2 and 0.163 fF between Y1_N and Y2_N, because Y1's track on slot 0 runs under the NMOS contacts of X and Y2 on its way from column 6 to column 18 (and Y1_N's likewise). With b = 0, Y1 falls while Y2 keeps its charge, and with b = 1 both fall, so every such coupling is paid only at b = 0, in both halves. X to Y2 (0.135 fF) and X to Y1 (0.091 fF) are paid at AB 10 and AB 00. The input drivers add the rest of NED: B_N's driver draws 29.59 fJ where B's draws 29.25 fJ.
+The layout keeps the inner nets apart. B and B_N run on Metal2 over slots 3 and 5 and change slots in the middle, so Metal1 carries only the inner nets and the gates' and sources' short connections to their vias. The extracted netlist holds no coupling between Y1 and Y2, Y1_N and Y2_N, or X and X_N. What remains between inner nets of different roles is X to Y1 and X_N to Y1_N (0.011 fF each, both paid at AB 00), and X to Y2 and X_N to Y2_N (0.010 fF each, both paid at AB 10). A and A_N change lanes in the middle, so that each runs about half its length on each lane. They couple 1.60 and 1.71 fF to VDD and 1.88 and 1.84 fF to VSS.
 
-NCD follows the input rails' coupling to VDD. A runs on the GatPoly lane above the PMOS row, under the VDD rail, and couples 1.74 fF to VDD, where A_N on the lane below the NMOS row couples 0.48 fF. When the A pair falls 60 ps after the B pair, the cycles with a = 1 (AB 10, 11) peak at 245 to 247 uA in precharge and those with a = 0 at 223 uA.
+The table below gives the energies at typ_1p20V_25C (uf/metrics.py on the bench's waves, in fJ). E_in is the sum of the four drivers.
 
-Note that the NMOS of the output inverter, with its break, stands between the cell's edge and N5/N6, so whichever of Y1 and Y2 sits beside the inverter has to reach its PMOS stacks past X and the other node. A layout that meets the limits needs a floor plan in which no inner net runs beside another inner net's contacts, and in which A and A_N couple alike to VDD (for example lanes that change over between the halves, which takes empty columns in both rows at the centre).
+| AB | E, together | E_in, together | E, B leading | E + E_in, B leading |
+|---|---|---|---|---|
+| 00 | 34.0198 | 57.9449 | 34.4948 | 92.8244 |
+| 01 | 33.9611 | 57.9128 | 34.4283 | 92.6942 |
+| 10 | 34.0372 | 57.8415 | 34.4636 | 92.7512 |
+| 11 | 33.9987 | 57.7966 | 34.4031 | 92.6228 |
+
+With B leading, the values with b = 0 cost 0.13 fJ more than those with b = 1, and those with a = 0 cost 0.07 fJ more than those with a = 1. Most of the spread is in the drivers. Three causes remain:
+
+- B_N's driver draws about 0.07 fJ more than B's at the same a (34.636 against 34.566 fJ at a = 0 with the pairs together). Counted as each driver pays them, twice for an inner net that falls as its rail rises and once for one that holds, B_N's couplings to the inner nets come to 0.06 fF more than B's. Y2_N couples 0.115 fF to B_N where Y2 couples 0.102 fF to B, and Y1 couples 0.288 fF to B_N against 0.269 fF to B. The Y1 figures follow from the lone PMOS gates of the OR half: those of B_N (P10, P2) meet their vias on slot 3, two slots above the NMOS contacts of Y2 and Y1, and those of B (P4, P8) meet theirs on slot 5. The NOR half has B and B_N the other way round, which gives Y1_N 0.287 fF to B against 0.269 fF to B_N, but Y1_N never falls and so weighs half as much.
+- Both B drivers draw about 0.08 fJ more at a = 0, because a B rail that rises pays for its coupling to whichever A rail stays low. A couples 0.43 fF to B and B_N together, against 0.33 fF for A_N. A's crossing on slot 4 in the middle lies between the two buses, and A_N has no such piece. From the trial below, a column of slot-4 track between the buses couples about 0.012 fF to each, so the crossing accounts for roughly half of the difference.
+- The X to Y1 and X to Y2 couplings above add about 0.03 fJ to AB 00 and to AB 10.
+
+To reach 0.40 %, the buses should change slots inside each Y group, so that both lone gates of a group meet their vias on one slot. A_N should also couple to the buses as A does in the middle, without more coupling to the rails. A trial on the stick of commit 79e8a7f with A_N's two slot-4 tracks one column longer (`track 4 A_N 8 10` and `track 4 A_N 50 52`), extracted and benched at typical as above, raised A_N's driver by 0.19 fJ and NED to 1.07 %. The added metal must therefore take the place of lane rather than add to it.

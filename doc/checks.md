@@ -111,12 +111,12 @@ This layout misses the 1.05 bound on X/X_N at every corner. The extracted wiring
 
 ### Improved OR
 
-Figures of uf_dp2li_or2_1, from `.venv/bin/python -m uf.checks uf_dp2li_or2_1 --corner <corner>` at commit fac0732, on the netlist that `make extract` wrote from the layout of that commit (SHA-256 add5fd11421add69fa0ceac1198131bd800b947154361a9c2dd5c260fbbd0d57). Each ratio is the worse of its two levels.
+Figures of uf_dp2li_or2_1, from `.venv/bin/python -m uf.checks uf_dp2li_or2_1 --corner <corner>` at commit 79e8a7f, on the netlist that `make extract` wrote from the 60-site layout of that commit (SHA-256 99e5f6dcc3c46c74af84351b05ef1a0e280ffbc59df5d6b425c66b6adc1ef426). Each ratio is the worse of its two levels.
 
 | corner | cap_ratio | worst | Q | X | Y1 | Y2 | m1/m7 | m9/m3_N | m5/m11 | m11/m11_N | pmos_sizes | nmos_sizes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.006009 | Y2/Y2_N at VDD | 1.000022 | 1.000171 | 1.000091 | 1.006009 | 1.000196 | 1.000000 | 1.002351 | 1.000000 | 1 | 1 |
-| slow_1p08V_125C | 1.005789 | Y2/Y2_N at VDD | 1.000021 | 1.000168 | 1.000088 | 1.005789 | 1.000193 | 1.000000 | 1.002323 | 1.000000 | 1 | 1 |
-| fast_1p32V_m40C | 1.006178 | Y2/Y2_N at VDD | 1.000023 | 1.000172 | 1.000093 | 1.006178 | 1.000196 | 1.000000 | 1.002360 | 1.000000 | 1 | 1 |
+| typ_1p20V_25C | 1.001462 | Y2/Y2_N at VDD | 1.000033 | 1.000007 | 1.001250 | 1.001462 | 1.000000 | 1.000828 | 1.000000 | 1.000000 | 1 | 1 |
+| slow_1p08V_125C | 1.001399 | Y2/Y2_N at VDD | 1.000032 | 1.000007 | 1.001206 | 1.001399 | 1.000000 | 1.000818 | 1.000000 | 1.000000 | 1 | 1 |
+| fast_1p32V_m40C | 1.001511 | Y2/Y2_N at VDD | 1.000034 | 1.000007 | 1.001284 | 1.001511 | 1.000000 | 1.000831 | 1.000000 | 1.000000 | 1 | 1 |
 
-Y2 is 0.022 fF heavier than Y2_N at every corner. N3 and N4 take their sources from B_N in the OR half and from B in the NOR half, and B_N's source straps reach slot 5 where B's reach slot 4, so the two halves differ there and nowhere else in their drawing.
+At typical, Y2_N is 0.005 fF heavier than Y2 (3.6766 against 3.6714 fF at 0 V) and Y1 is 0.005 fF heavier than Y1_N (4.4655 against 4.4601 fF). The halves differ only where the gates and sources of B and B_N meet the bus on the other slot, and in the middle, where the input rails change over.
