@@ -258,7 +258,7 @@ The coupling in the second row was found in the screen below. Before it, a VDD-s
 
 LVS fails on the missing device. The one-rail row does not: the screen gives no precharge and no one-rail violation with P7 or with P8 removed, against NED of 8.62 % and 5.09 % within one arrival condition. signoff's locked fault drop_balancing_pmos_one_rail expects the one-rail row to fail, which this topology does not do. The NED row would fail in both cases.
 
-The drawn cell behaves the same way. tests/faults/drop_balancing_pmos.patch leaves P7 out of the stick, and `signoff run signoff/uf_r1.toml --only faults` at commit fac0732 ran the balance bench on that layout: no precharge and no one-rail violation at any corner, with NED at 1.6269 % (typ_1p20V_25C), 1.6879 % (slow_1p08V_125C) and 1.7394 % (fast_1p32V_m40C). These are below the 4.36 % to 4.86 % of the complete drawn cell, because the b = 1 cycles that P7's absence makes dearer offset the b = 0 cycles that the drawn cell's wiring makes dearer (doc/bench.md, "Results of uf_dp2li_or2_1").
+The drawn cell behaves the same way. tests/faults/drop_balancing_pmos.patch leaves P7 out of the stick, and `signoff run signoff/uf_r1.toml --only faults` at commit 79e8a7f ran the balance bench on that layout: no precharge and no one-rail violation at any corner, with NED at 4.0419 % (typ_1p20V_25C), 3.9377 % (slow_1p08V_125C) and 4.2433 % (fast_1p32V_m40C), against 0.49 % to 0.64 % for the complete drawn cell (doc/bench.md, "Results of uf_dp2li_or2_1"). LVS and the NED row catch the fault, and the one-rail row does not.
 
 ### Schematic screen
 
