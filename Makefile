@@ -28,7 +28,8 @@ KIT_REFERENCES = sg13g2_xor2_1 sg13g2_xnor2_1
 # Cells and corners of `make step-study`, each CELL or CELL:CORNER,CORNER (typical when none is given).
 # Add each new dual-rail cell at typical and its worst corner, for example
 # make step-study STEP_STUDY="uf_dp2li_or2_1:typ_1p20V_25C,fast_1p32V_m40C"
-STEP_STUDY = uf_dp2lp_or2_1:typ_1p20V_25C,fast_1p32V_m40C sg13g2_xor2_1:typ_1p20V_25C
+STEP_STUDY = uf_dp2lp_or2_1:typ_1p20V_25C,fast_1p32V_m40C sg13g2_xor2_1:typ_1p20V_25C \
+    uf_dp2li_or2_1:typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C
 
 GENERATORS := $(wildcard uf/*.py uf/styles/*.py tech/*.py)
 # Generators write to build/; `make views` copies the small text views to the committed spice/
