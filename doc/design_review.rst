@@ -4,7 +4,7 @@ Design review
 This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
 review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
 changes after the first cell, and S1 to S5 from the review of the change after the balance bench.
-F1 and F2 are findings of the project's own runs. Each row gives the failing case, its severity,
+F1 to F4 are findings of the project's own runs. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
@@ -79,8 +79,9 @@ signoff/pending).
      - wrong figure
      - C is the net's total extracted capacitance: wiring, junction and gate, with the kit's model
        values. A missing net or a C that is not positive fails.
-     - uf/checks.py cases (hand case, missing net, zero C); the lengthen_qn_metal1 fault
-     - open: steps 4 and 8
+     - tests/test_checks.py: test_closed_form, test_missing_net_fails, test_zero_capacitance_fails;
+       the lengthen_qn_metal1 fault, caught by uf_dp2li_or2_1.cap_ratio
+     - answered
    * - DR8
      - Binary order never runs 11 to 00 or 10 to 01, and the noise floor counted history.
      - wrong figure
@@ -148,7 +149,8 @@ signoff/pending).
      - precharge_spread_pct, from the first input rail (or CLK) to fall, at most 10 % for the
        improved cells and a stretch row for the others. The rows are in the locked specification.
      - metrics cases just inside and past 10 %; bal_uf_dp2lp_or2_1 (stretch row)
-     - partly answered: the binding rows of the improved cells come with them (steps 4 and 5)
+     - partly answered: uf_dp2li_or2_1's binding row is met at three corners; uf_dp2li_xor2_1's
+       comes with it (step 5)
    * - R1
      - A 90-minute CI on 2 cores passed a 100-minute budget line and breaks the 60-minute
        requirement.
@@ -279,3 +281,26 @@ signoff/pending).
        the study fails.
      - ``make step-study``; tests/test_step_study.py (an unsettled reference)
      - answered
+   * - F3
+     - The first drawing of uf_dp2li_or2_1 (42 sites) balanced to 0.0018 % on its schematic but
+       gave NED 4.36 to 4.86 %, NSD 2.1 % and NCD 9.4 to 9.8 % extracted. Y1 coupled 0.17 fF to
+       Y2 (and Y1_N to Y2_N), paid only at b = 0 in both halves, and A on the top lane coupled
+       1.74 fF to VDD against 0.48 fF for A_N on the bottom lane.
+     - wrong figure
+     - Redrawn on 60 sites: B and B_N on Metal2 buses that change slots in the middle, so Metal1
+       carries only inner nets; A and A_N change lanes in the middle. The stick format gained
+       buses, bars, jogs and poly bridges for it.
+     - bal_uf_dp2li_or2_1 and layout_uf_dp2li_or2_1 in signoff; doc/bench.md, "Results of
+       uf_dp2li_or2_1"
+     - answered: every row of the specification is met at three corners (NED 0.49 to 0.64 %); the
+       stretch row of 0.40 % is not (m1:ned_study_dp2li_or2_1)
+   * - F4
+     - The locked fault drop_balancing_pmos_one_rail expects the one-rail row to fail when one
+       balancing PMOS is left out of uf_dp2li_or2_1's layout. Each node keeps one whole precharge
+       stack without it, so the cell stays one-rail at every corner.
+     - blocks milestone 1
+     - None in the design, which is not made weaker so that a fault is caught. The same patch
+       fails lvs (drop_balancing_pmos_lvs), and its balance figures move (doc/topology.md,
+       "Dropping one balancing PMOS").
+     - signoff's faults check
+     - open: uf_r1:faults:drop_balancing_pmos_one_rail stands in signoff/pending

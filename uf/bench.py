@@ -50,7 +50,7 @@ class Settings:
 # truncation-error control never acts and the step limit alone sets the accuracy. The bench lets
 # that control act instead. `make step-study` holds these settings to REFERENCE_SETTINGS on every
 # cycle's E and on NED, NSD and NCD (doc/bench.md has the run).
-SETTINGS = Settings(step_s=50e-12, reltol=1e-6, chgtol=1e-18)
+SETTINGS = Settings(step_s=50e-12, reltol=2e-6, chgtol=1e-18)
 # The reference keeps the 0.625 ps limit with tight tolerances. At ngspice's default reltol (1e-3)
 # halving its step moved the kit XOR's NED by 0.0099 points and the OR's NCD at fast by 0.0074,
 # more than the tolerances it is meant to judge.

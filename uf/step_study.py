@@ -19,10 +19,10 @@ WITHIN_FJ = 0.001
 # Settings tried against bench.REFERENCE_SETTINGS besides the bench's own: each moves one of
 # its values by a step.
 CANDIDATES = [
-    bench.Settings(step_s=100e-12, reltol=1e-6, chgtol=1e-18),
-    bench.Settings(step_s=50e-12, reltol=2e-6, chgtol=1e-18),
+    bench.Settings(step_s=100e-12, reltol=2e-6, chgtol=1e-18),
+    bench.Settings(step_s=50e-12, reltol=1e-6, chgtol=1e-18),
     bench.Settings(step_s=50e-12, reltol=3e-6, chgtol=1e-18),
-    bench.Settings(step_s=50e-12, reltol=1e-6, chgtol=1e-17),
+    bench.Settings(step_s=50e-12, reltol=2e-6, chgtol=1e-17),
 ]
 # The reference at half its step limit: a reference that this moves by more than the tolerances
 # cannot judge the candidates.

@@ -34,20 +34,22 @@ ngspice-45 starts two OpenMP threads unless told otherwise, and two such runs on
 
 ## Simulator settings
 
-The bench runs ngspice with the settings named SETTINGS in uf/bench.py. Each comparison below is made against a reference run at a 0.625 ps step limit with ngspice's default tolerances (REFERENCE_SETTINGS).
+The bench runs ngspice with the settings named SETTINGS in uf/bench.py. They are held to a reference run at a 0.625 ps step limit with tight tolerances (REFERENCE_SETTINGS).
 
 | setting | bench | reference run |
 |---|---|---|
 | step limit (tran) | 50 ps | 0.625 ps |
-| reltol | 3e-6 | 1e-3 |
-| chgtol | 1e-18 C | 1e-14 C |
+| reltol | 2e-6 | 1e-6 |
+| chgtol | 1e-18 C | 1e-18 C |
 | trtol | 7 | 7 |
 | abstol | 1e-12 A | 1e-12 A |
 | vntol | 1e-6 V | 1e-6 V |
 
-ngspice's default chgtol (1e-14 C) is larger than the whole charge of a femtofarad node, so with the defaults its truncation-error control never acts and the number of steps follows the step limit. With chgtol at 1e-18 C and reltol at 3e-6 the control does act, placing short steps at the edges and long ones between them, and the step limit rarely binds: the published OR takes about 45000 time points for its 41 cycles at typ_1p20V_25C, against 153000 at 0.625 ps.
+ngspice's default chgtol (1e-14 C) is larger than the whole charge of a femtofarad node, so with the defaults its truncation-error control never acts and the number of steps follows the step limit. With chgtol at 1e-18 C and reltol at 2e-6 the control does act, placing short steps at the edges and long ones between them, and the step limit rarely binds: the published OR takes about 52000 time points for its 41 cycles at typ_1p20V_25C, against 172000 for the reference.
 
-Every deck states its settings three times: in its second line (`* tolerances: step limit 50 ps, reltol 3e-06, ...`), in its `.options` line and tran line, and in an `echo` that puts the same line into ngspice.log. `python -m uf.bench` prints it before the figures.
+The reference keeps the tight tolerances too. At ngspice's default reltol (1e-3) a 0.625 ps run was not settled: halving its step moved the kit XOR's NED by 0.0099 points and the published OR's NCD at fast_1p32V_m40C by 0.0074 points, more than the tolerances it has to judge (project finding F2 in doc/design_review.rst).
+
+Every deck states its settings three times: in its second line (`* tolerances: step limit 50 ps, reltol 2e-06, ...`), in its `.options` line and tran line, and in an `echo` that puts the same line into ngspice.log. `python -m uf.bench` prints it before the figures.
 
 A setting is accepted when, on every run of the study, it keeps these within the reference run's:
 
@@ -68,57 +70,78 @@ The cells and corners are the Makefile's STEP_STUDY, each written CELL or CELL:C
 
     make step-study STEP_STUDY="uf_dp2li_or2_1:typ_1p20V_25C,fast_1p32V_m40C"
 
-The run below is `taskset -c 4-7 make step-study` at commit 2db2d2f, four runs at a time (35.6 CPU-minutes and 9.3 minutes of wall time with its `make extract`). Each figure is followed by how far it moved from the reference, in points.
+The run below is `make step-study` at commit 99ae360, eight runs at a time, on the published OR of 36 sites, the kit XOR and the improved OR of 60 sites (131.7 CPU-minutes and 18.2 minutes of wall time with its `make extract`). Each figure is followed by how far it moved from the reference, in points. ned_pct, nsd_pct and ncd_pct are the worst within one arrival condition (doc/metrics.md).
 
 | cell | corner | settings | ned_pct | nsd_pct | ncd_pct | largest abs dE (fJ) | time points | CPU (s) | within |
 |---|---|---|---|---|---|---|---|---|---|
-| uf_dp2lp_or2_1 | typ_1p20V_25C | 0.625 ps (reference) | 8.3431 | 2.2764 | 39.8453 | | 153315 | 167.2 | |
-| uf_dp2lp_or2_1 | typ_1p20V_25C | 0.3125 ps (reference halved) | 8.3444 (0.0013) | 2.2764 (0.0000) | 39.8442 (0.0011) | 0.00052 (cycle 11) | 306034 | 337.8 | yes |
-| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 8.3436 (0.0005) | 2.2765 (0.0001) | 39.8500 (0.0046) | 0.00022 (cycle 22) | 45337 | 71.3 | yes |
-| uf_dp2lp_or2_1 | typ_1p20V_25C | 100 ps, reltol 3e-06, chgtol 1e-18 | 8.3437 (0.0006) | 2.2765 (0.0001) | 39.8500 (0.0047) | 0.00024 (cycle 20) | 44887 | 70.4 | yes |
-| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-05, chgtol 1e-18 | 8.3448 (0.0017) | 2.2766 (0.0002) | 39.8474 (0.0021) | 0.00063 (cycle 22) | 31142 | 55.4 | yes |
-| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 8.3433 (0.0002) | 2.2765 (0.0001) | 39.8445 (0.0008) | 0.00009 (cycle 12) | 63578 | 110.0 | yes |
-| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-17 | 8.3432 (0.0001) | 2.2764 (0.0000) | 39.8462 (0.0009) | 0.00037 (cycle 6) | 36081 | 60.0 | yes |
-| uf_dp2lp_or2_1 | fast_1p32V_m40C | 0.625 ps (reference) | 9.5123 | 2.4534 | 43.7527 | | 153315 | 165.1 | |
-| uf_dp2lp_or2_1 | fast_1p32V_m40C | 0.3125 ps (reference halved) | 9.5134 (0.0011) | 2.4535 (0.0001) | 43.7453 (0.0074) | 0.00049 (cycle 12) | 306034 | 326.9 | ncd_pct moved 0.0074 points |
-| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 3e-06, chgtol 1e-18 | 9.5138 (0.0016) | 2.4536 (0.0002) | 43.7481 (0.0047) | 0.00032 (cycle 24) | 46179 | 75.7 | yes |
-| uf_dp2lp_or2_1 | fast_1p32V_m40C | 100 ps, reltol 3e-06, chgtol 1e-18 | 9.5144 (0.0022) | 2.4537 (0.0003) | 43.7432 (0.0095) | 0.00044 (cycle 39) | 45623 | 76.8 | ned_pct moved 0.0022 points; ncd_pct moved 0.0095 points |
-| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-05, chgtol 1e-18 | 9.5156 (0.0034) | 2.4538 (0.0004) | 43.7400 (0.0127) | 0.00106 (cycle 12) | 31494 | 55.1 | ned_pct moved 0.0034 points; ncd_pct moved 0.0127 points; E of cycle 12 moved 0.00106 fJ |
-| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-06, chgtol 1e-18 | 9.5133 (0.0010) | 2.4536 (0.0002) | 43.7462 (0.0066) | 0.00027 (cycle 19) | 65168 | 101.9 | ncd_pct moved 0.0066 points |
-| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 3e-06, chgtol 1e-17 | 9.5132 (0.0010) | 2.4534 (0.0000) | 43.7525 (0.0003) | 0.00044 (cycle 18) | 36763 | 68.5 | yes |
-| sg13g2_xor2_1 | typ_1p20V_25C | 0.625 ps (reference) | 197.4488 | 378.8018 | 99.9999 | | 152823 | 62.5 | |
-| sg13g2_xor2_1 | typ_1p20V_25C | 0.3125 ps (reference halved) | 197.4587 (0.0099) | 378.8016 (0.0002) | 99.9999 (0.0000) | 0.00290 (cycle 25) | 305542 | 115.9 | ned_pct moved 0.0099 points; E of cycle 25 moved 0.00290 fJ |
-| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 197.4429 (0.0059) | 378.7987 (0.0030) | 99.9999 (0.0000) | 0.00094 (cycle 41) | 8871 | 5.1 | ned_pct moved 0.0059 points; nsd_pct moved 0.0030 points |
-| sg13g2_xor2_1 | typ_1p20V_25C | 100 ps, reltol 3e-06, chgtol 1e-18 | 197.4428 (0.0060) | 378.7979 (0.0038) | 99.9999 (0.0000) | 0.00095 (cycle 41) | 8013 | 4.8 | ned_pct moved 0.0060 points; nsd_pct moved 0.0038 points |
-| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 1e-05, chgtol 1e-18 | 197.4435 (0.0053) | 378.7982 (0.0036) | 99.9999 (0.0000) | 0.00149 (cycle 41) | 6604 | 4.8 | ned_pct moved 0.0053 points; nsd_pct moved 0.0036 points; E of cycle 41 moved 0.00149 fJ |
-| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 197.4437 (0.0051) | 378.7993 (0.0025) | 99.9999 (0.0000) | 0.00070 (cycle 25) | 11827 | 8.8 | ned_pct moved 0.0051 points; nsd_pct moved 0.0025 points |
-| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-17 | 197.4404 (0.0084) | 378.7985 (0.0032) | 99.9999 (0.0000) | 0.00121 (cycle 25) | 7212 | 5.2 | ned_pct moved 0.0084 points; nsd_pct moved 0.0032 points; E of cycle 25 moved 0.00121 fJ |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 10.2135 | 3.7031 | 24.7257 | | 171700 | 249.3 | |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 10.2135 (0.0001) | 3.7031 (0.0000) | 24.7232 (0.0025) | 0.00006 (cycle 6) | 315220 | 425.9 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 10.2135 (0.0000) | 3.7031 (0.0000) | 24.7252 (0.0005) | 0.00008 (cycle 24) | 64323 | 121.5 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 100 ps, reltol 1e-06, chgtol 1e-18 | 10.2136 (0.0001) | 3.7031 (0.0000) | 24.7256 (0.0001) | 0.00011 (cycle 23) | 63903 | 121.4 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-18 | 10.2137 (0.0002) | 3.7032 (0.0001) | 24.7273 (0.0015) | 0.00015 (cycle 24) | 51832 | 98.4 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 10.2139 (0.0003) | 3.7032 (0.0001) | 24.7297 (0.0039) | 0.00022 (cycle 38) | 45648 | 86.6 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-17 | 10.2139 (0.0004) | 3.7032 (0.0001) | 24.7267 (0.0010) | 0.00016 (cycle 32) | 51388 | 98.0 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 9.9489 | 3.5910 | 23.4081 | | 180755 | 262.6 | |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 9.9489 (0.0000) | 3.5910 (0.0000) | 23.4086 (0.0005) | 0.00012 (cycle 5) | 317970 | 430.1 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-06, chgtol 1e-18 | 9.9489 (0.0000) | 3.5909 (0.0000) | 23.4081 (0.0000) | 0.00010 (cycle 17) | 65826 | 125.3 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 100 ps, reltol 1e-06, chgtol 1e-18 | 9.9491 (0.0002) | 3.5910 (0.0001) | 23.4088 (0.0006) | 0.00025 (cycle 29) | 65343 | 129.5 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 2e-06, chgtol 1e-18 | 9.9491 (0.0002) | 3.5910 (0.0001) | 23.4093 (0.0012) | 0.00030 (cycle 13) | 52920 | 101.7 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 3e-06, chgtol 1e-18 | 9.9490 (0.0002) | 3.5910 (0.0001) | 23.4032 (0.0049) | 0.00038 (cycle 34) | 46564 | 91.5 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-06, chgtol 1e-17 | 9.9488 (0.0001) | 3.5910 (0.0000) | 23.4090 (0.0008) | 0.00035 (cycle 32) | 52484 | 99.6 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 197.4438 | 378.7996 | 99.9999 | | 156744 | 77.5 | |
+| sg13g2_xor2_1 | typ_1p20V_25C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 197.4448 (0.0010) | 378.7999 (0.0004) | 99.9999 (0.0000) | 0.00017 (cycle 25) | 307452 | 150.2 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 197.4437 (0.0001) | 378.7993 (0.0003) | 99.9999 (0.0000) | 0.00004 (cycle 25) | 11827 | 9.4 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 100 ps, reltol 1e-06, chgtol 1e-18 | 197.4434 (0.0004) | 378.7989 (0.0007) | 99.9999 (0.0000) | 0.00010 (cycle 32) | 11003 | 9.1 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-18 | 197.4434 (0.0004) | 378.7991 (0.0005) | 99.9999 (0.0000) | 0.00018 (cycle 41) | 9844 | 7.9 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 197.4429 (0.0009) | 378.7987 (0.0008) | 99.9999 (0.0000) | 0.00030 (cycle 41) | 8871 | 6.9 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-17 | 197.4437 (0.0001) | 378.7993 (0.0003) | 99.9999 (0.0000) | 0.00014 (cycle 25) | 9534 | 8.1 | yes |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.5844 | 0.2150 | 1.7529 | | 170352 | 307.4 | |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 0.5845 (0.0000) | 0.2150 (0.0000) | 1.7528 (0.0001) | 0.00007 (cycle 23) | 314778 | 535.1 | yes |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 0.5843 (0.0001) | 0.2150 (0.0000) | 1.7530 (0.0001) | 0.00016 (cycle 5) | 63833 | 154.1 | yes |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 100 ps, reltol 1e-06, chgtol 1e-18 | 0.5844 (0.0000) | 0.2150 (0.0000) | 1.7530 (0.0000) | 0.00018 (cycle 30) | 63520 | 152.5 | yes |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.5846 (0.0002) | 0.2151 (0.0000) | 1.7533 (0.0004) | 0.00028 (cycle 5) | 51490 | 123.2 | yes |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 0.5846 (0.0002) | 0.2151 (0.0000) | 1.7535 (0.0006) | 0.00039 (cycle 11) | 45421 | 115.4 | yes |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-17 | 0.5845 (0.0001) | 0.2150 (0.0000) | 1.7530 (0.0001) | 0.00023 (cycle 3) | 52145 | 126.7 | yes |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.6392 | 0.2263 | 0.7324 | | 163439 | 304.7 | |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 0.6392 (0.0000) | 0.2263 (0.0000) | 0.7324 (0.0000) | 0.00003 (cycle 7) | 313356 | 567.8 | yes |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 50 ps, reltol 1e-06, chgtol 1e-18 | 0.6392 (0.0000) | 0.2263 (0.0000) | 0.7328 (0.0004) | 0.00012 (cycle 20) | 60399 | 148.7 | yes |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 100 ps, reltol 1e-06, chgtol 1e-18 | 0.6393 (0.0001) | 0.2264 (0.0000) | 0.7329 (0.0005) | 0.00012 (cycle 17) | 60300 | 139.0 | yes |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.6391 (0.0002) | 0.2263 (0.0001) | 0.7343 (0.0019) | 0.00018 (cycle 17) | 49044 | 119.0 | yes |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 50 ps, reltol 3e-06, chgtol 1e-18 | 0.6393 (0.0001) | 0.2264 (0.0000) | 0.7319 (0.0005) | 0.00022 (cycle 17) | 43294 | 107.8 | yes |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 50 ps, reltol 1e-06, chgtol 1e-17 | 0.6393 (0.0000) | 0.2263 (0.0000) | 0.7336 (0.0012) | 0.00014 (cycle 38) | 49976 | 121.0 | yes |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.4932 | 0.2090 | 3.2490 | | 178889 | 323.8 | |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 0.4932 (0.0000) | 0.2090 (0.0000) | 3.2463 (0.0027) | 0.00017 (cycle 6) | 317254 | 526.4 | yes |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-06, chgtol 1e-18 | 0.4932 (0.0000) | 0.2090 (0.0000) | 3.2495 (0.0006) | 0.00017 (cycle 11) | 65742 | 162.7 | yes |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 100 ps, reltol 1e-06, chgtol 1e-18 | 0.4934 (0.0002) | 0.2090 (0.0000) | 3.2497 (0.0007) | 0.00021 (cycle 6) | 65293 | 152.3 | yes |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.4932 (0.0000) | 0.2089 (0.0001) | 3.2490 (0.0000) | 0.00040 (cycle 23) | 52853 | 131.8 | yes |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 50 ps, reltol 3e-06, chgtol 1e-18 | 0.4936 (0.0004) | 0.2091 (0.0001) | 3.2575 (0.0086) | 0.00074 (cycle 11) | 46402 | 114.1 | ncd_pct moved 0.0086 points |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-06, chgtol 1e-17 | 0.4940 (0.0008) | 0.2090 (0.0000) | 3.2443 (0.0046) | 0.00025 (cycle 5) | 53432 | 128.8 | yes |
 
 | settings | CPU (s), every run | share of the reference's | within everywhere |
 |---|---|---|---|
-| 0.625 ps (reference) | 394.9 | 1.00 | |
-| 50 ps, reltol 3e-06, chgtol 1e-18 (the bench) | 152.1 | 0.39 | no |
-| 100 ps, reltol 3e-06, chgtol 1e-18 | 152.0 | 0.38 | no |
-| 50 ps, reltol 1e-05, chgtol 1e-18 | 115.3 | 0.29 | no |
-| 50 ps, reltol 1e-06, chgtol 1e-18 | 220.8 | 0.56 | no |
-| 50 ps, reltol 3e-06, chgtol 1e-17 | 133.7 | 0.34 | no |
+| 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 1525.3 | 1.00 | |
+| 50 ps, reltol 1e-06, chgtol 1e-18 | 721.7 | 0.47 | yes |
+| 100 ps, reltol 1e-06, chgtol 1e-18 | 703.7 | 0.46 | yes |
+| 50 ps, reltol 2e-06, chgtol 1e-18 | 582.1 | 0.38 | yes |
+| 50 ps, reltol 3e-06, chgtol 1e-18 | 522.3 | 0.34 | no |
+| 50 ps, reltol 1e-06, chgtol 1e-17 | 582.1 | 0.38 | yes |
 
-This run exits 1, and no setting meets every tolerance on every row. The reference itself is not settled to the tolerances on two of the three rows: halving its step moves the published OR's NCD at fast_1p32V_m40C by 0.0074 points, and the kit XOR's NED by 0.0099 points and the E of its cycle 25 by 0.0029 fJ. On the kit XOR even that halved run, and every candidate, misses. Note that the XOR's NED is near 197 % because it takes the spread of E plus the input charge over the XOR's own largest E of 15.6 fJ, and one of its cycles returns charge (E of -2.69 fJ in the typical run of the cost table below), so 0.002 points is a relative change of 1e-5. Until the reference is settled, the XOR row cannot pick a setting.
+At that commit the bench ran at reltol 1e-6. Of the settings studied, two meet every tolerance on every row at the least CPU, 0.38 times the reference's (582.1 s each over the seven rows): reltol 2e-6 with chgtol 1e-18, and reltol 1e-6 with chgtol 1e-17. The bench takes reltol 2e-6 with chgtol 1e-18, whose largest move is 0.0019 points of NCD (the improved OR at slow_1p08V_125C) against 0.0046 for the other (the improved OR at fast_1p32V_m40C). reltol 3e-6, the bench's setting before the improved OR was studied, moves that cell's NCD at fast_1p32V_m40C by 0.0086 points. Only the five settings in the table were tried, so a cheaper setting that meets the tolerances may exist; CANDIDATES now holds the neighbours of the chosen one for the next study.
 
-The bench's settings were therefore chosen on the published OR's rows. At 50 ps, reltol 3e-6 and chgtol 1e-18 every figure of both corners stays within its tolerance. Every cheaper neighbour misses somewhere: a 100 ps step limit and reltol 1e-5 (the setting first proposed in design review finding S4) miss at fast_1p32V_m40C, and chgtol 1e-17, which meets the full runs, moves the NCD of the first hold value's six cycles by 0.0066 points in the CI comparison below (tests/test_bench.py at commit 2db2d2f with SETTINGS changed to chgtol 1e-17). Against the published OR's references the bench needs 0.44 times their CPU time.
+An earlier run of the same command at commit 9c156ea, without the improved OR, had chosen reltol 3e-6. The kit XOR's NED is near 197 % because one of its cycles returns charge to VDD, so 0.002 points there is a relative change of 1e-5.
 
 ## Check in CI
 
-A whole study costs more than half an hour of CPU, so CI runs a short one. tests/test_bench.py runs the published OR at typ_1p20V_25C for the first hold value's cycles only (four with both pairs together, then one with each pair leading: six cycles), once at the bench's settings and once at the reference settings. It fails when any cycle's E moves by more than 0.001 fJ, or NED, NSD or NCD over those cycles by more than 0.002, 0.002 or 0.005 points. The two runs and a whole run of the kit XOR at the bench's settings start together, and the file takes about 32 s of wall time and 55 s of CPU time.
+A whole study costs more than half an hour of CPU, so CI runs a short one. tests/test_bench.py runs the published OR at typ_1p20V_25C for the first hold value's cycles only (four with both pairs together, then one with each pair leading: six cycles), once at the bench's settings and once at the reference settings. It fails when any cycle's E moves by more than 0.001 fJ, or the union NED, NSD or NCD over those cycles by more than 0.002, 0.002 or 0.005 points. A leading condition holds one cycle here, too few for a spread, so the bounded figures within each condition cannot be compared on six cycles. The two runs and a whole run of the kit XOR at the bench's settings start together.
 
 | figure over cycles 1 to 6 | reference | bench | moved |
 |---|---|---|---|
-| ned_pct | 4.5015 | 4.5018 | 0.0003 |
-| nsd_pct | 1.5102 | 1.5103 | 0.0001 |
-| ncd_pct | 9.2323 | 9.2348 | 0.0025 |
-| largest change of a cycle's E | | | 0.00019 fJ (cycle 6) |
+| ned_union_pct | 2.7349 | 2.7349 | 0.0000 |
+| nsd_union_pct | 1.0273 | 1.0273 | 0.0000 |
+| ncd_union_pct | 3.4225 | 3.4207 | 0.0018 |
+| largest change of a cycle's E | | | 0.00018 fJ (cycle 6) |
 
-These come from `.venv/bin/python -m pytest -q -s tests/test_bench.py` at commit 2db2d2f. The run of the first cycles is the `count` argument of `uf.bench.run`, which signoff never passes, so signoff always sees the whole bench.
+These come from `.venv/bin/python -m pytest -q -s tests/test_bench.py -k settings_against` at commit 6beb61c. The run of the first cycles is the `count` argument of `uf.bench.run`, which signoff never passes, so signoff always sees the whole bench.
 
 ## Earlier step limit (project finding F1)
 

@@ -2,7 +2,7 @@
 
 The study compares how strongly the supply current and the delay of each logic style depend on the data, on the full-adder bit, in IHP SG13G2 at 1.2 V. Every figure comes from the balance bench (uf/bench.py) on the netlist that `signoff extract` writes, run by signoff at each of the three corners of the specification, and measured by uf/metrics.py. doc/metrics.md defines each figure.
 
-So far the published DP2L OR (uf_dp2lp_or2_1) and the kit's single-rail CMOS sg13g2_xor2_1 and sg13g2_xnor2_1 are benched. The improved DP2L cells, SABL and WDDL join as they are built.
+So far the published and the improved DP2L OR (uf_dp2lp_or2_1, uf_dp2li_or2_1) and the kit's single-rail CMOS sg13g2_xor2_1 and sg13g2_xnor2_1 are benched. The improved XOR, the register, SABL and WDDL join as they are built.
 
 ## Figures
 
@@ -43,7 +43,7 @@ The documents' figures come from other nodes and, for the PRESENT-80 paper, from
 | sequence | opening precharge half-cycle, then the hold part (each value 4 cycles together, then 1 cycle with each pair leading by 60 ps) and the history part (de Bruijn order), 41 cycles for two input pairs |
 | drivers | ideal 50 ps ramps into a kit sg13g2_buf_1 per input rail, each on its own supply |
 | loads | a kit sg13g2_inv_1 per output rail, each on its own supply |
-| step limit | 5 ps, settled by halving on uf_dp2lp_or2_1 at typ_1p20V_25C |
+| simulator | ngspice, 50 ps step limit with reltol 3e-6 and chgtol 1e-18, held to a 0.625 ps reference (doc/bench.md) |
 | netlist | signoff extract's, with wiring capacitance |
 
 The single-rail references are driven alike, except that their inputs hold their value from one cycle to the next, as in a CMOS datapath. A cycle whose value repeats therefore draws almost nothing, and a cycle in which both inputs rise while the output stays low can return charge to VDD (E below zero), because the PMOS channels give their charge back to the supply.
