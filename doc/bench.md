@@ -136,12 +136,11 @@ A whole study costs more than half an hour of CPU, so CI runs a short one. tests
 
 | figure over cycles 1 to 6 | reference | bench | moved |
 |---|---|---|---|
-| ned_union_pct | 2.7349 | 2.7349 | 0.0000 |
-| nsd_union_pct | 1.0273 | 1.0273 | 0.0000 |
-| ncd_union_pct | 3.4225 | 3.4207 | 0.0018 |
-| largest change of a cycle's E | | | 0.00018 fJ (cycle 6) |
+| ned_union_pct | 2.7349 | 2.7350 | 0.0001 |
+| nsd_union_pct | 1.0273 | 1.0274 | 0.0000 |
+| ncd_union_pct | 3.4225 | 3.4223 | 0.0001 |
 
-These come from `.venv/bin/python -m pytest -q -s tests/test_bench.py -k settings_against` at commit 6beb61c. The run of the first cycles is the `count` argument of `uf.bench.run`, which signoff never passes, so signoff always sees the whole bench.
+These come from `.venv/bin/python -m pytest -q -s tests/test_bench.py -k settings_against` at commit 07063f1, in which no cycle's E moved by more than 0.00011 fJ. The run of the first cycles is the `count` argument of `uf.bench.run`, which signoff never passes, so signoff always sees the whole bench.
 
 ## Earlier step limit (project finding F1)
 
@@ -160,17 +159,16 @@ NED settled by 2.5 ps, but the peak current of NCD kept moving, and 1.25 ps was 
 
 ## Cost
 
-ngspice's time for one bench run at the bench's settings, from `python -m uf.bench CELL --corner CORNER` at commit 2db2d2f, three runs at a time under `taskset -c 4-7`:
+ngspice's time for one bench run at the bench's settings, from the command logs of `signoff run signoff/uf_r1.toml` at commit 07063f1 (build/signoff/uf_r1/spec/bal_<cell>/<corner>/command.log), with signoff running the twelve benches and the layout benches side by side on eight cores:
 
-| cell | cycles | typ_1p20V_25C (s) | slow_1p08V_125C (s) | fast_1p32V_m40C (s) |
-|---|---|---|---|---|
-| uf_dp2lp_or2_1 | 41 | 65.0 | 74.8 | 68.4 |
-| sg13g2_xor2_1 | 41 | 5.5 | 7.9 | 6.3 |
-| sg13g2_xnor2_1 | 41 | 6.2 | 5.8 | 6.7 |
+| cell | cycles | time points, typical | typ_1p20V_25C CPU (s) | slow_1p08V_125C CPU (s) | fast_1p32V_m40C CPU (s) |
+|---|---|---|---|---|---|
+| uf_dp2lp_or2_1 | 41 | 51832 | 103.5 | 99.9 | 108.5 |
+| uf_dp2li_or2_1 | 41 | 51490 | 133.2 | 126.0 | 135.1 |
+| sg13g2_xor2_1 | 41 | 9844 | 8.5 | 7.8 | 8.0 |
+| sg13g2_xnor2_1 | 41 | 9624 | 8.4 | 7.8 | 8.1 |
 
-CPU time equalled wall time to 0.1 s in every run. The nine runs take 246.6 s together, against 533.2 s at the 1.25 ps step limit (the published OR 307.2 s, each kit reference about 113 s, from the signoff stage of `.ci/run` at commit dbf9444 on six cores). The published OR costs 0.68 times what it did, and each kit reference about a sixth, because a static CMOS gate lets the step control take long steps wherever its inputs hold.
-
-`taskset -c 4-7 signoff run signoff/uf_r1.toml --only spec` at commit 2051f47 ran the same nine benches, each with the same number of time points, in 1.6 minutes of wall time (the published OR 71.2 to 84.9 s a corner, each kit reference 5.4 to 6.2 s).
+Wall time ran 10 to 30 % above CPU time there, because the runs shared the cores with signoff's other work. At the 1.25 ps step limit of F1 the published OR took about 100 s of CPU a corner on the 54-site layout, and each kit reference about 38 s. The kit references cost a fifth of that now, because a static CMOS gate lets the step control take long steps wherever its inputs hold.
 
 ## Results of uf_dp2li_or2_1
 
