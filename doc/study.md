@@ -57,7 +57,7 @@ The figures below are those of the run named in the table, at typ_1p20V_25C unle
 
 The improved DP2L OR meets every binding row of the specification at all three corners: NED 0.49 to 0.64 % (1 %), NSD 0.21 to 0.23 % (0.3 %), NCD 0.7 to 3.2 % (5 %), delay spread 2.5 to 2.8 % and precharge spread 0.2 to 0.9 % (10 % each), skews within 5.5 ps (15 ps). It misses the stretch row of 0.40 %, the DP2L study's own figure at another node. Against the published OR in the same bench its NED is 17 times smaller (0.58 % against 10.21 %), its NCD 14 times (1.8 % against 24.7 %), and its delay spread 5 times (2.8 % against 13.8 %). It pays for this with area and energy: 108.86 um2 against 65.32 um2 (the balanced drawing takes 60 sites, doc/bench.md, "Results of uf_dp2li_or2_1"), 33.99 fJ against 27.28 fJ a cycle, and a delay of 239 ps against 181 ps.
 
-Both ORs depend on the arrival order more than on the data. The improved OR draws about 3 % more or less energy with one pair leading than with both together, whatever the value (arrival 2.8 to 3.1 %), so its union NED is 3.0 to 3.2 %. In a block this matters only where the arrival order at a gate depends on data.
+The improved OR depends on the arrival order more than on the data. It draws about 3 % more or less energy with one pair leading than with both together, whatever the value (arrival 2.8 to 3.1 %), so its union NED is 3.0 to 3.2 %. In a block this matters only where the arrival order at a gate depends on data.
 
 The published OR's worst NED is a cycle with input charge counted (ned_in 10.21 % against ned_own 5.00 %): its pass-transistor inputs load the B drivers differently for different values. The improved OR's own NED is 0.27 %, and the input drivers bring it to 0.58 %.
 
