@@ -86,28 +86,30 @@ tests/test_checks.py holds the sum within 10 % of ngspice on Q at both levels, a
 
 ## Results
 
-Development figures of the published OR, from `.venv/bin/python -m uf.checks uf_dp2lp_or2_1 --corner <corner>` at commit 3055848, on the netlist that `make extract` wrote from the layout of commit 9330eb0 (SHA-256 bbed5b26580a0e841826f3ef02b9e5e4a64de3c7b7c0dee76815549c9bda9667). That layout is being redrawn, so the figures of the new layout replace these.
+### Published OR
+
+Figures of uf_dp2lp_or2_1 on its 36-site layout, from the command logs of `signoff run signoff/uf_r1.toml` at commit 07063f1 (build/signoff/uf_r1/spec/layout_uf_dp2lp_or2_1/<corner>/command.log).
 
 | corner | cap_ratio | worst | ratio Q | ratio X | ratio Y1 | ratio Y2 | pmos_sizes | nmos_sizes |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.100999 | X/X_N at 0 V | 1.002010 | 1.100999 | 1.009407 | 1.008246 | 1 | 1 |
-| slow_1p08V_125C | 1.099228 | X/X_N at 0 V | 1.001913 | 1.099228 | 1.009037 | 1.008006 | 1 | 1 |
-| fast_1p32V_m40C | 1.101760 | X/X_N at 0 V | 1.002072 | 1.101760 | 1.009704 | 1.008435 | 1 | 1 |
+| typ_1p20V_25C | 1.003126 | X/X_N at 0 V | 1.001111 | 1.003126 | 1.001574 | 1.000993 | 1 | 1 |
+| slow_1p08V_125C | 1.003082 | X/X_N at 0 V | 1.001060 | 1.003082 | 1.001523 | 1.000953 | 1 | 1 |
+| fast_1p32V_m40C | 1.003145 | X/X_N at 0 V | 1.001143 | 1.003145 | 1.001615 | 1.001027 | 1 | 1 |
 
 Each pair's ratio is the worse of its two levels. C of each net in fF, at 0 V and at VDD:
 
 | net | typical 0 V | typical VDD | slow 0 V | slow VDD | fast 0 V | fast VDD |
 |---|---|---|---|---|---|---|
-| Q | 1.31225 | 1.26848 | 1.39001 | 1.33322 | 1.26003 | 1.23046 |
-| Q_N | 1.31480 | 1.27103 | 1.39256 | 1.33577 | 1.26258 | 1.23301 |
-| X | 3.51726 | 3.58677 | 3.58005 | 3.63780 | 3.49096 | 3.55939 |
-| X_N | 3.87250 | 3.94201 | 3.93529 | 3.99304 | 3.84620 | 3.91463 |
-| Y1 | 3.22544 | 3.06684 | 3.37460 | 3.19098 | 3.13318 | 2.97369 |
-| Y1_N | 3.19686 | 3.03826 | 3.34602 | 3.16240 | 3.10460 | 2.94511 |
-| Y2 | 4.30851 | 4.14991 | 4.45767 | 4.27405 | 4.21625 | 4.05676 |
-| Y2_N | 4.34273 | 4.18413 | 4.49189 | 4.30827 | 4.25047 | 4.09098 |
+| Q | 1.39403 | 1.35026 | 1.47179 | 1.41500 | 1.34181 | 1.31224 |
+| Q_N | 1.39553 | 1.35176 | 1.47329 | 1.41650 | 1.34331 | 1.31374 |
+| X | 4.38015 | 4.44966 | 4.44294 | 4.50069 | 4.35385 | 4.42228 |
+| X_N | 4.36650 | 4.43601 | 4.42929 | 4.48704 | 4.34020 | 4.40863 |
+| Y1 | 3.84378 | 3.68518 | 3.99294 | 3.80932 | 3.75152 | 3.59203 |
+| Y1_N | 3.84958 | 3.69098 | 3.99874 | 3.81512 | 3.75732 | 3.59783 |
+| Y2 | 3.04752 | 2.88892 | 3.19668 | 3.01306 | 2.95526 | 2.79577 |
+| Y2_N | 3.05039 | 2.89179 | 3.19955 | 3.01593 | 2.95813 | 2.79864 |
 
-This layout misses the 1.05 bound on X/X_N at every corner. The extracted wiring of X_N is 1.52 fF against 1.16 fF for X, mostly because B couples 0.54 fF to X_N (Cw28) where B_N couples 0.20 fF to X (Cw36). The transistors on the two nets match.
+The 54-site drawing before it missed the bound on X/X_N (1.10 at every corner), because B coupled 0.54 fF to X_N where B_N coupled 0.20 fF to X; the redrawn halves mirror each other.
 
 ### Improved OR
 
