@@ -255,9 +255,11 @@ signoff/pending).
        0.005 points and every cycle's E within 0.001 fJ of the 0.625 ps reference (F2), on the
        published OR at typical and fast, the kit XOR and the improved OR at typical and its worst
        corner.
-     - ``make step-study`` (doc/bench.md, "Settings"); tests/test_step_study.py (each tolerance
+     - ``make step-study`` (doc/bench.md, "Step study"); tests/test_step_study.py (each tolerance
        just inside and just past, an unsettled reference)
-     - answered
+     - answered: reltol 2e-6, chgtol 1e-18 and a 50 ps limit meet the tolerances on both ORs and
+       the kit XOR; at these settings a dual-rail corner costs about what the 1.25 ps bench did,
+       not half (m1:bench_half_cost)
    * - S5
      - A reconstruction of the improved OR is balanced to 0.0015 % within each arrival order but
        draws 24.42, 24.94 and 25.74 fJ for A leading, together and B leading, so the union NED of

@@ -168,7 +168,7 @@ ngspice's time for one bench run at the bench's settings, from the command logs 
 | sg13g2_xor2_1 | 41 | 9844 | 8.5 | 7.8 | 8.0 |
 | sg13g2_xnor2_1 | 41 | 9624 | 8.4 | 7.8 | 8.1 |
 
-Wall time ran 10 to 30 % above CPU time there, because the runs shared the cores with signoff's other work. At the 1.25 ps step limit of F1 the published OR took about 100 s of CPU a corner on the 54-site layout, and each kit reference about 38 s. The kit references cost a fifth of that now, because a static CMOS gate lets the step control take long steps wherever its inputs hold.
+Wall time ran 10 to 30 % above CPU time there, because the runs shared the cores with signoff's other work. At the 1.25 ps step limit of F1 the published OR took about 100 s of CPU a corner on the 54-site layout, and each kit reference about 38 s. So the dual-rail benches cost about what they did at 1.25 ps, not half: the settings that would halve them (reltol 1e-5, or 3e-6 before the improved OR was studied) miss the tolerances at fast_1p32V_m40C, and the tolerances are now 0.002 points where F1 allowed 0.02. The kit references cost a fifth of what they did, because a static CMOS gate lets the step control take long steps wherever its inputs hold.
 
 ## Results of uf_dp2li_or2_1
 
