@@ -243,17 +243,20 @@ def spiceinit():
     return kit_file(KIT_SPICEINIT).read_text().rstrip("\n") + "\nset num_threads=1\n"
 
 
-def simulate(folder, text):
+def simulate(folder, text, name="bench.cir", outputs=("waves.txt",)):
+    """Run ngspice on one thread in `folder` on the deck `text`; wall and CPU seconds.
+
+    A run fails when ngspice exits non-zero, prints an error or leaves out one of `outputs`.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "bench.cir").write_text(text)
+    (folder / name).write_text(text)
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2",
                OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env, capture_output=True,
-                                text=True)
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
     wall = time.monotonic() - wall
@@ -262,7 +265,7 @@ def simulate(folder, text):
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if result.returncode != 0 or errors or not (folder / "waves.txt").is_file():
+    if result.returncode != 0 or errors or not all((folder / out).is_file() for out in outputs):
         tail = "\n".join((errors or output.splitlines())[-8:])
         raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
     return wall, cpu

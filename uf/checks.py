@@ -6,9 +6,7 @@ import math
 import operator
 import os
 import re
-import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -305,30 +303,12 @@ def _printed(path, prefix):
 
 def simulate(folder, text):
     """Run ngspice in `folder` on one thread; wall and CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
     for stale in ("levels.txt", "caps.txt"):
         (folder / stale).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(bench.spiceinit())
-    (folder / "checks.cir").write_text(text)
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2",
-               OMP_NUM_THREADS="1")
-    before = os.times()
-    wall = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "checks.cir"], cwd=folder, env=env,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CheckError("ngspice is not on PATH") from None
-    wall = time.monotonic() - wall
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if result.returncode != 0 or errors:
-        tail = "\n".join((errors or output.splitlines())[-8:])
-        raise CheckError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
-    return wall, cpu
+        return bench.simulate(folder, text, "checks.cir", outputs=())
+    except bench.BenchError as err:
+        raise CheckError(str(err)) from None
 
 
 def measure(spec_, netlist, folder, vdd, header, nets=None):
