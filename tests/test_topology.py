@@ -1,13 +1,11 @@
 """Topology of the DP2L ORs against the DP2L study."""
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from tech.rules import kit_file
+from uf import bench
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
@@ -154,24 +152,13 @@ def run(request, tmp_path_factory):
     # write the probe copy and the testbench
     windows, rails, stop = schedule()
     (folder / "probe.spice").write_text(probe_netlist(devices))
-    (folder / "deck.cir").write_text(deck(cell, devices, windows, rails, stop))
-    spiceinit = kit_file("libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
 
     # simulate both states in one run
     print(f"\nsimulating {cell} at tt, 25 C, {VDD} V in {folder}")
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I)]
-    assert result.returncode == 0 and not errors, "\n".join(
-        (errors or (result.stdout + result.stderr).splitlines())[-10:])
+    bench.simulate(folder, deck(cell, devices, windows, rails, stop), "deck.cir")
 
     # read the waves
     waves = folder / "waves.txt"
-    assert waves.is_file(), f"ngspice wrote no {waves}"
     names = waves.read_text().splitlines()[0].split()
     table = np.loadtxt(waves, skiprows=1)
     columns = {name: table[:, k] for k, name in enumerate(names)}
