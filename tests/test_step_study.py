@@ -154,3 +154,16 @@ def test_label_names_what_differs_from_ngspice():
     assert step_study.label(bench.REFERENCE_SETTINGS) == "0.625 ps, reltol 1e-06, chgtol 1e-18"
     assert step_study.label(step_study.HALVED) == "0.3125 ps, reltol 1e-06, chgtol 1e-18"
     assert step_study.label(COARSE) == "100 ps, reltol 1e-05, chgtol 1e-18"
+
+
+def test_candidate_from_the_command_line():
+    chosen = step_study.settings("1.25e-12,1e-3,1e-14")
+    print(step_study.label(chosen))
+    assert chosen == bench.Settings(step_s=1.25e-12)
+
+
+@pytest.mark.parametrize("text", ["1.25e-12,1e-3", "1.25e-12,1e-3,1e-14,7", "1.25ps,1e-3,1e-14", "0,1e-3,1e-14", ""])
+def test_garbled_candidate_fails(text):
+    with pytest.raises(bench.BenchError) as err:
+        step_study.settings(text)
+    print(f"{text!r}: {err.value}")

@@ -89,6 +89,18 @@ def targets(words):
     return out
 
 
+def settings(text):
+    """Settings from STEP_S,RELTOL,CHGTOL; the other tolerances keep ngspice's defaults."""
+    words = text.split(",")
+    try:
+        step, reltol, chgtol = (float(word) for word in words)
+    except ValueError:
+        raise bench.BenchError(f"--candidate {text!r}: give STEP_S,RELTOL,CHGTOL, three numbers") from None
+    if min(step, reltol, chgtol) <= 0:
+        raise bench.BenchError(f"--candidate {text!r}: every value must be positive")
+    return bench.Settings(step_s=step, reltol=reltol, chgtol=chgtol)
+
+
 def _job(args):
     cell, corner, settings, folder = args
     return bench.run(cell, *bench.outside_signoff(cell, corner, folder), settings=settings)
@@ -165,9 +177,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", metavar="CELL[:CORNER,...]",
                         help=f"a cell, with its corners (default {TYPICAL})")
     parser.add_argument("--out", default=str(ROOT / "build" / "step_study"), help="run folders")
+    parser.add_argument("--candidate", action="append", metavar="STEP_S,RELTOL,CHGTOL",
+                        help="settings to try in place of CANDIDATES, for example 1.25e-12,1e-3,1e-14; "
+                             "may be given more than once")
     args = parser.parse_args(argv)
-    candidates = list(dict.fromkeys([bench.SETTINGS] + CANDIDATES))
     try:
+        tried = [settings(text) for text in args.candidate] if args.candidate else CANDIDATES
+        candidates = list(dict.fromkeys([bench.SETTINGS] + tried))
         pairs = targets(args.cells)
         results = run_all(pairs, [HALVED] + candidates, args.out)
         lines, chosen, totals, unsettled = table(pairs, candidates, results, HALVED)
