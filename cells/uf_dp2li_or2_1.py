@@ -21,6 +21,12 @@ INNER_PAIRS = [("X", "X_N"), ("Y1", "Y1_N"), ("Y2", "Y2_N"),
                ("m1", "m7"), ("m9", "m3_N"), ("m5", "m11"), ("m11", "m11_N")]
 # (W um, L um, fingers): one size for every NMOS and one for every PMOS, the inverters
 # included. An entry under a device name ("N1", "P7_N") overrides its kind's size.
+# The channel is the shortest lv length. 0.50 um is the published OR's width, so the two ORs
+# compare at equal devices, and the widest at which the template keeps all three poly contact
+# slots between the rows. It evaluates through two series NMOS in 239 ps and precharges
+# through two series PMOS in 119 ps at typ_1p20V_25C (403 and 192 ps at slow_1p08V_125C), well
+# inside the 1.15 ns half-cycle (signoff run at 07063f1). A wider device would mainly load the input drivers, whose
+# 58 fJ a cycle already exceeds the cell's own 34 fJ and enters the bounded NED.
 SIZES = {"nmos": (0.50, 0.13, 1), "pmos": (0.50, 0.13, 1)}
 
 # topology of "Improved Design of Constant Power Consumption Circuit Based on Differential
