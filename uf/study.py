@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from tech import template as T
 from tech.rules import kit_file
 from uf import bench
 
@@ -90,6 +91,54 @@ def cell_table(runs=RUNS):
     return lines
 
 
+def transistors(text):
+    """Device count of each subckt of a SPICE text: lv MOS instances times m."""
+    counts, name = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            counts[name] = 0
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name and any(w.startswith("sg13_lv_") for w in words):
+            m = re.search(r"\bm='?([0-9.]+)", line)
+            counts[name] += int(float(m.group(1))) if m else 1
+    return counts
+
+
+def area_table():
+    """Area a transistor of each dual-rail cell and kit reference, and the kit's median."""
+    kit = transistors(kit_file(bench.KIT_CELLS).read_text())
+    lines = ["| cell | sites | area (um2) | transistors | area a transistor (um2) |", "|---|---|---|---|---|"]
+    for cell in CELLS:
+        if cell in kit:
+            count = kit[cell]
+        else:
+            path = ROOT / "build" / "views" / "spice" / f"{cell}.spice"
+            if not path.is_file():
+                raise StudyError(f"no {path}: run make cells first")
+            count = transistors(path.read_text()).get(cell, 0)
+        if not count:
+            raise StudyError(f"no transistor in {cell}")
+        area = area_um2(cell)
+        sites = area / T.HEIGHT / T.SITE
+        lines.append(f"| {cell} | {sites:.0f} | {area:.2f} | {count} | {area / count:.2f} |")
+    ratios = [area_um2(cell) / count for cell, count in kit.items() if count]
+    lines.append(f"| kit sg13g2_stdcell, median of {len(ratios)} cells | | | | {median(ratios):.2f} |")
+    return lines
+
+
+def median(values):
+    ordered = sorted(values)
+    if not ordered:
+        raise StudyError("no value to take the median of")
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
 def reference_table():
     rows = tomllib.loads(FIXTURE.read_text())["figure"]
     lines = ["| document | where | circuit | NED (%) | NSD (%) | NCD (%) |", "|---|---|---|---|---|---|"]
@@ -118,6 +167,10 @@ def block(runs=RUNS):
         f"`make signoff` (signoff run signoff/uf_r1.toml) at {commit()}; do not edit between the markers.",
         "",
         *cell_table(runs),
+        "",
+        "Area, from each cell's LEF and its schematic's transistors (lv MOS instances times m):",
+        "",
+        *area_table(),
         "",
         "The documents' own figures, from other nodes and other circuits:",
         "",

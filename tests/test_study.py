@@ -1,0 +1,44 @@
+"""Study tables."""
+import re
+
+import pytest
+
+from tech.rules import kit_file
+from uf import bench, study
+from uf.netlist import ROOT
+
+CASES = ROOT / "tests" / "cases" / "study"
+
+
+def test_transistor_counts():
+    counts = study.transistors((CASES / "cells.spice").read_text())
+    print(counts)
+    assert counts == {"two_lines": 3, "continued": 1, "no_device": 0}
+
+
+def test_kit_inverter_against_a_hand_calculation():
+    # sg13g2_inv_1: 1.44 by 3.78 um in the kit's LEF, one NMOS and one PMOS
+    count = study.transistors(kit_file(bench.KIT_CELLS).read_text())["sg13g2_inv_1"]
+    area = study.area_um2("sg13g2_inv_1")
+    print(f"sg13g2_inv_1: {area:.4f} um2, {count} transistors")
+    assert count == 2
+    assert area / count == pytest.approx(1.44 * 3.78 / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [([3.0], 3.0), ([4.0, 1.0, 2.0], 2.0), ([4.0, 1.0, 3.0, 2.0], 2.5),
+                                              ([1.0, 4.0, 2.0, 3.0], 2.5)])
+def test_median(values, expected):
+    assert study.median(values) == expected
+
+
+def test_median_of_nothing_fails():
+    with pytest.raises(study.StudyError):
+        study.median([])
+
+
+def test_area_table_names_every_cell():
+    lines = study.area_table()
+    print("\n".join(lines))
+    names = [re.split(r"\s*\|\s*", line)[1] for line in lines[2:]]
+    assert names[:-1] == list(study.CELLS)
+    assert names[-1].startswith("kit sg13g2_stdcell, median of ")

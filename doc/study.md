@@ -40,14 +40,7 @@ The documents' figures come from other nodes and, for the PRESENT-80 paper, from
 
 ## Bench conditions
 
-| condition | value |
-|---|---|
-| cycle | 2.3 ns, evaluation in the first half, precharge in the second |
-| sequence | opening precharge half-cycle, then the hold part (each value 4 cycles together, then 1 cycle with each pair leading by 60 ps) and the history part (de Bruijn order), 41 cycles for two input pairs |
-| drivers | ideal 50 ps ramps into a kit sg13g2_buf_1 per input rail, each on its own supply |
-| loads | a kit sg13g2_inv_1 per output rail, each on its own supply |
-| simulator | ngspice, 50 ps step limit with reltol 3e-6 and chgtol 1e-18, held to a 0.625 ps reference (doc/bench.md) |
-| netlist | signoff extract's, with wiring capacitance |
+Every cell is run in the balance bench of doc/bench.md ("Testbench", "Simulator settings") on signoff extract's netlist with its wiring capacitance, through the cycles of doc/metrics.md ("Cycles").
 
 The single-rail references are driven alike, except that their inputs hold their value from one cycle to the next, as in a CMOS datapath. A cycle whose value repeats therefore draws almost nothing, and a cycle in which both inputs rise while the output stays low can return charge to VDD (E below zero), because the PMOS channels give their charge back to the supply.
 
