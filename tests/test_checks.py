@@ -245,6 +245,21 @@ def test_command_fails_without_signoff():
 
 # size classes
 
+def size_figures(table, netlist_text):
+    schematic = checks.schematic_sizes(table)
+    netlist = checks.extracted_sizes(checks.read_subckt(netlist_text, CELL))
+    lines = checks.size_report(schematic, netlist)
+    print("\n".join(lines))
+    found = figures(lines)
+
+    # The union is never below the larger side, so either side at 2 reads 2.
+    for kind in ("pmos", "nmos"):
+        sides = (found[f"{kind}_sizes_schematic"], found[f"{kind}_sizes_extracted"])
+        assert found[f"{kind}_sizes"] >= max(sides)
+    return {kind: tuple(found[f"{kind}_sizes{side}"] for side in ("", "_schematic", "_extracted"))
+            for kind in ("pmos", "nmos")}
+
+
 def test_sizes_one_step_wider_in_the_extracted_netlist():
     schematic = checks.schematic_sizes(devices(load_cell(CELL)))
     netlist = checks.extracted_sizes(checks.read_subckt((CASES / "sizes_wide_nmos.spice").read_text(), CELL))
@@ -264,6 +279,17 @@ def test_sizes_one_step_wider_in_the_schematic():
     print(f"schematic N1 widened: {found}")
     assert (found["nmos_sizes"], found["nmos_sizes_schematic"], found["nmos_sizes_extracted"]) == (2, 2, 1)
     assert found["pmos_sizes"] == 1
+
+
+@pytest.mark.parametrize("missing", ["pmos", "nmos"])
+def test_sizes_without_a_kind_fail(missing):
+    table = devices(load_cell(CELL))
+    cases = {"extracted netlist": (table, (CASES / f"sizes_no_{missing}.spice").read_text()),
+             "schematic": ({n: dev for n, dev in table.items() if dev.kind != missing}, extracted().read_text())}
+    for side, (schematic, text) in cases.items():
+        with pytest.raises(checks.CheckError, match=f"the {side} holds no {missing.upper()}") as err:
+            size_figures(schematic, text)
+        print(f"{side} without {missing.upper()}: {err.value}")
 
 
 def test_sizes_of_the_published_or():

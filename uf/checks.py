@@ -404,6 +404,11 @@ def size_classes(schematic, extracted):
     out = {}
     for kind in ("pmos", "nmos"):
         drawn, built = ({size[1:] for size in side.values() if size[0] == kind} for side in (schematic, extracted))
+
+        # A side without the kind would read 0 classes and pass the row, so it fails instead.
+        for side, classes in (("schematic", drawn), ("extracted netlist", built)):
+            if not classes:
+                raise CheckError(f"the {side} holds no {kind.upper()}")
         out[kind] = (drawn, built, drawn | built)
     return out
 
@@ -590,7 +595,7 @@ def size_report(schematic, extracted):
         lines += [f"{kind}_sizes = {len(both)}", f"{kind}_sizes_schematic = {len(drawn)}",
                   f"{kind}_sizes_extracted = {len(built)}"]
         classes = "; ".join(f"W {w} nm L {l} nm {n} finger(s)" for w, l, n in sorted(both))
-        lines.append(f"  {kind}_sizes: {classes or 'none'}")
+        lines.append(f"  {kind}_sizes: {classes}")
     return lines
 
 

@@ -1,0 +1,5 @@
+* size classes: the NMOS are missing
+.subckt uf_dp2lp_or2_1 A A_N B B_N Q Q_N VDD VSS
+X0 VDD B m1 VDD sg13_lv_pmos w=0.5u l=0.13u
+X1 y1 B_N m1 VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends uf_dp2lp_or2_1
