@@ -260,25 +260,38 @@ def size_figures(table, netlist_text):
             for kind in ("pmos", "nmos")}
 
 
+def widened(text, model):
+    """The netlist with the first device of `model` one grid step (5 nm) wider."""
+    line = next(line for line in text.splitlines() if f" {model} " in line)
+    assert " w=0.5u " in line, line
+    return text.replace(line, line.replace(" w=0.5u ", " w=0.505u "), 1)
+
+
 def test_sizes_one_step_wider_in_the_extracted_netlist():
-    schematic = checks.schematic_sizes(devices(load_cell(CELL)))
-    netlist = checks.extracted_sizes(checks.read_subckt((CASES / "sizes_wide_nmos.spice").read_text(), CELL))
-    lines = checks.size_report(schematic, netlist)
-    print("\n".join(lines))
-    found = figures(lines)
-    assert (found["pmos_sizes"], found["pmos_sizes_schematic"], found["pmos_sizes_extracted"]) == (1, 1, 1)
-    assert (found["nmos_sizes"], found["nmos_sizes_schematic"], found["nmos_sizes_extracted"]) == (2, 1, 2)
+    found = size_figures(devices(load_cell(CELL)), (CASES / "sizes_wide_nmos.spice").read_text())
+    assert found == {"pmos": (1, 1, 1), "nmos": (2, 1, 2)}
 
 
-def test_sizes_one_step_wider_in_the_schematic():
+def test_sizes_only_the_extracted_side_differs():
+    found = size_figures(devices(load_cell(CELL)), (CASES / "sizes_extracted_only.spice").read_text())
+    assert found == {"pmos": (1, 1, 1), "nmos": (2, 1, 1)}
+
+
+@pytest.mark.parametrize("side", ["schematic", "extracted"])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_sizes_unequal_counts_in_both_orders(kind, side):
     table = devices(load_cell(CELL))
-    table["N1"] = dataclasses.replace(table["N1"], w_um=table["N1"].w_um + 0.005)
-    schematic = checks.schematic_sizes(table)
-    netlist = checks.extracted_sizes(checks.read_subckt(extracted().read_text(), CELL))
-    found = figures(checks.size_report(schematic, netlist))
-    print(f"schematic N1 widened: {found}")
-    assert (found["nmos_sizes"], found["nmos_sizes_schematic"], found["nmos_sizes_extracted"]) == (2, 2, 1)
-    assert found["pmos_sizes"] == 1
+    text = extracted().read_text()
+    if side == "schematic":
+        name = next(n for n, dev in table.items() if dev.kind == kind)
+        table[name] = dataclasses.replace(table[name], w_um=table[name].w_um + 0.005)
+    else:
+        text = widened(text, f"sg13_lv_{kind}")
+    print(f"{kind} widened by 5 nm in the {side}")
+    found = size_figures(table, text)
+    other = "pmos" if kind == "nmos" else "nmos"
+    assert found[kind] == ((2, 2, 1) if side == "schematic" else (2, 1, 2))
+    assert found[other] == (1, 1, 1)
 
 
 @pytest.mark.parametrize("missing", ["pmos", "nmos"])
