@@ -30,7 +30,19 @@ The run prints a message and exits 1 when a net of a pair is missing from the ex
 
 ## Size classes
 
-pmos_sizes and nmos_sizes count the distinct (W, L, fingers) among the PMOS and among the NMOS of the schematic (the Hdl21 module of cells/<cell>.py) and the extracted netlist together. W and L are compared in whole nanometres, so w=0.5u, w=500n and w=5e-07 are one size, and a size off the 1 nm grid fails. Fingers are the extracted `ng` (1 where it is absent). Each side's own count is printed too, so you can see which side added a class. A device with `m` other than 1 fails, because the cells use fingers.
+pmos_sizes and nmos_sizes count the distinct (W, L, fingers) among the PMOS and among the NMOS of the schematic (the Hdl21 module of cells/<cell>.py) and the extracted netlist together. W and L are compared in whole nanometres, so w=0.5u, w=500n and w=5e-07 are one size, and a size off the 1 nm grid fails. Fingers are the extracted `ng` (1 where it is absent). Each side's own count is printed too, so you can see which side added a class. A device with `m` other than 1 fails, because the cells use fingers, and so does a schematic or netlist without a PMOS or without an NMOS, which would otherwise read 0 classes.
+
+The requirement gives the figure as the count in the schematic and in the extracted netlist, "the larger of the two". The bench counts the classes of both sides together, which is never less than the larger of the two, so it reads 2 wherever either side reads 2. It can also read more. A schematic with every NMOS at W 500 nm and a netlist with every NMOS at W 505 nm read 1 class each but 2 together, and the row fails, because the drawn devices no longer have the schematic's size. The row is therefore at least as strict as the requirement. tests/test_checks.py holds these cases:
+
+| schematic | extracted netlist | per side | together |
+|---|---|---|---|
+| published OR | short netlist, one NMOS of two 5 nm wider | 1 and 2 | 2 |
+| published OR | short netlist, every NMOS 5 nm wider | 1 and 1 | 2 |
+| one NMOS (or PMOS) 5 nm wider | published OR | 2 and 1 | 2 |
+| published OR | one NMOS (or PMOS) 5 nm wider | 1 and 2 | 2 |
+| published OR | published OR | 1 and 1 | 1 |
+| no PMOS (or NMOS) | published OR | | fails |
+| published OR | short netlist without PMOS (or NMOS) | | fails |
 
 ## Running it
 
@@ -73,16 +85,17 @@ The option `--static NET` prints a second computation of one net's C beside ngsp
 
 WE, WEcv, LEcv and Wcv are PSP's effective dimensions. An overlap between two terminals on the same net adds nothing. The junctions are taken at zero bias and at the model's reference temperature, the overlaps and the gate oxide at their full values. The sum therefore fits a source or drain net whose junctions sit near zero bias and whose transistors are off, and it overestimates a gate net. On an off NMOS drain at 0 V (tests/cases/checks/mos_pair.spice, typ_1p20V_25C) it gives 0.7907 fF against ngspice's 0.7806 fF, 1.3 % high.
 
-On the published OR at typ_1p20V_25C (the run named under Results):
+On the published OR's 36-site layout at typ_1p20V_25C, from `.venv/bin/python -m uf.checks uf_dp2lp_or2_1 --corner typ_1p20V_25C --static NET` at commit ff80130, on the netlist that `make extract` wrote (SHA-256 a67892dea9b887f6722bfdb591cf73cffac193ac5078272f45c1663b8f7ca53c):
 
 | net | static sum (fF) | ngspice at 0 V (fF) | ngspice at VDD (fF) | sum against 0 V | sum against VDD |
 |---|---|---|---|---|---|
-| Q | 1.352 | 1.312 | 1.268 | +3.1 % | +6.6 % |
-| Y1 | 3.356 | 3.225 | 3.067 | +4.0 % | +9.4 % |
-| X | 4.065 | 3.517 | 3.587 | +15.6 % | +13.3 % |
-| m1 | 0.855 | 0.705 | 0.959 | +21.2 % | -10.8 % |
+| Q | 1.434 | 1.394 | 1.350 | +2.88 % | +6.22 % |
+| Y1 | 3.974 | 3.844 | 3.685 | +3.40 % | +7.85 % |
+| Y2 | 3.178 | 3.048 | 2.889 | +4.28 % | +10.01 % |
+| X | 4.928 | 4.380 | 4.450 | +12.50 % | +10.75 % |
+| m1 | 0.597 | 0.510 | 0.695 | +17.06 % | -14.08 % |
 
-tests/test_checks.py holds the sum within 10 % of ngspice on Q at both levels, and on the off drain. X carries the gates of the output inverter, whose oxide the sum counts whole. m1 sits between two precharge PMOS that conduct in precharge: at VDD their channels add to the net, and at 0 V their junctions are reverse-biased by VDD, so no zero-bias sum comes within 10 % of either figure there.
+tests/test_checks.py holds the sum within 10 % of ngspice on Q and on the inner net Y1 at both levels, and on the off drain. Y1 and Y2 hold transistors of the same roles and differ in wiring, so the sum exceeds ngspice by the same 0.13 fF at 0 V and 0.29 fF at VDD on both. On the lighter Y2 that is just past the 10 % bound at VDD, so the test takes Y1. X carries the gates of the output inverter, whose oxide the sum counts whole. m1 sits between two precharge PMOS that conduct in precharge: at VDD their channels add to the net, and at 0 V their junctions are reverse-biased by VDD, so no zero-bias sum comes within 10 % of either figure there.
 
 ## Results
 
