@@ -31,7 +31,7 @@ KIT_REFERENCES = sg13g2_xor2_1 sg13g2_xnor2_1
 STEP_STUDY = uf_dp2lp_or2_1:typ_1p20V_25C,fast_1p32V_m40C sg13g2_xor2_1:typ_1p20V_25C \
     uf_dp2li_or2_1:typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C
 
-GENERATORS := $(wildcard uf/*.py uf/styles/*.py tech/*.py)
+GENERATORS := $(wildcard uf/*.py uf/layout/*.py uf/styles/*.py tech/*.py)
 # Generators write to build/; `make views` copies the small text views to the committed spice/
 # and lef/, and signoff's [[rebuilt]] check compares the committed ones with a fresh build.
 SPICE := $(CELLS:%=build/views/spice/%.spice)
