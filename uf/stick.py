@@ -355,18 +355,23 @@ def _check_uncontacted(st):
                 continue
             if it.name in first:
                 raise StickError(f"{st.where(it.line)}: uncontacted net ({it.name}) is written twice "
-                                 f"(first at line {first[it.name]})")
-            first[it.name] = it.line
+                                 f"(first at line {first[it.name][1].line})")
+            first[it.name] = (r, it)
     for r in ("p", "n"):
         for it in st.rows[r]:
             if it.kind == "net" and it.name in first:
-                raise StickError(f"{st.where(it.line)}: net {it.name} is uncontacted at line {first[it.name]} "
-                                 f"and contacted at column {it.column} of row {r}")
+                raise StickError(f"{st.where(it.line)}: net {it.name} is uncontacted at line "
+                                 f"{first[it.name][1].line} and contacted at column {it.column} of row {r}")
+
+    # name the statement's columns and the two columns that the net lies between
     statements = (("track", st.tracks), ("lane", st.lanes), ("riser", st.risers), ("m2", st.straps),
                   ("pin", st.pins), ("gate", st.gates), ("bus", st.buses), ("via", st.vias), ("bar", st.bars),
                   ("bridge", st.bridges), ("jog", st.jogs))
     for head, found in statements:
         for it in found:
             if it.net in first:
-                raise StickError(f"{st.where(it.line)}: '{head}' on uncontacted net {it.net} "
-                                 f"(line {first[it.net]}); it has no contact to reach")
+                r, net = first[it.net]
+                place = f"columns {it.first} to {it.last}" if hasattr(it, "first") else f"column {it.column}"
+                raise StickError(f"{st.where(it.line)}: '{head}' on uncontacted net {it.net} at {place}, "
+                                 f"which lies between columns {net.column} and {net.column + 1} of row {r} "
+                                 f"(line {net.line}); it has no contact to reach")

@@ -130,6 +130,6 @@ Inside a diffusion run you write `.` in the place of a device that you leave out
 
 Every error names the stick file and, where one statement is at fault, its line. A missing `cell` or `width` statement, or a file that cannot be read, is reported at line 0, and a file that is not UTF-8 at the line of its first bad byte.
 
-The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1. It also refuses an uncontacted net that does not stand between two devices or between a device and a `.`, one that is written twice or also contacted, and a statement that names one. A `.` must stand in a device's place, and a row may not end on one or put a `|` after one.
+The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1. It also refuses an uncontacted net that does not stand between two devices or between a device and a `.`, one that is written twice or also contacted, and a statement that names one. That last message gives the statement's column, or its columns for a span, and the two columns that the uncontacted net lies between. A `.` must stand in a device's place, and a row may not end on one or put a `|` after one.
 
 The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track or via of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a bridge without a lane of its net on both sides, a via that meets no bus or no Metal1 of its net, a pin that lies on no track, contact or stub of its net, and Metal1, Metal2 or GatPoly of two nets that touch. The touching case names both nets and the position in um. For devices in series, it refuses an uncontacted net that is not a source or drain of both neighbours or that reaches another device of the module, and a pair that breaks Gat.b or Act.c. Beside a `.` it refuses an uncontacted net that is not a source or drain of its one device or that another device of the stick reaches in the module. A contact closer than Cnt.f to a gate is refused in any row. Each of these messages gives the distance and the rule.
