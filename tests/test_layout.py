@@ -113,6 +113,72 @@ def test_series_pair_shares_one_activ_without_contact(devs):
     assert (region(ly, cell, "Cont") & between).is_empty()
 
 
+@pytest.fixture(scope="module")
+def stack_devs(devs):
+    """Three NMOS of N5's size in series from VSS to Y, with gates A, B and C."""
+    size = devs["N5"]
+    return {"N1": dataclasses.replace(size, d="m1", g="A", s="VSS"),
+            "N2": dataclasses.replace(size, d="m2", g="B", s="m1"),
+            "N3": dataclasses.replace(size, d="Y", g="C", s="m2")}
+
+
+def least_space(pairs, dbu):
+    """The least distance in um of a space or separation check's edge pairs."""
+    return min(pair.distance() for pair in pairs.each()) * dbu
+
+
+def test_three_series_gates_keep_the_rules_one_site_apart(stack_devs):
+    drawing = draw(parse(CASES / "layout_series_three.stick", devices=set(stack_devs)), stack_devs)
+    ly, cell = drawing.layout, drawing.cell
+    dbu, r = ly.dbu, rules()
+    activ, poly, cont = (region(ly, cell, name).merged() for name in ("Activ", "GatPoly", "Cont"))
+
+    # gates one site apart
+    channels = (activ & poly).merged()
+    boxes = sorted((p.bbox() for p in channels.each()), key=lambda box: box.left)
+    centres = [box.center().x * dbu for box in boxes]
+    print(f"gates at x = {', '.join(f'{x:.3f}' for x in centres)} um, site {T.SITE:.2f} um")
+    assert centres == pytest.approx([2 * T.SITE, 3 * T.SITE, 4 * T.SITE])
+
+    # one Activ under the stack, and no Cont on it between the outer gates
+    stack = activ.interacting(channels)
+    assert stack.count() == 1
+    between = db.Region(db.Box(boxes[0].right, boxes[0].bottom, boxes[-1].left, boxes[-1].top))
+    assert (cont & between).is_empty()
+    assert "m1" not in drawing.nets["Metal1"] and "m2" not in drawing.nets["Metal1"]
+
+    # Gat.b between every piece of GatPoly, poly contact pads included
+    space = least_space(poly.space_check(round(1.0 / dbu)), dbu)
+    print(f"least GatPoly space {space:.3f} um, Gat.b {r['Gat.b']:.3f} um")
+    assert space >= r["Gat.b"] - 1e-9
+    assert poly.space_check(round(r["Gat.b"] / dbu)).is_empty()
+
+    # Cnt.f from the contacts of VSS and Y to GatPoly
+    diffusion_cont = cont & stack
+    columns = sorted(p.bbox().center().x * dbu / T.SITE for p in diffusion_cont.each())
+    assert columns == pytest.approx([1, 5])
+    separation = least_space(diffusion_cont.separation_check(poly, round(1.0 / dbu)), dbu)
+    print(f"least Cont to GatPoly separation {separation:.3f} um, Cnt.f {r['Cnt.f']:.3f} um")
+    assert separation >= r["Cnt.f"] - 1e-9
+
+    # Act.c of Activ on both sides of every gate
+    reach = round(r["Act.c"] / dbu)
+    for box in boxes:
+        assert (db.Region(db.Box(box.left - reach, box.bottom, box.right + reach, box.top)) - activ).is_empty()
+    ends = stack.bbox()
+    tails = (boxes[0].left - ends.left, ends.right - boxes[-1].right)
+    print(f"Activ runs {tails[0] * dbu:.3f} and {tails[1] * dbu:.3f} um past the outer gates, "
+          f"Act.c {r['Act.c']:.3f} um")
+    assert min(tails) * dbu >= r["Act.c"] - 1e-9
+
+
+def test_series_gate_without_poly_access_names_its_column(stack_devs):
+    path = CASES / "layout_series_three_no_access.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:{error_line(path)}: gate of N2 (net B) at column 3 "
+                                                    "reaches neither a lane nor a track of B")):
+        draw(parse(path), stack_devs)
+
+
 @pytest.mark.parametrize("case, message", [
     ("layout_series_not_terminal", "uncontacted net (m1) is not a terminal of P5"),
     ("layout_series_third_device", "uncontacted net (Y2) also reaches N6, P4 in the module"),

@@ -71,6 +71,16 @@ def test_uncontacted_nets_take_no_column():
     assert st.item("p", 7).name == "P4"
 
 
+def test_three_devices_in_series_take_consecutive_columns():
+    st = parse(CASES / "layout_series_three.stick", devices={"N1", "N2", "N3"})
+    n = [(it.kind, it.name, it.column) for it in st.rows["n"]]
+    print(n)
+    assert n == [("net", "VSS", 1), ("device", "N1", 2), ("uncontacted", "m1", 2), ("device", "N2", 3),
+                 ("uncontacted", "m2", 3), ("device", "N3", 4), ("net", "Y", 5)]
+    assert [(r, a.name, net.name, b.name) for r, a, net, b in st.uncontacted()] == [
+        ("n", "N1", "m1", "N2"), ("n", "N2", "m2", "N3")]
+
+
 def test_left_out_devices_keep_their_columns():
     # '.' takes the column of the device it stands for, and the uncontacted net beside it keeps one device
     st = parse(CASES / "stick_left_out.stick")
@@ -145,6 +155,19 @@ def test_bad_stick_names_file_and_line(name):
     message = str(err.value)
     assert message.startswith(f"{path}:{error_line(path)}: "), message
     assert BAD[name] in message
+
+
+@pytest.mark.parametrize("head, place", [("track", "columns 2 to 3"), ("m2", "column 2"), ("pin", "column 2"),
+                                         ("riser", "column 2")])
+def test_contact_on_uncontacted_net_names_its_column(head, place):
+    # N1 (m1) N2 stand in columns 2 and 3 of row n, and each case puts a contact on m1
+    path = CASES / f"stick_bad_uncontacted_{head}.stick"
+    with pytest.raises(StickError) as err:
+        parse(path)
+    message = str(err.value)
+    print(message)
+    assert message == (f"{path}:{error_line(path)}: '{head}' on uncontacted net m1 at {place}, which lies between "
+                       "columns 2 and 3 of row n (line 4); it has no contact to reach")
 
 
 def test_missing_file_names_it(tmp_path):
