@@ -234,11 +234,11 @@ signoff/pending).
        VDD. The static sum (zero-bias junction from the kit's PSP parameters, gate-edge term, gate
        and wiring) is the second computation.
      - tests/test_checks.py: test_closed_form, test_missing_net_fails, test_zero_capacitance_fails,
-       test_static_sum_of_an_off_drain, test_static_sum_of_the_published_or (Q within 10 % at both
-       levels); layout_uf_dp2lp_or2_1 and layout_uf_dp2li_or2_1 in signoff; doc/checks.md
-     - answered. The static sum lies within 10 % only on nets of source and drain terminals (Q,
-       Y1); on X, which carries the inverter's gates, and on m1 it lies 11 to 21 % off
-       (doc/checks.md), so it stands as the second computation on Q alone.
+       test_static_sum_of_an_off_drain, test_static_sum_of_the_published_or (Q and Y1 within 10 %
+       at both levels); layout_uf_dp2lp_or2_1 and layout_uf_dp2li_or2_1 in signoff; doc/checks.md
+     - answered. The static sum stands as the second computation on Q and the inner net Y1. On Y2
+       it lies 10.01 % off at VDD, on X, which carries the inverter's gates, 10.75 to 12.50 %, and
+       on m1 14.08 to 17.06 % (doc/checks.md).
    * - S3
      - The 0.625 ps comparison ran in ``make test``: about 9 CPU-minutes, against about 8 minutes
        saved on two cores.

@@ -35,7 +35,7 @@ The kit is found at `$PDK_ROOT` (default /opt/pdk), with `PDK=ihp-sg13g2`.
 | folder | holds | committed |
 |---|---|---|
 | spice/ | schematic netlist of each cell, from cells/<cell>.py (uf/netlist.py) | yes; signoff's rebuilt check compares it with build/views/spice/ |
-| build/gds/ | layout of each cell, from cells/<cell>.stick and cells/<cell>.py (uf/layout.py) | no, always built |
+| build/gds/ | layout of each cell, from cells/<cell>.stick and cells/<cell>.py (uf/layout/) | no, always built |
 | lef/ | abstract of each cell, from its GDS (uf/lef.py) | yes; compared with build/views/lef/ |
 | lib/, verilog/ | Liberty and Verilog | not built yet |
 

@@ -44,11 +44,32 @@ Every cell is run in the balance bench of doc/bench.md ("Testbench", "Simulator 
 
 The single-rail references are driven alike, except that their inputs hold their value from one cycle to the next, as in a CMOS datapath. A cycle whose value repeats therefore draws almost nothing, and a cycle in which both inputs rise while the output stays low can return charge to VDD (E below zero), because the PMOS channels give their charge back to the supply.
 
+## The published OR before and after its redraw
+
+The published OR was first drawn on 54 sites and is now drawn on 36 (doc/stick.md, uncontacted series gates). The 54-site figures come from a scratch copy of commit c760766 whose cells/uf_dp2lp_or2_1.stick was that of commit 9330eb0, run as `make cells extract` and `.venv/bin/python -m uf.bench uf_dp2lp_or2_1 --corner <corner>` at the bench's settings; the 36-site figures are those of the table above (signoff run at 07063f1).
+
+| figure | 54 sites, typ / slow / fast | 36 sites, typ / slow / fast |
+|---|---|---|
+| area (um2) | 97.98 | 65.32 |
+| NED (%) | 4.57 / 4.20 / 5.25 | 10.21 / 9.87 / 9.95 |
+| NED own (%) | 3.19 / 3.08 / 3.27 | 5.00 / 4.30 / 5.70 |
+| NSD (%) | 2.03 / 2.01 / 2.16 | 3.70 / 3.57 / 3.59 |
+| NCD (%) | 33.6 / 31.4 / 35.3 | 24.7 / 20.9 / 23.4 |
+| delay spread (%) | 4.28 / 4.02 / 4.29 | 13.85 / 13.81 / 14.02 |
+| precharge spread (%) | 10.12 / 10.32 / 9.58 | 16.29 / 16.32 / 15.81 |
+| E mean (fJ) | 26.67 / 21.76 / 32.40 | 27.28 / 22.25 / 33.11 |
+| E_in mean (fJ) | 50.49 / 40.70 / 61.71 | 44.70 / 35.99 / 54.67 |
+| delay (ps) | 182.1 / 305.9 / 118.2 | 180.8 / 303.9 / 117.8 |
+
+The imbalance of the published cell lies in its topology (15.1 % NED on its schematic, doc/topology.md): the middle nodes pulled low range from none to three with the value. Wiring moves it either way. The redraw cut the extracted wiring from 23.68 to 17.36 fF, most of it on the input rails (B from 7.66 to 4.10 fF), so the drivers draw less (E_in 50.5 against 44.7 fJ at typical) and NCD fell. It moved wiring from Y2 and Y2_N (2.35 to 1.09 fF) to X and Y1 and their twins (X from 1.16 to 2.03 fF), and it coupled B_N to X by 0.67 fF where B couples 0.09 fF to X_N (the 54-site drawing had it the other way, 0.20 against 0.54 fF). NED now lies between AB 10 (the largest E plus E_in) and AB 01, both with A leading, which fits a B_N coupling that costs charge only when b = 0; this reading comes from the extracted capacitances and was not isolated by a run. The cap_ratio check does not see such differences, because it takes each net's total capacitance, and the pairs' totals agree within 0.4 % (doc/checks.md).
+
 ## Reading the figures
 
 The figures below are those of the run named in the table, at typ_1p20V_25C unless a corner is named. NED, NSD, NCD and the spreads are the worst within one arrival condition (both pairs together, or one pair leading by 60 ps); the union NED beside them counts the energy difference between arrival orders as data too, and arrival is that difference alone.
 
 The improved DP2L OR meets every binding row of the specification at all three corners: NED 0.49 to 0.64 % (1 %), NSD 0.21 to 0.23 % (0.3 %), NCD 0.7 to 3.2 % (5 %), delay spread 2.5 to 2.8 % and precharge spread 0.2 to 0.9 % (10 % each), skews within 5.5 ps (15 ps). It misses the stretch row of 0.40 %, the DP2L study's own figure at another node. Against the published OR in the same bench its NED is 17 times smaller (0.58 % against 10.21 %), its NCD 14 times (1.8 % against 24.7 %), and its delay spread 5 times (2.8 % against 13.8 %). It pays for this with area and energy: 108.86 um2 against 65.32 um2 (the balanced drawing takes 60 sites, doc/bench.md, "Results of uf_dp2li_or2_1"), 33.99 fJ against 27.28 fJ a cycle, and a delay of 239 ps against 181 ps.
+
+The improved OR's remaining dependence on data is on the input value, not on history or noise. Its NED lies between AB 00 (the most) and AB 11 (the least), with B leading at typical and slow (cycles 6 and 24) and with both pairs together at fast (cycle 28, AB 00 after 01, against cycle 19, AB 11); its NCD lies between the same two values with B leading at every corner. History moves a value's E by 0.0003 % at most (history_pct) and the noise floor is 0.0002 %. More than half of NED is input charge: the cell's own NED is 0.23 to 0.27 %, and the drivers' energy brings it to 0.49 to 0.64 %. The corner moves it little. On its schematic the same topology balances to 0.0018 % (doc/topology.md, "Schematic screen"), so the drawing adds nearly all of the extracted imbalance. doc/bench.md ("Results of uf_dp2li_or2_1") traces what is left to B_N's heavier coupling to the inner nets and to A's crossing between the B buses.
 
 The improved OR depends on the arrival order more than on the data. It draws about 3 % more or less energy with one pair leading than with both together, whatever the value (arrival 2.8 to 3.1 %), so its union NED is 3.0 to 3.2 %. In a block this matters only where the arrival order at a gate depends on data.
 
