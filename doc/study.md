@@ -67,7 +67,7 @@ The imbalance of the published cell lies in its topology (15.1 % NED on its sche
 
 The figures below are those of the run named in the table, at typ_1p20V_25C unless a corner is named. NED, NSD, NCD and the spreads are the worst within one arrival condition (both pairs together, or one pair leading by 60 ps); the union NED beside them counts the energy difference between arrival orders as data too, and arrival is that difference alone.
 
-The improved DP2L OR meets every binding row of the specification at all three corners: NED 0.49 to 0.64 % (1 %), NSD 0.21 to 0.23 % (0.3 %), NCD 0.7 to 3.2 % (5 %), delay spread 2.5 to 2.8 % and precharge spread 0.2 to 0.9 % (10 % each), skews within 5.5 ps (15 ps). It misses the stretch row of 0.40 %, the DP2L study's own figure at another node. Against the published OR in the same bench its NED is 17 times smaller (0.58 % against 10.21 %), its NCD 14 times (1.8 % against 24.7 %), and its delay spread 5 times (2.8 % against 13.8 %). It pays for this with area and energy: 108.86 um2 against 65.32 um2 (the balanced drawing takes 60 sites, doc/bench.md, "Results of uf_dp2li_or2_1"), 33.99 fJ against 27.28 fJ a cycle, and a delay of 239 ps against 181 ps.
+The improved DP2L OR meets every binding row of the specification at all three corners: NED 0.49 to 0.64 % (1 %), NSD 0.21 to 0.23 % (0.3 %), NCD 0.7 to 3.2 % (5 %), delay spread 2.5 to 2.8 % and precharge spread 0.2 to 0.9 % (10 % each), skews within 5.5 ps (15 ps). It misses the stretch row of 0.40 %, the DP2L study's own figure at another node. Against the published OR in the same bench its NED is 17 times smaller (0.58 % against 10.21 %), its NCD 14 times (1.8 % against 24.7 %), and its delay spread 5 times (2.8 % against 13.8 %). It pays for this with area and energy: 108.86 um2 against 65.32 um2, 33.99 fJ against 27.28 fJ a cycle, and a delay of 239 ps against 181 ps. Its width is set by the PMOS row, which holds 26 of its 40 devices (twelve precharge PMOS and an inverter's a half): a first drawing put them on 42 sites, and the balanced drawing takes 60 to change the A and B rails over in the middle and to keep the inner nets' contacts apart (doc/bench.md, "Results of uf_dp2li_or2_1"). That is 2.72 um2 a transistor, against 2.33 for the published OR and a median of 1.63 over the kit's cells (the area table above).
 
 The improved OR's remaining dependence on data is on the input value, not on history or noise. Its NED lies between AB 00 (the most) and AB 11 (the least), with B leading at typical and slow (cycles 6 and 24) and with both pairs together at fast (cycle 28, AB 00 after 01, against cycle 19, AB 11); its NCD lies between the same two values with B leading at every corner. History moves a value's E by 0.0003 % at most (history_pct) and the noise floor is 0.0002 %. More than half of NED is input charge: the cell's own NED is 0.23 to 0.27 %, and the drivers' energy brings it to 0.49 to 0.64 %. The corner moves it little. On its schematic the same topology balances to 0.0018 % (doc/topology.md, "Schematic screen"), so the drawing adds nearly all of the extracted imbalance. doc/bench.md ("Results of uf_dp2li_or2_1") traces what is left to B_N's heavier coupling to the inner nets and to A's crossing between the B buses.
 
