@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from uf import metrics
@@ -202,6 +203,38 @@ def test_command_line(case):
         print(f"case {case['name']}: {figure} printed {printed.get(figure)} expected {want:.4f}")
         # printed with four decimals
         assert float(printed[figure]) == pytest.approx(want, abs=6e-5), figure
+
+
+# windows against the samples
+
+FLAT_TIME = np.array([0.0, 1e-9, 2e-9])
+FLAT_CURRENT = np.full(3, -1e-4)
+
+
+@pytest.mark.parametrize("start, share", [(0.0, 0.5), (0.0, -0.5), (-0.5e-12, 0.0)],
+                         ids=["end inside the slack", "end short of the last sample", "start inside the slack"])
+def test_window_within_the_samples(start, share):
+    """A window may reach past the samples by less than TAIL_SHARE of itself, and is flat there."""
+    length = 2e-9 + share * metrics.TAIL_SHARE * 2e-9 - start
+    window = metrics.Window(1, start, length, "cycle 1")
+    energy = metrics.charge_energy(FLAT_TIME, FLAT_CURRENT, 1.2, window)
+    print(f"window {start:.4g} s to {window.end:.6g} s: E {energy * 1e15:.6f} fJ")
+    assert energy == pytest.approx(1.2 * 1e-4 * length, rel=1e-12)
+
+
+@pytest.mark.parametrize("time, start, length", [
+    (FLAT_TIME, 0.0, 2e-9 * (1 + 2 * metrics.TAIL_SHARE)),
+    (FLAT_TIME, -4 * metrics.TAIL_SHARE * 1e-9, 2e-9),
+    (FLAT_TIME[:1], 0.0, 0.0),
+], ids=["end past the slack", "start before the slack", "one sample"])
+def test_window_outside_the_samples_is_refused(time, start, length):
+    window = metrics.Window(1, start, length, "cycle 1")
+    for measure in (lambda: metrics.charge_energy(time, FLAT_CURRENT[:time.size], 1.2, window, "flat"),
+                    lambda: metrics.peak_current(time, FLAT_CURRENT[:time.size], window, "flat")):
+        with pytest.raises(metrics.MetricsError) as err:
+            measure()
+        print(f"refused: {err.value}")
+        assert str(err.value).startswith("flat: ")
 
 
 # balance figures

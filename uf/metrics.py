@@ -14,8 +14,11 @@ LOW = 0.1
 HIGH = 0.9
 MID = 0.5
 FLOOR_FACTOR = 3
-# Least samples in a cycle; a window with fewer is a gap in the file.
+# A piecewise-linear waveform needs two samples; a cycle needs none of its own.
 MIN_SAMPLES = 2
+# A run may end this share of a cycle off a cycle boundary, because ngspice's last point lands
+# within rounding of the stop time.
+TAIL_SHARE = 1e-3
 # A cycle may come out this share of the largest E below zero and still count as drawing
 # nothing: a held CMOS cycle integrates to a few 1e-19 J either side of zero in ngspice.
 NEGATIVE_SHARE = 1e-4
@@ -78,6 +81,8 @@ def read_table(path):
         rows.append((_numbers(words, where), where))
     if not rows:
         raise MetricsError(f"{path}: no data")
+    if len(rows) < MIN_SAMPLES:
+        raise MetricsError(f"{path}: {_plural(len(rows), 'sample')}; a waveform needs {MIN_SAMPLES}")
 
     # check the shape
     width = len(rows[0][0])
@@ -158,7 +163,7 @@ def windows(time, period, first=None, source="waveform"):
     start = time[0] + period if first is None else first
     count = (time[-1] - start) / period
     whole = round(count)
-    if whole < 1 or abs(count - whole) > 1e-3:
+    if whole < 1 or abs(count - whole) > TAIL_SHARE:
         raise MetricsError(f"{source}: ends {time[-1]:.6g} s, {count:.4f} cycles after {start:.6g} s; "
                            "a run ends on a cycle boundary and holds at least one cycle after the first")
     return [Window(k + 1, start + k * period, period, f"cycle {k + 1} at {1e9 * (start + k * period):.4g} ns")
@@ -173,21 +178,26 @@ def _segment(time, values, t0, t1):
     return t, v
 
 
-def _check_samples(time, window, source):
-    inside = np.count_nonzero((time >= window.start) & (time <= window.end))
-    if inside < MIN_SAMPLES:
-        raise MetricsError(f"{source}: {window.label} holds {inside} samples")
+def _check_window(time, window, source):
+    """A window lies within the samples; it may hold none of its own."""
+    if time.size < MIN_SAMPLES:
+        raise MetricsError(f"{source}: {_plural(time.size, 'sample')}; a waveform needs {MIN_SAMPLES}")
+    slack = TAIL_SHARE * (window.end - window.start)
+    if window.start < time[0] - slack or window.end > time[-1] + slack:
+        raise MetricsError(f"{source}: {window.label} runs from {window.start:.6g} s to {window.end:.6g} s, "
+                           f"outside the samples from {time[0]:.6g} s to {time[-1]:.6g} s")
 
 
 def charge_energy(time, current, volts, window, source="waveform"):
     """Energy a source delivers in the window: -volts * integral of i (ngspice's sign)."""
-    _check_samples(time, window, source)
+    _check_window(time, window, source)
     t, i = _segment(time, current, window.start, window.end)
     return -volts * float(np.trapezoid(i, t))
 
 
-def peak_current(time, current, window):
-    """Largest current drawn from the source in the window."""
+def peak_current(time, current, window, source="waveform"):
+    """Largest current drawn from the source in the window, the interpolated edges included."""
+    _check_window(time, window, source)
     _, i = _segment(time, current, window.start, window.end)
     return float(np.max(-i))
 
@@ -299,7 +309,7 @@ def measure_energies(report, time, i_vdd, vdd, cycles, source, i_in=None, vdd_in
     may come out negative; a precharged cell recharges a rail every cycle and may not.
     """
     e = energies(time, i_vdd, vdd, cycles, source, negative_ok=negative_ok)
-    c = np.array([peak_current(time, i_vdd, w) for w in cycles])
+    c = np.array([peak_current(time, i_vdd, w, source) for w in cycles])
     e_in = None
     if i_in is not None:
         e_in = energies(time, i_in, vdd if vdd_in is None else vdd_in, cycles, source, "E_in", negative_ok)
@@ -827,7 +837,7 @@ def _spans(run, cell, cycles, expected, period, opening):
     names = [pair[0] for pair in cell.pairs]
     spans = [Window(c.index, c.start(period, opening), period, c.label(names), c.value) for c in cycles]
     end = spans[-1].end
-    if run.time[-1] < end - 1e-3 * period:
+    if run.time[-1] < end - TAIL_SHARE * period:
         raise MetricsError(f"{run.source}: ends at {run.time[-1]:.6g} s, before the end of {spans[-1].label} "
                            f"at {end:.6g} s")
     if run.time[0] > spans[0].start:

@@ -241,11 +241,28 @@ def supply_wave(cycles, opening, opening_pulses=()):
     return wave
 
 
-def supply_case(name, about, cycles, form="csv", first=None, opening_pulses=(), limit=None, error=None):
+def supply_expect(case, energies, peaks):
+    """Expected figures of a supply case from its cycles' E and C."""
+    case["expected"] = energy_figures(energies, peaks)
+    case["where"] = energy_where(energies, peaks)
+    drawing = sum(1 for e in energies if e > 1e-4 * max(energies))
+    if drawing < 2:
+        case["unmeasured"] = {}
+        for figure in ("ned_pct", "nsd_pct", "ncd_pct"):
+            case["expected"].pop(figure)
+            case["where"].pop(figure, None)
+            case["unmeasured"][figure] = f"the run holds {drawing} cycle"
+
+
+def supply_case(name, about, cycles, form="csv", first=None, opening_pulses=(), limit=None, error=None,
+                drop=None):
+    """A supply case sampled on the grid; `drop` is an open span of times left without a sample."""
     opening = PERIOD if first is None else first
     end = opening + len(cycles) * PERIOD
     wave = supply_wave(cycles, opening, opening_pulses)
     rows = sample([wave], end)
+    if drop:
+        rows = [(t, v) for t, v in rows if not drop[0] < t < drop[1]]
     if form == "csv":
         file, lines = f"{name}.csv", table_lines(["time_s", "i_vdd_a"], rows)
     elif form == "wrdata":
@@ -261,15 +278,7 @@ def supply_case(name, about, cycles, form="csv", first=None, opening_pulses=(), 
         energies = [VDD * sum(s.charge for s in shapes) for shapes in cycles]
         # every cycle has stretches of zero current, so none draws less than 0 at its peak
         peaks = [max([0.0] + [s.peak for s in shapes]) for shapes in cycles]
-        case["expected"] = energy_figures(energies, peaks)
-        case["where"] = energy_where(energies, peaks)
-        drawing = sum(1 for e in energies if e > 1e-4 * max(energies))
-        if drawing < 2:
-            case["unmeasured"] = {}
-            for figure in ("ned_pct", "nsd_pct", "ncd_pct"):
-                case["expected"].pop(figure)
-                case["where"].pop(figure, None)
-                case["unmeasured"][figure] = f"the run holds {drawing} cycle"
+        supply_expect(case, energies, peaks)
     if limit:
         case["limit"] = limit
     return case, {file: lines}
@@ -421,19 +430,90 @@ def bad_cases():
     cases.append(case("bad_header", "A CSV header other than time_s,i_vdd_a.", "bad_header.csv",
                       lines, ["bad_header.csv"]))
 
-    # cycle 3 (6.9 ns to 9.2 ns) draws nothing and holds no sample
-    cycles = [[pulse(40.0)], [pulse(40.1)], [], [pulse(40.2)]]
-    gap = [(t, v) for t, v in sample([supply_wave(cycles, PERIOD)], 5 * PERIOD)
-           if not 3 * PERIOD - GRID < t < 4 * PERIOD + GRID]
-    cases.append(case("bad_gap", "No sample from 6.85 ns to 9.25 ns, more than one cycle.",
-                      "bad_gap.csv", table_lines(["time_s", "i_vdd_a"], gap),
-                      ["bad_gap.csv", "cycle 3"]))
+    cases.append(case("bad_one_sample", "A header and one sample.", "bad_one_sample.csv",
+                      table_lines(["time_s", "i_vdd_a"], rows[:1]), ["bad_one_sample.csv", "1 sample"]))
 
     cycles = [[pulse(40.0)], [pulse(40.1)], [pulse(40.2)], [pulse(40.0)]]
     short = sample([supply_wave(cycles, PERIOD)], 4.5 * PERIOD)
     cases.append(case("bad_mid_cycle", "The file ends half a cycle after a boundary.",
                       "bad_mid_cycle.csv", table_lines(["time_s", "i_vdd_a"], short),
                       ["bad_mid_cycle.csv"]))
+    return cases
+
+
+# quiet cycles
+
+def quiet_case(name, about, wave, energies, peaks):
+    """A supply case sampled at the wave's breakpoints alone, which leaves quiet stretches bare."""
+    end = PERIOD + len(energies) * PERIOD
+    times = sorted({t for t, _ in wave.points if t <= end} | {end})
+    file = f"{name}.csv"
+    lines = table_lines(["time_s", "i_vdd_a"], [(t, [wave.at(t)]) for t in times])
+    case = {"name": name, "kind": "supply", "about": about, "file": file, "vdd": VDD, "cycle": CYCLE_S}
+    supply_expect(case, energies, peaks)
+    return case, {file: lines}
+
+
+def quiet_cases():
+    cases = []
+    edge = [PERIOD * k for k in range(6)]
+
+    # hold a flat current through cycle 2, which holds no sample at all
+    level = 10e-6
+    wave = Wave()
+    Triangle(150.0, 200.0, 400e-6).draw(wave, edge[1])
+    wave.to(edge[2] - 200.0, 0.0)
+    wave.to(edge[2] - 100.0, -level)
+    wave.to(edge[3] + 100.0, -level)
+    wave.to(edge[3] + 200.0, 0.0)
+    Triangle(400.0, 200.0, 350e-6).draw(wave, edge[3])
+    Triangle(150.0, 200.0, 380e-6).draw(wave, edge[4])
+    ramp, held_100 = level * 50e-12, level * 100e-12
+    charges = [40e-15 + ramp + held_100, level * PERIOD * 1e-12, held_100 + ramp + 35e-15, 38e-15]
+    cases.append(quiet_case(
+        "supply_quiet_flat", "Cycle 2 draws a flat 10 uA and holds no sample: the samples on either side "
+        "lie 100 ps into cycles 1 and 3. E of cycle 2 is 1.2 V times 10 uA times 2.3 ns, 27.6 fJ.",
+        wave, [VDD * q for q in charges], [400e-6, level, 350e-6, 380e-6]))
+
+    # straddle the edge of cycles 2 and 3 with a triangle, without a sample on the edge
+    top = 300e-6
+    wave = Wave()
+    Triangle(150.0, 200.0, 400e-6).draw(wave, edge[1])
+    Triangle(150.0, 400.0, 150e-6).draw(wave, edge[2])
+    wave.to(edge[3] - 60.0, 0.0)
+    wave.to(edge[3] + 40.0, -top)
+    wave.to(edge[3] + 140.0, 0.0)
+    Triangle(150.0, 200.0, 350e-6).draw(wave, edge[4])
+    # the rising flank holds top * 50 ps; the 60 ps of it before the edge hold 0.6 squared of that
+    before = 0.6 ** 2 * top * 50e-12
+    charges = [40e-15, 30e-15 + before, top * 100e-12 - before, 35e-15]
+    cases.append(quiet_case(
+        "supply_quiet_straddle", "A 300 uA triangle from 60 ps before the edge of cycles 2 and 3 to 140 ps "
+        "after, with no sample on the edge: cycle 2 takes 6.48 fJ of its 36 fJ and peaks at the edge's "
+        "180 uA, above its own 150 uA triangle.", wave, [VDD * q for q in charges],
+        [400e-6, 0.6 * top, top, 350e-6]))
+
+    # slope cycle 2 from 30 uA to 10 uA, sampled on its edges alone
+    first, last = 30e-6, 10e-6
+    wave = Wave()
+    Triangle(150.0, 200.0, 400e-6).draw(wave, edge[1])
+    wave.to(edge[2] - 200.0, 0.0)
+    wave.to(edge[2], -first)
+    wave.to(edge[3], -last)
+    wave.to(edge[3] + 200.0, 0.0)
+    Triangle(400.0, 200.0, 350e-6).draw(wave, edge[3])
+    Triangle(150.0, 200.0, 380e-6).draw(wave, edge[4])
+    charges = [40e-15 + first * 100e-12, (first + last) / 2 * PERIOD * 1e-12, last * 100e-12 + 35e-15, 38e-15]
+    cases.append(quiet_case(
+        "supply_quiet_edges_only", "Cycle 2's only samples are its edges, at 30 uA and 10 uA: E is 1.2 V "
+        "times 20 uA times 2.3 ns, 55.2 fJ, and C is 30 uA.", wave, [VDD * q for q in charges],
+        [400e-6, first, 350e-6, 380e-6]))
+
+    # leave a cycle without current or samples between grid samples
+    cases.append(supply_case(
+        "supply_quiet_gap", "No sample between 6.8 ns and 9.3 ns, so cycle 3 (6.9 ns to 9.2 ns) holds none; "
+        "the current on either side is zero, so cycle 3 draws nothing.",
+        [[pulse(40.0)], [pulse(40.1)], [], [pulse(40.2)]], drop=(3 * PERIOD - GRID, 4 * PERIOD + GRID)))
     return cases
 
 
@@ -1556,7 +1636,7 @@ def toml_case(case):
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else HERE
     out.mkdir(parents=True, exist_ok=True)
-    cases = supply_cases() + bad_cases() + balance_cases() + single_cases()
+    cases = supply_cases() + bad_cases() + quiet_cases() + balance_cases() + single_cases()
 
     # write every waveform
     for _, files in cases:

@@ -32,6 +32,8 @@ Cycles are labelled by number, part, value, predecessor (history only), repeat a
 
 E of a cycle is the supply voltage times the charge drawn from the cell's own VDD source over the cycle. ngspice's i(VDD) is the current into the source, so E = -VDD times the integral of i(VDD). C is the largest current drawn from VDD in the cycle. E_in is the same integral over the input drivers' supplies, times their voltage.
 
+A waveform is read as piecewise linear between its samples. Each cycle is cut at its two edges by interpolation, so its integral covers exactly the cycle, and C is the largest of the samples inside the cycle and the two interpolated edge values. A cycle needs no sample of its own. A quiet cycle, across which the solver took one long step, gives the integral of the straight line between the samples on either side: a flat 10 uA through a cycle draws 1.2 V times 10 uA times 2.3 ns, 27.6 fJ, with C of 10 uA. A pulse that straddles an edge is shared between its two cycles, and the cycle that holds only its rising foot takes the interpolated edge value as its C.
+
 | figure | unit | definition |
 |---|---|---|
 | ned_pct | % | the larger of ned_own_pct and ned_in_pct, within the worst condition |
@@ -92,8 +94,8 @@ A held CMOS cell can return charge to its VDD over a whole cycle, when PMOS gate
 
 A figure that cannot be measured is not printed as a number. Its line reads `name: not measured:` with the reason, for example a missing 50 % crossing, so that signoff fails its row. A run is refused with an error naming the file and line or the cycle when:
 
-- the file is missing, empty or not text, a row holds a non-number or a different number of columns, or time runs backwards;
-- a cycle holds fewer than two samples, or the run ends before its last cycle;
+- the file is missing, empty or not text, holds fewer than two samples, a row holds a non-number or a different number of columns, or time runs backwards;
+- the run ends more than 1e-3 of a cycle before the end of its last cycle, or starts after its first cycle begins;
 - the largest E is not positive, or, for a dual-rail cell, any cycle's E or E_in lies more than 1e-4 of the largest E below zero (a sign or window error). A precharged cell recharges a rail every cycle, so a cycle that returns charge means the current's sign or the cycle windows are wrong;
 - a cycle's arrival names a pair that the cell does not have.
 
@@ -107,4 +109,4 @@ FILE is ngspice `wrdata` output of time and i(VDD), or a CSV with the header `ti
 
 ## Checks of the code
 
-tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
+tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The supply_quiet_ cases hold a flat cycle without a sample, a pulse across a cycle edge without a sample on the edge, a sloped cycle whose only samples are its edges, and a cycle lost in a gap of the samples. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
