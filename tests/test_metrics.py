@@ -200,9 +200,30 @@ def test_command_line(case):
     # a figure that is not measured is a failed run
     assert done.returncode == (1 if case.get("unmeasured") else 0), done.stdout + done.stderr
     for figure, want in case["expected"].items():
-        print(f"case {case['name']}: {figure} printed {printed.get(figure)} expected {want:.4f}")
-        # printed with four decimals
-        assert float(printed[figure]) == pytest.approx(want, abs=6e-5), figure
+        print(f"case {case['name']}: {figure} printed {printed.get(figure)} expected {want!r}")
+        # Printed with at least four decimals and four significant digits; a figure that is 0 in
+        # closed form prints the rounding of its sums, which compare() allows to 1e-9.
+        assert abs(float(printed[figure]) - want) <= 6e-5, figure
+        assert abs(float(printed[figure]) - want) <= max(5.01e-4 * abs(want), 1e-9), figure
+
+
+# printed figures
+
+@pytest.mark.parametrize("value, text", [
+    (6.910245, "6.9102"), (39.85871, "39.8587"), (197.44, "197.4400"), (1e-6, "0.000001000"),
+    (0.0015012, "0.001501"), (-3.35214, "-3.3521"), (-1e-9, "-0.000000001000"), (0.0, "0.0000"),
+    (-0.0, "0.0000"), (-0.00004, "-0.00004000"),
+])
+def test_printed_digits(value, text):
+    """At least four decimals, as signoff reads them, and four significant digits below 1."""
+    line = metrics.Figure("ned_pct", value).line()
+    print(f"{value!r}: {line}")
+    assert line == f"ned_pct = {text}"
+    assert float(text) == pytest.approx(value, rel=5.01e-4, abs=1e-300)
+
+
+def test_printed_count():
+    assert metrics.Figure("logic_errors", 3, fmt="{:d}").line() == "logic_errors = 3"
 
 
 # windows against the samples

@@ -22,6 +22,8 @@ TAIL_SHARE = 1e-3
 # A cycle may come out this share of the largest E below zero and still count as drawing
 # nothing: a held CMOS cycle integrates to a few 1e-19 J either side of zero in ngspice.
 NEGATIVE_SHARE = 1e-4
+DECIMALS = 4
+SIGNIFICANT = 4
 
 
 class MetricsError(ValueError):
@@ -227,19 +229,26 @@ def spread(values, reference=None):
     return float(np.std(values)) / float(np.mean(ref))
 
 
+def printed(value):
+    """At least four decimals and four significant digits, so a small figure never reads as 0."""
+    decimals = DECIMALS
+    if value != 0:
+        decimals = max(DECIMALS, SIGNIFICANT - 1 - math.floor(math.log10(abs(value))))
+    text = f"{value:.{decimals}f}"
+    return f"{0.0:.{decimals}f}" if float(text) == 0 else text
+
+
 @dataclass
 class Figure:
     name: str
     value: float | None
     where: str = ""
-    fmt: str = "{:.4f}"
+    fmt: str | None = None
 
     def line(self):
         if self.value is None:
             return f"{self.name}: not measured: {self.where}"
-        text = self.fmt.format(self.value)
-        if self.fmt != "{:d}" and float(text) == 0:
-            text = self.fmt.format(0.0)
+        text = printed(self.value) if self.fmt is None else self.fmt.format(self.value)
         return f"{self.name} = {text}"
 
 
@@ -249,7 +258,7 @@ class Report:
     notes: list = field(default_factory=list)
     per_cycle: dict = field(default_factory=dict)
 
-    def add(self, name, value, where="", fmt="{:.4f}"):
+    def add(self, name, value, where="", fmt=None):
         self.figures.append(Figure(name, value, where=where, fmt=fmt))
 
     def __getitem__(self, name):
@@ -822,8 +831,8 @@ def floor_figures(report, cycles, e, pairs):
         report.add("noise_floor_pct", 100 * floor[0], floor[1])
         ned = report["ned_pct"]
         if ned is not None and ned <= FLOOR_FACTOR * 100 * floor[0]:
-            report.notes.append(f"ned_pct {ned:.4f} lies within {FLOOR_FACTOR} times its noise floor "
-                                f"{100 * floor[0]:.4f}")
+            report.notes.append(f"ned_pct {printed(ned)} lies within {FLOOR_FACTOR} times its noise floor "
+                                f"{printed(100 * floor[0])}")
     if spread_ is None:
         report.add("history_pct", None, "no value that draws energy occurs twice in the history part")
     else:

@@ -23,21 +23,22 @@ CELLS = {
     "sg13g2_xor2_1": "cmos",
     "sg13g2_xnor2_1": "cmos",
 }
+# Four significant digits, so a small figure never reads as 0.00
 COLUMNS = [
-    ("E mean (fJ)", "e_mean_fj", "{:.2f}"),
-    ("NED (%)", "ned_pct", "{:.2f}"),
-    ("NED own (%)", "ned_own_pct", "{:.2f}"),
-    ("NED in (%)", "ned_in_pct", "{:.2f}"),
-    ("NED union (%)", "ned_union_pct", "{:.2f}"),
-    ("arrival (%)", "arrival_pct", "{:.2f}"),
-    ("NSD (%)", "nsd_pct", "{:.3f}"),
-    ("NCD (%)", "ncd_pct", "{:.1f}"),
-    ("delay (ps)", "delay_mean_ps", "{:.1f}"),
-    ("delay spread (%)", "delay_spread_pct", "{:.1f}"),
-    ("precharge spread (%)", "precharge_spread_pct", "{:.1f}"),
-    ("skew eval (ps)", "skew_eval", "{:+.1f}"),
-    ("skew pre (ps)", "skew_pre", "{:+.1f}"),
-    ("inner node range (V)", ("vmin_inner_v", "vmax_inner_v"), "{:.2f} to {:.2f}"),
+    ("E mean (fJ)", "e_mean_fj", "{:.4g}"),
+    ("NED (%)", "ned_pct", "{:.4g}"),
+    ("NED own (%)", "ned_own_pct", "{:.4g}"),
+    ("NED in (%)", "ned_in_pct", "{:.4g}"),
+    ("NED union (%)", "ned_union_pct", "{:.4g}"),
+    ("arrival (%)", "arrival_pct", "{:.4g}"),
+    ("NSD (%)", "nsd_pct", "{:.4g}"),
+    ("NCD (%)", "ncd_pct", "{:.4g}"),
+    ("delay (ps)", "delay_mean_ps", "{:.4g}"),
+    ("delay spread (%)", "delay_spread_pct", "{:.4g}"),
+    ("precharge spread (%)", "precharge_spread_pct", "{:.4g}"),
+    ("skew eval (ps)", "skew_eval", "{:+.4g}"),
+    ("skew pre (ps)", "skew_pre", "{:+.4g}"),
+    ("inner node range (V)", ("vmin_inner_v", "vmax_inner_v"), "{:.4g} to {:.4g}"),
 ]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -75,6 +76,14 @@ def area_um2(cell):
     return float(m.group(1)) * float(m.group(2))
 
 
+def entry(found, key, fmt):
+    """One column of a run's row, or n/a where the run did not print it."""
+    keys = key if isinstance(key, tuple) else (key,)
+    if not all(k in found for k in keys):
+        return "n/a"
+    return fmt.format(*(found[k] for k in keys))
+
+
 def cell_table(runs=RUNS):
     header = ["cell", "corner", "area (um2)"] + [c[0] for c in COLUMNS]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -82,10 +91,7 @@ def cell_table(runs=RUNS):
         area = area_um2(cell)
         for corner in [row["name"] for row in bench.corners()]:
             found = figures(runs / f"bal_{cell}" / corner / "command.log")
-            row = [cell, corner, f"{area:.2f}"]
-            for _, key, fmt in COLUMNS:
-                keys = key if isinstance(key, tuple) else (key,)
-                row.append(fmt.format(*(found[k] for k in keys)) if all(k in found for k in keys) else "n/a")
+            row = [cell, corner, f"{area:.2f}"] + [entry(found, key, fmt) for _, key, fmt in COLUMNS]
             lines.append("| " + " | ".join(row) + " |")
     return lines
 

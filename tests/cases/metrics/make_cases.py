@@ -299,6 +299,12 @@ def supply_cases():
         "supply_small_ned", "Triangles of one base and slightly different heights, and one equal "
         "precharge triangle a cycle.", cycles))
 
+    # keep a figure far below the printed fourth decimal
+    cycles = [[Triangle(150.0, 200.0, 400e-6 * (1 - 1e-8 * f))] for f in (0.0, 1.0, 0.5, 0.25)]
+    cases.append(supply_case(
+        "supply_tiny_ned", "Triangles 1e-8 apart in height: NED and NCD 1e-6 %, which must not print "
+        "as 0.0000.", cycles))
+
     # move the peak, not the energy
     tall = Triangle(150.0, 100.0, 800e-6)
     wide = Trapezoid(150.0, 20.0, 380.0, 20.0, 100e-6)

@@ -2,6 +2,8 @@
 
 uf/metrics.py turns one bench run into the figures that say whether a cell's supply current and delay depend on its data. It reads the waveforms of the run, cuts them into cycles of 2.3 ns (evaluation in the first half, precharge in the second) and prints each figure as a `name = value` line, the form that signoff reads from a bench. A second line under a figure names the cycles that gave it.
 
+A value is printed as a plain decimal number without its unit, with at least four decimals and at least four significant digits, and a count as an integer. A figure that is small but not zero therefore never reads as zero: NED of 6.91024 % prints as 6.9102, and a noise floor of 1e-6 % as 0.000001000. doc/study.md's table gives four significant digits.
+
 The energy figures follow "Circuit Design of Cryptographic Algorithm Using Hybrid MTJ/CMOS and SABL Structure", section 3, equations 1 to 3. NED is also the figure of "Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic", section 5.
 
 ## Cycles
@@ -109,4 +111,4 @@ FILE is ngspice `wrdata` output of time and i(VDD), or a CSV with the header `ti
 
 ## Checks of the code
 
-tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The supply_quiet_ cases hold a flat cycle without a sample, a pulse across a cycle edge without a sample on the edge, a sloped cycle whose only samples are its edges, and a cycle lost in a gap of the samples. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
+tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The supply_quiet_ cases hold a flat cycle without a sample, a pulse across a cycle edge without a sample on the edge, a sloped cycle whose only samples are its edges, and a cycle lost in a gap of the samples. supply_tiny_ned holds a NED of 1e-6 %, which the command line must print with its digits. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
