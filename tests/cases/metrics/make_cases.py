@@ -1319,12 +1319,18 @@ AND = Gate(["A", "B"], "X", "A & B", lambda a, b: a & b)
 INPUT_CROSSING = 120.0
 AT_ONCE = (INPUT_CROSSING, INPUT_CROSSING)
 WEAK = 0.85
+# An output must stand above HIGH or below LOW of VDD at mid-cycle; exactly on a limit is an error.
+HIGH = 0.9
+LOW = 0.1
+# A stalled output holds its level until this far into the cycle, past its middle.
+STALL_END = 1400.0
 
 
 @dataclass
 class Held:
     """One single-rail cycle. An input moves only when its bit changes, crossing MID at
-    `cross` into the cycle, and the output crosses MID `delay` after the last of them."""
+    `cross` into the cycle, and the output crosses MID `delay` after the last of them. A
+    `stall` holds the moving output at that share of VDD through the middle of the cycle."""
     part: str
     value: tuple
     repeat: int = 0
@@ -1335,7 +1341,7 @@ class Held:
     cross: tuple = AT_ONCE
     glitch: bool = False
     ring: bool = False
-    weak: bool = False
+    stall: float | None = None
     arrival: str = ""
 
 
@@ -1390,11 +1396,9 @@ def draw_single(gate, plan, shapes, inner, extra):
         # move the output, or glitch it where the inputs race
         if gate.value(step.value) != gate.value(previous):
             level = VDD if gate.value(step.value) else 0.0
-            if step.weak:
-                if not level:
-                    raise ValueError("only a rising output is drawn weak")
-                output.through(last + step.delay, WEAK * VDD)
-                output.ramp(start + 1400.0, VDD)
+            if step.stall is not None:
+                output.through(last + step.delay, step.stall * VDD)
+                output.ramp(start + STALL_END, level)
             else:
                 output.through(last + step.delay, level)
             if step.ring:
@@ -1427,6 +1431,13 @@ def single_conditions(gate, plan):
     return {name: index for name, index in groups.items() if index}
 
 
+def settled(gate, step):
+    """A stalled output's level at mid-cycle is past its limit, never on it."""
+    if gate.value(step.value):
+        return step.stall * VDD > HIGH * VDD
+    return step.stall * VDD < LOW * VDD
+
+
 def single_figures(gate, plan, shapes, inner, extra):
     groups = single_conditions(gate, plan)
     energies = [VDD * sum(s.charge for s in cycle) for cycle in shapes]
@@ -1436,11 +1447,11 @@ def single_figures(gate, plan, shapes, inner, extra):
     expect.figures.update((k, v) for k, v in energy_figures(energies, peaks).items() if k.startswith("e_"))
     expect.where.update((k, v) for k, v in energy_where(energies, peaks).items() if k.startswith("e_"))
 
-    # count the weak outputs
-    weak = [k + 1 for k, step in enumerate(plan) if step.weak]
-    expect.figures["logic_errors"] = len(weak)
-    if weak:
-        expect.where["logic_errors"] = weak[0]
+    # count the stalled outputs on the wrong side of their limit
+    wrong = [k + 1 for k, step in enumerate(plan) if step.stall is not None and not settled(gate, step)]
+    expect.figures["logic_errors"] = len(wrong)
+    if wrong:
+        expect.where["logic_errors"] = wrong[0]
 
     # take delays where the output changes
     delays, previous = [], (0,) * len(gate.inputs)
@@ -1561,7 +1572,22 @@ def single_cases():
     cases.append(single_case(
         "sr_logic_error", f"X reaches only {WEAK:g} VDD by the middle of cycle 4 and VDD 250 ps later.",
         XOR, held(rows, delay=[0.0, 50.0, 48.0, 52.0, 49.0], e_fj=[0.2, 10.0, 9.0, 10.5, 9.5],
-                  weak=[False, False, False, True, False])))
+                  stall=[None, None, None, WEAK, None])))
+
+    # stall the output on each limit, just past it and just inside it
+    for side, cycle, limit, sense in (("high", 4, HIGH, 1), ("low", 3, LOW, -1)):
+        for where, share in (("at", limit), ("past", limit - sense * 1e-4), ("inside", limit + sense * 1e-4)):
+            stall = [None] * 5
+            stall[cycle - 1] = share
+            case = single_case(
+                f"sr_logic_{side}_{where}", f"X {'rises' if side == 'high' else 'falls'} in cycle {cycle} and "
+                f"stands at {share:g} VDD at mid-cycle ({where} the {limit:g} VDD limit), then reaches "
+                f"{'VDD' if side == 'high' else '0'} 250 ps later.",
+                XOR, held(rows, delay=[0.0, 50.0, 48.0, 52.0, 49.0], e_fj=[0.2, 10.0, 9.0, 10.5, 9.5], stall=stall))
+            if case[0]["expected"]["logic_errors"] != (0 if where == "inside" else 1):
+                raise SystemExit(f"make_cases.py: sr_logic_{side}_{where} counts "
+                                 f"{case[0]['expected']['logic_errors']} logic errors")
+            cases.append(case)
 
     # never change the output
     rows = [("hold", (0, 0), r) for r in range(1, 4)] + [("history", value, 0) for value in

@@ -88,6 +88,8 @@ The kit's CMOS cells (sg13g2_xor2_1, sg13g2_xnor2_1) are measured with the same 
 | logic_errors | cycles | cycles whose output is not above 0.9 VDD (function 1) or below 0.1 VDD (function 0) at the end of evaluation, over every counted cycle |
 | delay_mean_ps, delay_spread_ps, delay_spread_pct, delay_spread_union_pct | ps, ps, %, % | over the cycles whose output changes, from the 50 % crossing of the last input to change to the output's 50 % crossing, defined as for a dual-rail cell |
 
+An output exactly at 0.9 VDD (function 1) or exactly at 0.1 VDD (function 0) is a logic error. The dual-rail invariants treat a rail on a limit the same way: the named rail must pass 0.9 VDD, and the other rail and a precharged rail must stay below 0.1 VDD.
+
 ned_pct, nsd_pct, ncd_pct and delay_spread_pct of a reference are taken within each arrival condition, as for a dual-rail cell. A single-rail input moves only when its bit changes, so a cycle that keeps its predecessor's value applies no arrival order and is counted as together. On the bench's order the value changes only in together cycles, so every cycle of a reference is together, its bounded figures equal its union figures and arrival_pct is not measured. A leading condition of a reference exists only in a run whose leading cycles change the value, and only the conditions that such a run holds are formed.
 
 A held CMOS cell can return charge to its VDD over a whole cycle, when PMOS gates rise and no node charges from the supply, so its E may come out below zero. NED then exceeds 100 %. Values whose repeats (or history cycles) all draw nothing, at most 1e-4 of the largest E, are left out of the noise floor and the history figure, because a relative spread of such cycles measures only the simulator's noise.
@@ -111,4 +113,4 @@ FILE is ngspice `wrdata` output of time and i(VDD), or a CSV with the header `ti
 
 ## Checks of the code
 
-tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The supply_quiet_ cases hold a flat cycle without a sample, a pulse across a cycle edge without a sample on the edge, a sloped cycle whose only samples are its edges, and a cycle lost in a gap of the samples. supply_tiny_ned holds a NED of 1e-6 %, which the command line must print with its digits. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
+tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The supply_quiet_ cases hold a flat cycle without a sample, a pulse across a cycle edge without a sample on the edge, a sloped cycle whose only samples are its edges, and a cycle lost in a gap of the samples. supply_tiny_ned holds a NED of 1e-6 %, which the command line must print with its digits. The sr_logic_ cases put a reference's output at mid-cycle exactly on 0.9 VDD and 0.1 VDD, 1e-4 VDD past each and 1e-4 VDD inside. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
