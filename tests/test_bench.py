@@ -14,6 +14,7 @@ CELL = "uf_dp2lp_or2_1"
 REFERENCE = "sg13g2_xor2_1"
 CORNER = "typ_1p20V_25C"
 EXTRACTED = ROOT / "build" / "extracted"
+CASES = ROOT / "tests" / "cases" / "bench"
 # The deck writes times with seven significant digits, which resolves 0.01 ps at 95 ns.
 TIME_TOLERANCE_S = 5e-14
 THREAD_RATIO = 1.2
@@ -335,6 +336,14 @@ def test_inner_nets_of_a_garbled_netlist(case):
     with pytest.raises(bench.BenchError) as err:
         bench.inner_nets(broken, CELL, ports)
     print(f"{case}: {err.value}")
+
+
+def test_inner_net_on_a_fourth_terminal_only():
+    """A bulk, or pin 4 of an instance, can be the only terminal an inner net is on."""
+    text = (CASES / "inner_fourth_terminal.spice").read_text()
+    nets = bench.inner_nets(text, "uf_case_or2", subckt_ports(text, "uf_case_or2"))
+    print(f"inner nets of uf_case_or2: {' '.join(nets)}")
+    assert nets == ["x", "sub_x", "well_m"]
 
 
 def test_unknown_cell():
