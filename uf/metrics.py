@@ -611,8 +611,6 @@ def crossing(time, values, level, t0, t1, rising):
     if hits.size == 0:
         return None
     k = hits[0]
-    if v[k + 1] == v[k]:
-        return float(t[k + 1])
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
