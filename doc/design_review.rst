@@ -3,7 +3,7 @@ Design review
 
 This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
 review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
-changes after the first cell, and S1 to S5 from the review of the change after the balance bench.
+changes after the first cell, and S1 to S9 from the review of the change after the balance bench.
 F1 to F4 are findings of the project's own runs. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
@@ -306,3 +306,50 @@ signoff/pending).
        "Dropping one balancing PMOS").
      - signoff's faults check
      - open: uf_r1:faults:drop_balancing_pmos_one_rail stands in signoff/pending
+   * - S6
+     - A current whose cycle holds no sample, a flat hand-built cycle or a quiet stretch that the
+       solver crossed in one step, was refused (``cycle 3 at 6.9 ns holds 0 samples``), although a
+       piecewise-linear current defines it.
+     - wrong figure
+     - Each cycle is integrated over its window with both edges interpolated, and C is the largest
+       of its inner samples and its two edge values. A file of fewer than two samples, time running
+       backwards and a window more than 1e-3 of a cycle outside the samples are still refused.
+     - tests/test_metrics.py: supply_quiet_flat, supply_quiet_straddle, supply_quiet_edges_only and
+       supply_quiet_gap (formerly the refusal bad_gap); the refusals bad_one_sample, bad_backwards,
+       bad_mid_cycle and sr_ends_early; test_window_within_the_samples,
+       test_window_outside_the_samples_is_refused
+     - answered
+   * - S7
+     - uf/bench.py stopped ngspice after 1800 s, and the tests stopped ngspice and make after 60 or
+       120 s, so a correct run on a loaded 2-core machine could fail.
+     - budget
+     - The limits are removed. A transient run is bounded by its stop time and step limit, and CI's
+       own limit bounds the whole.
+     - tests/test_no_time_limits.py (fails on ``timeout=``, a timeout command, ``*_LIMIT_S`` or
+       ``signal.alarm`` in uf/, tests/ and the Makefile)
+     - answered
+   * - S8
+     - noise_floor_pct and history_pct of the published OR printed 0.0000, so a floor of 1e-6 %
+       could not be told from a figure that was not measured.
+     - wrong figure
+     - The bench prints every figure with at least four decimals and four significant digits
+       (1e-6 % as 0.000001000), and uf/study.py gives its table four significant digits.
+     - tests/test_metrics.py: test_printed_digits, and test_command_line on supply_tiny_ned (NED
+       1e-6 %); tests/test_study.py
+     - answered
+   * - S9
+     - A random draw of 30 one-line mutations over uf/metrics.py, uf/sequence.py and the deck
+       writer of uf/bench.py was killed 27 times. The single-rail check's 0.9 VDD comparison
+       turned from ``<=`` to ``<`` and the inner-net reader cut to three terminals survived,
+       because no case put an output exactly on a limit or an inner net only on a fourth terminal.
+       The crossing search's branch for two equal samples could never run.
+     - wrong figure
+     - Cases with the output exactly on 0.9 VDD and 0.1 VDD, and 1e-4 VDD past and inside each. An
+       output on a limit is a logic error, as a rail on a limit is in the dual-rail invariants. A
+       netlist whose inner nets sit only on a bulk and on pin 4 of an instance. The dead branch is
+       removed.
+     - tests/test_metrics.py: sr_logic_high_at, sr_logic_high_past, sr_logic_high_inside,
+       sr_logic_low_at, sr_logic_low_past and sr_logic_low_inside;
+       tests/test_bench.py::test_inner_net_on_a_fourth_terminal_only. Both mutations, applied
+       again, fail these tests.
+     - answered
