@@ -336,8 +336,8 @@ signoff/pending).
        (1e-6 % as 0.000001000), and uf/study.py gives its table four significant digits.
      - tests/test_metrics.py: test_printed_digits, and test_command_line on supply_tiny_ned (NED
        1e-6 %); tests/test_study.py. ``signoff sim signoff/uf_r1.toml bal_uf_dp2li_or2_1 --corner
-       typ_1p20V_25C`` at 92697b7 reads every row's figure, and prints noise_floor_pct 0.0002374
-       where the same run printed 0.0002 before.
+       typ_1p20V_25C`` at 92697b7 reads every row's figure, and prints noise_floor_pct 0.0002374,
+       which four decimals gave as 0.0002.
      - partly answered: doc/study.md's table keeps two decimals until it is next written from a
        signoff run (``make study``)
    * - S9
