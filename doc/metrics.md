@@ -2,6 +2,8 @@
 
 uf/metrics.py turns one bench run into the figures that say whether a cell's supply current and delay depend on its data. It reads the waveforms of the run, cuts them into cycles of 2.3 ns (evaluation in the first half, precharge in the second) and prints each figure as a `name = value` line, the form that signoff reads from a bench. A second line under a figure names the cycles that gave it.
 
+A value is printed as a plain decimal number without its unit, with at least four decimals and at least four significant digits, and a count as an integer. A figure that is small but not zero therefore never reads as zero: NED of 6.91024 % prints as 6.9102, and a noise floor of 1e-6 % as 0.000001000. doc/study.md's table gives four significant digits.
+
 The energy figures follow "Circuit Design of Cryptographic Algorithm Using Hybrid MTJ/CMOS and SABL Structure", section 3, equations 1 to 3. NED is also the figure of "Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic", section 5.
 
 ## Cycles
@@ -31,6 +33,8 @@ Cycles are labelled by number, part, value, predecessor (history only), repeat a
 ## Figures
 
 E of a cycle is the supply voltage times the charge drawn from the cell's own VDD source over the cycle. ngspice's i(VDD) is the current into the source, so E = -VDD times the integral of i(VDD). C is the largest current drawn from VDD in the cycle. E_in is the same integral over the input drivers' supplies, times their voltage.
+
+A waveform is read as piecewise linear between its samples. Each cycle is cut at its two edges by interpolation, so its integral covers exactly the cycle, and C is the largest of the samples inside the cycle and the two interpolated edge values. A cycle needs no sample of its own. A quiet cycle, across which the solver took one long step, gives the integral of the straight line between the samples on either side: a flat 10 uA through a cycle draws 1.2 V times 10 uA times 2.3 ns, 27.6 fJ, with C of 10 uA. A pulse that straddles an edge is shared between its two cycles, and the cycle that holds only its rising foot takes the interpolated edge value as its C.
 
 | figure | unit | definition |
 |---|---|---|
@@ -84,6 +88,8 @@ The kit's CMOS cells (sg13g2_xor2_1, sg13g2_xnor2_1) are measured with the same 
 | logic_errors | cycles | cycles whose output is not above 0.9 VDD (function 1) or below 0.1 VDD (function 0) at the end of evaluation, over every counted cycle |
 | delay_mean_ps, delay_spread_ps, delay_spread_pct, delay_spread_union_pct | ps, ps, %, % | over the cycles whose output changes, from the 50 % crossing of the last input to change to the output's 50 % crossing, defined as for a dual-rail cell |
 
+An output exactly at 0.9 VDD (function 1) or exactly at 0.1 VDD (function 0) is a logic error. The dual-rail invariants treat a rail on a limit the same way: the named rail must pass 0.9 VDD, and the other rail and a precharged rail must stay below 0.1 VDD.
+
 ned_pct, nsd_pct, ncd_pct and delay_spread_pct of a reference are taken within each arrival condition, as for a dual-rail cell. A single-rail input moves only when its bit changes, so a cycle that keeps its predecessor's value applies no arrival order and is counted as together. On the bench's order the value changes only in together cycles, so every cycle of a reference is together, its bounded figures equal its union figures and arrival_pct is not measured. A leading condition of a reference exists only in a run whose leading cycles change the value, and only the conditions that such a run holds are formed.
 
 A held CMOS cell can return charge to its VDD over a whole cycle, when PMOS gates rise and no node charges from the supply, so its E may come out below zero. NED then exceeds 100 %. Values whose repeats (or history cycles) all draw nothing, at most 1e-4 of the largest E, are left out of the noise floor and the history figure, because a relative spread of such cycles measures only the simulator's noise.
@@ -92,8 +98,8 @@ A held CMOS cell can return charge to its VDD over a whole cycle, when PMOS gate
 
 A figure that cannot be measured is not printed as a number. Its line reads `name: not measured:` with the reason, for example a missing 50 % crossing, so that signoff fails its row. A run is refused with an error naming the file and line or the cycle when:
 
-- the file is missing, empty or not text, a row holds a non-number or a different number of columns, or time runs backwards;
-- a cycle holds fewer than two samples, or the run ends before its last cycle;
+- the file is missing, empty or not text, holds fewer than two samples, a row holds a non-number or a different number of columns, or time runs backwards;
+- the run ends more than 1e-3 of a cycle before the end of its last cycle, or starts after its first cycle begins;
 - the largest E is not positive, or, for a dual-rail cell, any cycle's E or E_in lies more than 1e-4 of the largest E below zero (a sign or window error). A precharged cell recharges a rail every cycle, so a cycle that returns charge means the current's sign or the cycle windows are wrong;
 - a cycle's arrival names a pair that the cell does not have.
 
@@ -107,4 +113,4 @@ FILE is ngspice `wrdata` output of time and i(VDD), or a CSV with the header `ti
 
 ## Checks of the code
 
-tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
+tests/test_metrics.py runs the cases in tests/cases/metrics/, whose waveforms are rectangles, triangles and trapezoids with answers in closed form, written by tests/cases/metrics/make_cases.py. The supply_quiet_ cases hold a flat cycle without a sample, a pulse across a cycle edge without a sample on the edge, a sloped cycle whose only samples are its edges, and a cycle lost in a gap of the samples. supply_tiny_ned holds a NED of 1e-6 %, which the command line must print with its digits. The sr_logic_ cases put a reference's output at mid-cycle exactly on 0.9 VDD and 0.1 VDD, 1e-4 VDD past each and 1e-4 VDD inside. The generator computes every figure within each arrival condition on its own and checks the worst condition that each case's text names. bal_arrival_example runs the bench's own 41-cycle order, balanced to 0.0015 % within each condition and drawing 24.42, 24.94 and 25.74 fJ with A leading, together and B leading, and expects ned_pct 0.0015 beside ned_union_pct and arrival_pct of 5.13. tests/test_metrics_ngspice.py compares E of one cycle with ngspice's own `meas tran ... INTEG` of a known current pulse (84 fJ).
