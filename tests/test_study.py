@@ -8,6 +8,7 @@ from uf import bench, study
 from uf.netlist import ROOT
 
 CASES = ROOT / "tests" / "cases" / "study"
+KEYS = [key for _, column, _ in study.COLUMNS for key in (column if isinstance(column, tuple) else (column,))]
 
 
 def test_transistor_counts():
@@ -42,8 +43,6 @@ def test_area_table_names_every_cell():
     names = [re.split(r"\s*\|\s*", line)[1] for line in lines[2:]]
     assert names[:-1] == list(study.CELLS)
     assert names[-1].startswith("kit sg13g2_stdcell, median of ")
-
-KEYS = [key for _, column, _ in study.COLUMNS for key in (column if isinstance(column, tuple) else (column,))]
 
 
 @pytest.mark.parametrize("value", [1e-6, -1e-6, 0.5846, 239.2935, 197.44])
