@@ -130,6 +130,44 @@ At that commit the bench ran at reltol 1e-6. Of the settings studied, two meet e
 
 An earlier run of the same command at commit 9c156ea, without the improved OR, had chosen reltol 3e-6. The kit XOR's NED is near 197 % because one of its cycles returns charge to VDD, so 0.002 points there is a relative change of 1e-5.
 
+### Against the old step limit
+
+The bench used a 1.25 ps step limit at ngspice's default tolerances before these settings (project finding F1). That setting was held to the same reference with
+
+    .venv/bin/python -m uf.step_study uf_dp2lp_or2_1:typ_1p20V_25C,fast_1p32V_m40C sg13g2_xor2_1:typ_1p20V_25C \
+        uf_dp2li_or2_1:typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --candidate 1.25e-12,1e-3,1e-14 --out build/step_study_125
+
+at commit c760766 (93.2 CPU-minutes, 16.9 minutes of wall time). The rows of the reference halved are left out below; every one was within the tolerances.
+
+| cell | corner | settings | ned_pct | nsd_pct | ncd_pct | largest abs dE (fJ) | time points | CPU (s) | within |
+|---|---|---|---|---|---|---|---|---|---|
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 10.2135 | 3.7031 | 24.7257 | | 171700 | 241.2 | |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-18 | 10.2137 (0.0002) | 3.7032 (0.0001) | 24.7273 (0.0015) | 0.00015 (cycle 24) | 51832 | 97.5 | yes |
+| uf_dp2lp_or2_1 | typ_1p20V_25C | 1.25 ps | 10.2138 (0.0002) | 3.7032 (0.0001) | 24.7513 (0.0256) | 0.00033 (cycle 17) | 76956 | 94.1 | ncd_pct moved 0.0256 points |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 9.9489 | 3.5910 | 23.4081 | | 180755 | 254.9 | |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 50 ps, reltol 2e-06, chgtol 1e-18 | 9.9491 (0.0002) | 3.5910 (0.0001) | 23.4093 (0.0012) | 0.00030 (cycle 13) | 52920 | 102.1 | yes |
+| uf_dp2lp_or2_1 | fast_1p32V_m40C | 1.25 ps | 9.9490 (0.0001) | 3.5910 (0.0001) | 23.3885 (0.0196) | 0.00136 (cycle 1) | 76956 | 92.3 | ncd_pct moved 0.0196 points; E of cycle 1 moved 0.00136 fJ |
+| sg13g2_xor2_1 | typ_1p20V_25C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 197.4438 | 378.7996 | 99.9999 | | 156744 | 75.7 | |
+| sg13g2_xor2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-18 | 197.4434 (0.0004) | 378.7991 (0.0005) | 99.9999 (0.0000) | 0.00018 (cycle 41) | 9844 | 7.3 | yes |
+| sg13g2_xor2_1 | typ_1p20V_25C | 1.25 ps | 197.4600 (0.0162) | 378.8123 (0.0128) | 99.9999 (0.0000) | 0.00130 (cycle 25) | 76464 | 32.3 | ned_pct moved 0.0162 points; nsd_pct moved 0.0128 points; E of cycle 25 moved 0.00130 fJ |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.5844 | 0.2150 | 1.7529 | | 170352 | 299.3 | |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.5846 (0.0002) | 0.2151 (0.0000) | 1.7533 (0.0004) | 0.00028 (cycle 5) | 51490 | 126.3 | yes |
+| uf_dp2li_or2_1 | typ_1p20V_25C | 1.25 ps | 0.5845 (0.0001) | 0.2151 (0.0000) | 1.7459 (0.0070) | 0.00034 (cycle 34) | 76956 | 104.0 | ncd_pct moved 0.0070 points |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.6392 | 0.2263 | 0.7324 | | 163439 | 296.7 | |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.6391 (0.0002) | 0.2263 (0.0001) | 0.7343 (0.0019) | 0.00018 (cycle 17) | 49044 | 116.3 | yes |
+| uf_dp2li_or2_1 | slow_1p08V_125C | 1.25 ps | 0.6393 (0.0000) | 0.2263 (0.0000) | 0.7409 (0.0085) | 0.00008 (cycle 17) | 76956 | 105.7 | ncd_pct moved 0.0085 points |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.4932 | 0.2090 | 3.2490 | | 178889 | 311.5 | |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.4932 (0.0000) | 0.2089 (0.0001) | 3.2490 (0.0000) | 0.00040 (cycle 23) | 52853 | 120.3 | yes |
+| uf_dp2li_or2_1 | fast_1p32V_m40C | 1.25 ps | 0.4935 (0.0003) | 0.2090 (0.0000) | 3.2292 (0.0197) | 0.00139 (cycle 7) | 76956 | 117.2 | ncd_pct moved 0.0197 points; E of cycle 7 moved 0.00139 fJ |
+
+| settings | CPU (s), every run | share of the reference's | within everywhere |
+|---|---|---|---|
+| 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 1479.3 | 1.00 | |
+| 50 ps, reltol 2e-06, chgtol 1e-18 | 569.7 | 0.39 | yes |
+| 1.25 ps | 545.7 | 0.37 | no |
+
+The 1.25 ps bench missed the tolerances on every row: it moved NCD by 0.007 to 0.026 points, the kit XOR's NED by 0.016 points, and single cycles' E by up to 0.0014 fJ. The bench's settings meet them for 4 % more CPU over the six rows (569.7 against 545.7 s). No setting studied meets the tolerances at half the old bench's cost, which the repairs issue asked for (m1:bench_half_cost in signoff/pending).
+
 ## Check in CI
 
 A whole study costs more than half an hour of CPU, so CI runs a short one. tests/test_bench.py runs the published OR at typ_1p20V_25C for the first hold value's cycles only (four with both pairs together, then one with each pair leading: six cycles), once at the bench's settings and once at the reference settings. It fails when any cycle's E moves by more than 0.001 fJ, or the union NED, NSD or NCD over those cycles by more than 0.002, 0.002 or 0.005 points. A leading condition holds one cycle here, too few for a spread, so the bounded figures within each condition cannot be compared on six cycles. The two runs and a whole run of the kit XOR at the bench's settings start together.
