@@ -338,8 +338,8 @@ signoff/pending).
        1e-6 %); tests/test_study.py. ``signoff sim signoff/uf_r1.toml bal_uf_dp2li_or2_1 --corner
        typ_1p20V_25C`` at 92697b7 reads every row's figure, and prints noise_floor_pct 0.0002374,
        which four decimals gave as 0.0002.
-     - partly answered: doc/study.md's table keeps two decimals until it is next written from a
-       signoff run (``make study``)
+     - answered: doc/study.md's table was written with four significant digits by ``python -m
+       uf.study --write`` from the signoff run at 9f95357
    * - S9
      - A random draw of 30 one-line mutations over uf/metrics.py, uf/sequence.py and the deck
        writer of uf/bench.py was killed 27 times. The single-rail check's 0.9 VDD comparison
