@@ -4,13 +4,14 @@ Design review
 This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
 review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
 changes after the first cell, and S1 to S9 from the review of the change after the balance bench.
-F1 to F4 are findings of the project's own runs. Each row gives the failing case, its severity,
+F1 to F5 are findings of the project's own runs. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
 configuration could pass. *Wrong figure* means a cell is passed or failed on a figure that does
 not say what it claims. *Stale view* means a committed view can disagree with its sources.
-*Budget* means CI cannot end within 60 minutes on a 2-core machine.
+*Budget* means CI cannot end within 60 minutes on a 2-core machine. *Illegal layout* means the
+generator can draw, from a stick that it accepts, geometry that the kit's DRC refuses.
 
 The states are *answered* (the covering test or run exists and does what the row asks),
 *partly answered* (the part still missing is named), *open* (the covering part is a later step of
@@ -306,6 +307,22 @@ signoff/pending).
        "Dropping one balancing PMOS").
      - signoff's faults check
      - open: uf_r1:faults:drop_balancing_pmos_one_rail stands in signoff/pending
+   * - F5
+     - The kit's DRC, run by signoff over the stick cases, failed M1.d (0.09 um2) on twelve of
+       sixteen, among them the three series gates of tests/cases/layout_series_three.stick: a
+       one-column gate track or a lone contact pad is 0.26 by 0.16 um of Metal1. The generator
+       left Metal1 area to the stick.
+     - illegal layout
+     - The generator lengthens each Metal1 piece under M1.d along its slot, M1.b clear of every
+       other piece, and refuses the stick where there is no room (doc/stick.md, "Connections").
+       The cells of the library draw unchanged. The three-gate case is refused; its drawable
+       form puts B's poly contact on another slot (layout_series_three_slots.stick).
+     - tests/test_case_drc.py (signoff's drc over fifteen cases, all pass);
+       tests/test_layout.py: test_small_piece_grows_only_under_m1_d (at M1.d and one grid step
+       under), test_small_piece_joins_no_piece_of_its_own_net,
+       test_small_piece_that_is_no_box_is_refused,
+       test_three_series_gates_on_one_slot_are_refused_for_metal1_area
+     - answered
    * - S6
      - A current whose cycle holds no sample, a flat hand-built cycle or a quiet stretch that the
        solver crossed in one step, was refused (``cycle 3 at 6.9 ns holds 0 samples``), although a

@@ -127,8 +127,16 @@ def least_space(pairs, dbu):
     return min(pair.distance() for pair in pairs.each()) * dbu
 
 
+def test_three_series_gates_on_one_slot_are_refused_for_metal1_area(stack_devs):
+    # three one-column gate tracks side by side on slot 4: B's has no room to reach M1.d
+    path = CASES / "layout_series_three.stick"
+    with pytest.raises(LayoutError, match=re.escape(f"{path}: Metal1 of net B near (1.440, 1.880) um holds "
+                                                    "0.0416 um2, under M1.d 0.09 um2, and has no room to lengthen")):
+        draw(parse(path, devices=set(stack_devs)), stack_devs)
+
+
 def test_three_series_gates_keep_the_rules_one_site_apart(stack_devs):
-    drawing = draw(parse(CASES / "layout_series_three.stick", devices=set(stack_devs)), stack_devs)
+    drawing = draw(parse(CASES / "layout_series_three_slots.stick", devices=set(stack_devs)), stack_devs)
     ly, cell = drawing.layout, drawing.cell
     dbu, r = ly.dbu, rules()
     activ, poly, cont = (region(ly, cell, name).merged() for name in ("Activ", "GatPoly", "Cont"))
@@ -413,8 +421,14 @@ def test_n1_source_hangs_on_one_strap(devs):
     piece = region(drawing.layout, drawing.cell, "Metal1").merged().interacting(probe)
     box = piece.bbox()
     assert piece.count() == 1
-    assert box.width() * dbu == pytest.approx(2 * row.cont_pad_half)
+    assert (region(drawing.layout, drawing.cell, "Cont") & piece).count() == 1
+
+    # its own pad, lengthened along the slot to the least Metal1 area and no further
+    r = rules()
+    width = box.width() * dbu
+    print(f"N1's source pad {width:.3f} x {box.height() * dbu:.3f} um, M1.d {r['M1.d']} um2")
     assert box.height() * dbu == pytest.approx(row.m1_width)
+    assert r["M1.d"] - 1e-9 <= width * row.m1_width < r["M1.d"] + row.m1_width * row.grid + 1e-9
 
 
 IMPROVED = "uf_dp2li_or2_1"
@@ -484,3 +498,41 @@ def test_improved_or_drawing_mirrors_but_for_b_and_the_change_over(improved_devs
         differ = shapes ^ shapes.transformed(db.Trans(db.Trans.M90, width, 0))
         print(f"{name}: {differ.count()} differing pieces")
         assert differ.is_empty()
+
+
+def small_pieces_after(devs, boxes):
+    """Metal1 of the inverter case with `boxes` (um) added on net Z, after small_pieces."""
+    generator = Generator(parse(CASES / "layout_inverter.stick"), devs)
+    for box in boxes:
+        generator.d.box("Metal1", *box, "Z")
+    generator.small_pieces()
+    return generator.d.nets["Metal1"]["Z"].merged()
+
+
+@pytest.mark.parametrize("length, grows", [(0.500, False), (0.495, True)])
+def test_small_piece_grows_only_under_m1_d(devs, length, grows):
+    # a 0.18 um Metal1 box exactly at M1.d (0.09 um2) and one grid step short of it, on slot 8
+    x, y = T.column_x(4), T.row().slots[8]
+    piece = small_pieces_after(devs, [(x - 0.13, y - 0.09, x - 0.13 + length, y + 0.09)])
+    area = sum(p.area() for p in piece.each()) * 1e-6
+    print(f"{length:.3f} um long: {area:.5f} um2 after small_pieces")
+    assert piece.count() == 1
+    assert (area > 0.18 * length + 1e-9) == grows
+    assert area >= rules()["M1.d"] - 1e-9
+
+
+def test_small_piece_joins_no_piece_of_its_own_net(devs):
+    # two pads of Z 0.30 um apart on slot 8, neither at M1.d: the space between them stays open
+    x, y = T.column_x(3), T.row().slots[8]
+    piece = small_pieces_after(devs, [(x - 0.13, y - 0.08, x + 0.13, y + 0.08),
+                                      (x + 0.43, y - 0.08, x + 0.69, y + 0.08)])
+    assert piece.count() == 2
+    assert all(p.area() * 1e-6 >= rules()["M1.d"] - 1e-9 for p in piece.each())
+
+
+def test_small_piece_that_is_no_box_is_refused(devs):
+    # an L of Z under M1.d
+    x, y = T.column_x(4), T.row().slots[8]
+    with pytest.raises(LayoutError, match=r"Metal1 of net Z near .* holds 0\.0[0-9]+ um2, under M1.d 0.09 um2, "
+                                          r"and is no box to lengthen"):
+        small_pieces_after(devs, [(x - 0.08, y - 0.08, x + 0.08, y + 0.08), (x - 0.08, y, x + 0.2, y + 0.08)])

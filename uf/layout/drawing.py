@@ -11,8 +11,9 @@ DBU = 0.001
 class LayoutError(ValueError):
     """A stick that cannot be drawn, for example one with an unknown device, a gate that reaches
     neither a lane nor a track of its net, GatPoly across a diffusion column, an uncontacted net
-    that the module or the kit's rules do not allow, a via off its net's bus or Metal1, or Metal1,
-    Metal2 or GatPoly of two nets that touch. The message names the stick file and line."""
+    that the module or the kit's rules do not allow, a via off its net's bus or Metal1, a piece of
+    Metal1 under M1.d with no room to grow, or Metal1, Metal2 or GatPoly of two nets that touch.
+    The message names the stick file and line."""
 
 
 def to_dbu(value):

@@ -19,6 +19,7 @@ class Generator(Diffusion, Gates, Metal2, Frame):
 
         # Draw the contacts first, because the tracks and pins join the contacted columns, and the
         # straps, vias and pins last, because their pads give way to the Metal1 already drawn.
+        # Metal1 pieces under the least area are lengthened once all Metal1 is down.
         self.activ()
         self.contacts()
         self.tracks()
@@ -31,6 +32,7 @@ class Generator(Diffusion, Gates, Metal2, Frame):
         self.buses()
         self.vias()
         self.pins()
+        self.small_pieces()
 
         # refuse touching nets
         shorts = self.d.shorts()

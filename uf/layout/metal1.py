@@ -1,8 +1,12 @@
 """Metal1 routing."""
+import math
+
+import klayout.db as db
+
 from tech import template as T
 from tech.rules import snap
 from uf.layout.base import Base
-from uf.layout.drawing import um_box
+from uf.layout.drawing import DBU, LayoutError, to_dbu, um_box
 
 
 class Metal1(Base):
@@ -84,3 +88,44 @@ class Metal1(Base):
                 elif b.net == "VDD" and not self.blocked(b.net, b.column, b.high, end_slot + 1):
                     high = edge
             self.m1_stub(b.net, b.column, low, high)
+
+    def small_pieces(self):
+        """Lengthen each Metal1 piece under the least area (M1.d) along its track.
+
+        A track of one column over a poly contact is such a piece. Its box grows at one end, the
+        right first, then the left, then half at each; it stays M1.b inside the cell's sides and
+        M1.b from every other piece, of its own net too, so that it joins nothing that the stick
+        kept apart. A piece that is not a box, or that finds no room, is refused.
+        """
+        row, need, space = self.row, self.r["M1.d"], self.r["M1.b"]
+        width = snap(self.stick.width * T.SITE, row.grid)
+        everything = db.Region()
+        for region in self.d.nets["Metal1"].values():
+            everything += region
+        everything.merge()
+        for net in sorted(self.d.nets["Metal1"]):
+            for poly in list(self.d.nets["Metal1"][net].merged().each()):
+                area = poly.area() * DBU * DBU
+                if area >= need - 1e-9:
+                    continue
+                box = poly.bbox()
+                x1, y1, x2, y2 = (v * DBU for v in (box.left, box.bottom, box.right, box.top))
+                where = f"{self.stick.path}: Metal1 of net {net} near ({(x1 + x2) / 2:.3f}, {(y1 + y2) / 2:.3f}) um"
+                if not poly.is_box():
+                    raise LayoutError(f"{where} holds {area:.4f} um2, under M1.d {need} um2, and is no box to lengthen")
+                # the length to add, in whole grid steps, rounded up
+                steps = math.ceil((need - area) / (y2 - y1) / row.grid - 1e-6)
+                extra, half = snap(steps * row.grid, row.grid), snap(math.ceil(steps / 2) * row.grid, row.grid)
+                # every other piece, of its own net too, so that no piece is joined that the stick kept apart
+                others = everything.interacting(db.Region(box), 1, 1) ^ everything
+                for left, right in ((x1, x2 + extra), (x1 - extra, x2), (x1 - half, x2 + half)):
+                    grown = um_box(left, y1, right, y2)
+                    probe = db.Region(grown).sized(to_dbu(space) - 1)
+                    if (left >= space - 1e-9 and right <= width - space + 1e-9
+                            and (probe & others).is_empty()):
+                        self.d.shape("Metal1", grown, net)
+                        everything = (everything + db.Region(grown)).merged()
+                        break
+                else:
+                    raise LayoutError(f"{where} holds {area:.4f} um2, under M1.d {need} um2, "
+                                      "and has no room to lengthen")

@@ -96,6 +96,8 @@ Each gate must reach a lane of its net that covers the column, or a track or via
 
 A pin must lie on a track, a contact, or the stub between the two rows, of its own net.
 
+Once all Metal1 is drawn, every piece of Metal1 under the least area, M1.d (0.09 um2), is lengthened along its slot. A track of one column over a poly contact, 0.26 by 0.16 um, is such a piece, and so is a contact pad left on its own. The piece grows by whole grid steps at its right end, else at its left end, else by half at each. It stays M1.b inside the cell's sides and M1.b from every other piece of Metal1, its own net's too, so it never joins what the stick keeps apart. Where none of the three fits, the generator refuses the stick. Three one-column gate tracks side by side on one slot are refused in this way (tests/cases/layout_series_three.stick): give the middle gate another slot or a longer track.
+
 ## Bars, bridges and buses
 
 A bar is Metal1 straight up a column, as wide as a track. It joins slots where no contact stands, and it keeps other nets' stubs off the column, because a stub gives way to it. A bar of VSS or VDD runs on to its rail unless a track, via or bar of another net lies between. A VSS bar between the contacts of two other nets takes most of their sidewall coupling to each other, as the bars beside the contacts of X in uf_dp2li_or2_1 do.
@@ -132,4 +134,15 @@ Every error names the stick file and, where one statement is at fault, its line.
 
 The parser refuses an unknown statement, a wrong number of arguments, a column, slot or width that is not a whole number, a net or device that is not a valid name, a span that runs backwards, a device placed twice or not in the module, and anything outside columns 1 to `width` - 1. It also refuses an uncontacted net that does not stand between two devices or between a device and a `.`, one that is written twice or also contacted, and a statement that names one. That last message gives the statement's column, or its columns for a span, and the two columns that the uncontacted net lies between. A `.` must stand in a device's place, and a row may not end on one or put a `|` after one.
 
-The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track or via of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a bridge without a lane of its net on both sides, a via that meets no bus or no Metal1 of its net, a pin that lies on no track, contact or stub of its net, and Metal1, Metal2 or GatPoly of two nets that touch. The touching case names both nets and the position in um. For devices in series, it refuses an uncontacted net that is not a source or drain of both neighbours or that reaches another device of the module, and a pair that breaks Gat.b or Act.c. Beside a `.` it refuses an uncontacted net that is not a source or drain of its one device or that another device of the stick reaches in the module. A contact closer than Cnt.f to a gate is refused in any row. Each of these messages gives the distance and the rule.
+The generator refuses only what it cannot draw. These are a device with more than one finger or in the wrong row, a slot that does not exist, a `gate` statement whose net is not the gate of both devices, a gate that reaches neither a lane nor a track or via of its net, GatPoly across a diffusion column, a riser that meets no lane of its net or stands off the poly contact slots, a bridge without a lane of its net on both sides, a via that meets no bus or no Metal1 of its net, a pin that lies on no track, contact or stub of its net, a piece of Metal1 under M1.d that has no room to grow or is no box, and Metal1, Metal2 or GatPoly of two nets that touch. The touching case names both nets and the position in um. For devices in series, it refuses an uncontacted net that is not a source or drain of both neighbours or that reaches another device of the module, and a pair that breaks Gat.b or Act.c. Beside a `.` it refuses an uncontacted net that is not a source or drain of its one device or that another device of the stick reaches in the module. A contact closer than Cnt.f to a gate is refused in any row. Each of these messages gives the distance and the rule.
+
+## The kit's DRC on the cases
+
+`make test` draws fifteen of the cases in tests/cases as cells c_<case> under build/cases, with their LEF, and runs `signoff run tests/cases/uf_cases.toml --only drc` over them (tests/test_case_drc.py). Each must pass the kit's KLayout deck. The list is fixed in the test and in the configuration, and the test fails when they differ.
+
+| cases | devices |
+|---|---|
+| bridge, bus, gate_slots_n, gate_slots_p, inverter, jog, lane_gives_way, no_p1, rail_bar, series, series_left_out, stub_gives_way, two_lanes, via_pad_fill | those of uf_dp2lp_or2_1 |
+| series_three_slots | three NMOS of N5's size in series, gates A, B and C |
+
+With the lengthening step left out of the generator, a scratch run of signoff's drc over these fifteen cases and layout_series_three.stick (on the tree of commit 354b775) failed M1.d on twelve of the sixteen, at one-column gate tracks and lone contact pads, and on nothing else. The cells of the library draw the same with and without the step, because every such piece there joins a longer track.
