@@ -23,7 +23,8 @@ PUBLISHED = ["bridge", "bus", "gate_slots_n", "gate_slots_p", "inverter", "jog",
 STACK = ["series_three_slots"]
 
 
-def stack_devices(devs):
+def series_stack(devs):
+    """Three NMOS of N5's size in series from VSS to Y, with gates A, B and C."""
     size = devs["N5"]
     return {"N1": dataclasses.replace(size, d="m1", g="A", s="VSS"),
             "N2": dataclasses.replace(size, d="m2", g="B", s="m1"),
@@ -34,7 +35,7 @@ def stack_devices(devs):
 def drawn():
     """Write each case's GDS and LEF under build/cases as cell c_<case>."""
     devs = devices(load_cell("uf_dp2lp_or2_1"))
-    stack = stack_devices(devs)
+    stack = series_stack(devs)
     OUT.mkdir(parents=True, exist_ok=True)
     names = []
     for case, dv, known in [(c, devs, None) for c in PUBLISHED] + [(c, stack, set(stack)) for c in STACK]:

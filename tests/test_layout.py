@@ -12,6 +12,8 @@ from uf.layout import Generator, LayoutError, build, draw
 from uf.netlist import ROOT, devices, load_cell
 from uf.stick import parse
 
+from test_case_drc import series_stack
+
 CELL = "uf_dp2lp_or2_1"
 STICK = ROOT / "cells" / f"{CELL}.stick"
 CASES = Path(__file__).parent / "cases"
@@ -115,11 +117,7 @@ def test_series_pair_shares_one_activ_without_contact(devs):
 
 @pytest.fixture(scope="module")
 def stack_devs(devs):
-    """Three NMOS of N5's size in series from VSS to Y, with gates A, B and C."""
-    size = devs["N5"]
-    return {"N1": dataclasses.replace(size, d="m1", g="A", s="VSS"),
-            "N2": dataclasses.replace(size, d="m2", g="B", s="m1"),
-            "N3": dataclasses.replace(size, d="Y", g="C", s="m2")}
+    return series_stack(devs)
 
 
 def least_space(pairs, dbu):
