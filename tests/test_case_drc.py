@@ -41,8 +41,7 @@ def drawn():
     for case, dv, known in [(c, devs, None) for c in PUBLISHED] + [(c, stack, set(stack)) for c in STACK]:
         name = f"c_{case}"
         print(f"drawing layout_{case}.stick as {name}")
-        stick = parse(CASES / f"layout_{case}.stick", devices=known) if known else parse(CASES / f"layout_{case}.stick")
-        drawing = draw(stick, dv, name=name)
+        drawing = draw(parse(CASES / f"layout_{case}.stick", devices=known), dv, name=name)
         gds = OUT / f"{name}.gds"
         drawing.layout.write(str(gds))
         outputs = sorted({d.d for d in dv.values()} & {"Q", "Q_N", "X", "Y"})

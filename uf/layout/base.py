@@ -22,6 +22,9 @@ class Base:
     def y(self, slot):
         return self.row.slots[slot]
 
+    def cell_width(self):
+        return snap(self.stick.width * T.SITE, self.row.grid)
+
     def band(self, key, w):
         row = self.row
         if key == "n":

@@ -13,7 +13,7 @@ class LayoutError(ValueError):
     neither a lane nor a track of its net, GatPoly across a diffusion column, an uncontacted net
     that the module or the kit's rules do not allow, a via off its net's bus or Metal1, a piece of
     Metal1 under M1.d with no room to grow, or Metal1, Metal2 or GatPoly of two nets that touch.
-    The message names the stick file and line."""
+    The message names the stick file and, where one statement is at fault, its line."""
 
 
 def to_dbu(value):

@@ -32,7 +32,7 @@ class Frame(Metal1):
 
     def frame(self):
         """Rails with their pins, taps under both rails, NWell, pSD and the boundary."""
-        width = snap(self.stick.width * T.SITE, self.row.grid)
+        width = self.cell_width()
 
         # draw the rails
         for net, (y1, y2) in (("VSS", T.VSS_RAIL_Y), ("VDD", T.VDD_RAIL_Y)):

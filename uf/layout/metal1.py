@@ -98,7 +98,7 @@ class Metal1(Base):
         kept apart. A piece that is not a box, or that finds no room, is refused.
         """
         row, need, space = self.row, self.r["M1.d"], self.r["M1.b"]
-        width = snap(self.stick.width * T.SITE, row.grid)
+        width = self.cell_width()
         everything = db.Region()
         for region in self.d.nets["Metal1"].values():
             everything += region
