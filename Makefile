@@ -19,8 +19,8 @@ VENV_PYTHON ?= $(shell for p in python3.11 python3; do \
 # A stamp, not .venv/bin/python: that is a link to the base interpreter, whose date make would read.
 VENV_STAMP := .venv/installed.stamp
 
-# Milestone-1 cells built so far; uf_dp2li_xor2_1 and uf_dr_dff_1 join when drawn.
-CELLS = uf_dp2lp_or2_1 uf_dp2li_or2_1
+# Milestone-1 cells built so far; uf_dr_dff_1 joins when drawn.
+CELLS = uf_dp2lp_or2_1 uf_dp2li_or2_1 uf_dp2li_xor2_1
 
 # Kit cells benched beside ours, as the study's references.
 KIT_REFERENCES = sg13g2_xor2_1 sg13g2_xnor2_1

@@ -24,20 +24,26 @@ _INVERTER = [
     ("INV_N", "nmos", "Q", "X", "VSS"),
 ]
 
-# N1-N4 hold X until the B pair evaluates. They differ between halves only in
-# the rail of B that each passes.
-_PUBLISHED_PASS_OR = [  # Y1 = 0 once B evaluates, Y2 = B_N
-    ("N1", "nmos", "Y1", "B_N", "B"),
-    ("N2", "nmos", "Y1", "B", "B_N"),
-    ("N3", "nmos", "Y2", "B_N", "B_N"),
-    ("N4", "nmos", "Y2", "B", "B_N"),
-]
-_PUBLISHED_PASS_NOR = [  # Y1 = 1 once B evaluates, Y2 = B
-    ("N1", "nmos", "Y1", "B_N", "B_N"),
-    ("N2", "nmos", "Y1", "B", "B"),
-    ("N3", "nmos", "Y2", "B_N", "B"),
-    ("N4", "nmos", "Y2", "B", "B"),
-]
+# N1 and N3 (gate B_N) conduct at b=0, N2 and N4 (gate B) at b=1. Each passes its own gate
+# rail where its node must read 1 and the other rail where it must read 0, so a half differs from
+# another only in these four sources.
+_PASS_GATES = [("N1", "Y1", "B_N"), ("N2", "Y1", "B"), ("N3", "Y2", "B_N"), ("N4", "Y2", "B")]
+_OTHER_RAIL = {"B": "B_N", "B_N": "B"}
+
+
+def pass_devices(function):
+    """N1 to N4 of a half whose output is `function`(a, b), by the pass rule.
+
+    Q = NOT X, and X reads Y1 through N5 when a=1 and Y2 through N6 when a=0, so Y1 must hold
+    NOT function(1, b) and Y2 NOT function(0, b) once the B pair has evaluated.
+    """
+    rows = []
+    for name, node, gate in _PASS_GATES:
+        b = int(gate == "B")
+        a = int(node == "Y1")
+        one = not function(a, b)
+        rows.append((name, "nmos", node, gate, gate if one else _OTHER_RAIL[gate]))
+    return rows
 
 
 def _stack(upper, lower, node, middle, upper_gate, lower_gate):
@@ -119,15 +125,24 @@ def _ordered(rows):
     return sorted(rows, key=lambda row: order.index(row[0]))
 
 
-def _dual_rail(name, stacks, sizes):
-    """The OR half on Q and the NOR half on Q_N, alike but for the pass sources of N1 to N4."""
-    half_or = _ordered(_LOGIC + stacks + _INVERTER + _PUBLISHED_PASS_OR)
-    half_nor = _ordered(_LOGIC + stacks + _INVERTER + _PUBLISHED_PASS_NOR)
-    _check_sizes(sizes, [r[0] for r in half_or] + [r[0] + "_N" for r in half_nor])
+def dual_rail(name, function, stacks, sizes):
+    """One cell from one description: the half on Q computes `function`, the half on Q_N its
+    complement, and the two differ only in the pass sources of N1 to N4."""
+    half_q = _ordered(_LOGIC + stacks + _INVERTER + pass_devices(function))
+    half_qn = _ordered(_LOGIC + stacks + _INVERTER + pass_devices(lambda a, b: not function(a, b)))
+    _check_sizes(sizes, [r[0] for r in half_q] + [r[0] + "_N" for r in half_qn])
     module = _new_module(name, PORTS_2IN)
-    _add_half(module, half_or, "", sizes)
-    _add_half(module, half_nor, "_N", sizes)
+    _add_half(module, half_q, "", sizes)
+    _add_half(module, half_qn, "_N", sizes)
     return module
+
+
+def _or(a, b):
+    return bool(a or b)
+
+
+def _xor(a, b):
+    return bool(a) != bool(b)
 
 
 def or2_published(name, sizes):
@@ -138,7 +153,7 @@ def or2_published(name, sizes):
     Y1 and Y2 high and Q and Q_N low. `sizes` maps "nmos" and "pmos" to (W um, L um, fingers),
     and a device name to a size of its own.
     """
-    return _dual_rail(name, _PUBLISHED_STACKS, sizes)
+    return dual_rail(name, _or, _PUBLISHED_STACKS, sizes)
 
 
 def or2_improved(name, sizes):
@@ -148,4 +163,13 @@ def or2_improved(name, sizes):
     evaluation pulls three full-swing nodes and three middle nodes low whatever the input value.
     Functions, precharge and `sizes` are as for or2_published.
     """
-    return _dual_rail(name, _IMPROVED_STACKS, sizes)
+    return dual_rail(name, _or, _IMPROVED_STACKS, sizes)
+
+
+def xor2_improved(name, sizes):
+    """The Hdl21 module of the improved dual-rail XOR, its XOR half driving Q, its XNOR half Q_N.
+
+    It is the improved OR with the pass sources that the pass rule gives for X = XNOR(A, B) and
+    X_N = XOR(A, B). With B and B_N exchanged, each half is the mirror of the other.
+    """
+    return dual_rail(name, _xor, _IMPROVED_STACKS, sizes)
