@@ -4,7 +4,7 @@ Design review
 This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
 review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
 changes after the first cell, and S1 to S9 from the review of the change after the balance bench.
-F1 to F5 are findings of the project's own runs. Each row gives the failing case, its severity,
+F1 to F10 are findings of the project's own runs. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
@@ -372,4 +372,64 @@ signoff/pending).
        sr_logic_low_at, sr_logic_low_past and sr_logic_low_inside;
        tests/test_bench.py::test_inner_net_on_a_fourth_terminal_only. Both mutations, applied
        again, fail these tests.
+     - answered
+   * - F6
+     - ``.venv/bin/python -m uf.screen uf_dp2li_or2_1``, as doc/topology.md gives it, stopped with
+       ``TypeError: run() got an unexpected keyword argument 'step'``. uf.bench.run takes its step
+       limit and tolerances as one Settings, and no test ran the screen's command.
+     - stale view
+     - The screen runs the bench with ``Settings(step_s=0.625e-12)``, so ngspice keeps its own
+       default tolerances as doc/topology.md states, and ``--step`` sets the step limit of that
+       Settings. ``--count N`` runs the first N cycles only. Without it the printed report is
+       unchanged.
+     - tests/test_screen.py: test_command_on_the_first_cycles (ngspice on the first two cycles of
+       uf_dp2li_or2_1: exit 0, the figures printed, E of cycle 2 from the waves within 0.0005 fJ
+       of ngspice's integral, the deck's ``.options`` at ngspice's defaults and a 0.625 ps limit),
+       test_step_limit_with_ngspice_tolerances (the default and ``--step 1.25e-12``),
+       test_cycle_count_out_of_range_fails
+     - answered: the full screen of uf_dp2li_or2_1, run again, gives doc/topology.md's row
+       (NED 0.0018 %, NSD 0.0008 %, NCD 0.0056 %, E 24.420 to 25.740 fJ, union NED 5.1271 %). The
+       other three screens of that table were not run again.
+   * - F7
+     - A random draw of one-line mutations left four paths that no test reached (F7 to F10). In
+       extracted_sizes of uf/checks.py, either clause of the finger check could be removed, because
+       no case gave ``ng=1.5`` or ``ng=0``. A size class could then be counted from a fractional or
+       zero finger count.
+     - wrong figure
+     - None in the code, which refuses both. Cases with ``ng=1.5``, ``ng=0`` and ``ng=-1`` must be
+       refused as not a whole number of fingers, and ``ng=2`` is read as two fingers.
+     - tests/test_checks.py: test_fingers_not_whole_fail, test_whole_fingers_pass. Each clause,
+       removed again, fails a case.
+     - answered
+   * - F8
+     - read_subckt of uf/checks.py refuses a netlist that holds the named subckt not at all or
+       twice, and no test gave either. With the check cut to ``len(start) > 1`` a missing subckt
+       stopped with an IndexError, and with ``not start`` the first of two was read silently.
+     - wrong figure
+     - None in the code. Cases with another subckt only and with the name twice (``c`` and ``C``,
+       because names compare without case) must be refused, and a subckt that follows another is
+       read alone.
+     - tests/test_checks.py: test_subckt_missing_or_twice_fails, test_subckt_among_others_is_read.
+       Both mutations, applied again, fail these tests.
+     - answered
+   * - F9
+     - main of uf/step_study.py exits 1 when the reference run at half its step limit moves a
+       figure past its tolerance (F2), but no test ran main, because the tests call table on fake
+       results. Without that ``return 1`` the study passed on an unsettled reference.
+     - wrong figure
+     - None in the code. The test stubs run_all with fake results in which the halved reference
+       moves NED, NSD or NCD by 1.05 and by 0.95 of its tolerance, every other run agreeing with
+       the reference.
+     - tests/test_step_study.py::test_command_on_a_reference_moved_by_halving (exit 1 past and
+       exit 0 inside, for each figure). The removed ``return 1`` and the inverted test of the
+       halved run's misses, applied again, fail it.
+     - answered
+   * - F10
+     - main of uf/screen.py could return 0 before it printed a figure, because no test ran it
+       (F6 had stopped it before ngspice).
+     - wrong figure
+     - None beyond F6. The test stubs the screen with a fake result and holds main to exit 0 and
+       to its printed lines: the figures, E of cycle 2 both ways and ngspice's time.
+     - tests/test_screen.py::test_command_prints_the_figures. An early ``return 0`` and a dropped
+       figure print, applied again, fail it.
      - answered

@@ -320,6 +320,42 @@ def test_size_off_grid_fails():
     print(err.value)
 
 
+def test_whole_fingers_pass():
+    subckt = checks.read_subckt(".subckt c A VSS\nX1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2\n.ends\n", "c")
+    sizes = checks.extracted_sizes(subckt)
+    print(sizes)
+    assert sizes == {"X1": ("nmos", 1000, 130, 2)}
+
+
+@pytest.mark.parametrize("fingers", ["1.5", "0", "-1"])
+def test_fingers_not_whole_fail(fingers):
+    line = f"X1 A A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng={fingers}"
+    subckt = checks.read_subckt(f".subckt c A VSS\n{line}\n.ends\n", "c")
+    with pytest.raises(checks.CheckError, match="not a whole number of fingers") as err:
+        checks.extracted_sizes(subckt)
+    print(f"ng={fingers}: {err.value}")
+
+
+# subckt lookup
+
+SUBCKT = ".subckt {name} A VSS\nX1 A A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n"
+
+
+@pytest.mark.parametrize("names, found", [(["other"], 0), (["c", "other", "C"], 2)])
+def test_subckt_missing_or_twice_fails(names, found):
+    text = "\n".join(SUBCKT.format(name=name) for name in names)
+    with pytest.raises(checks.CheckError, match=f"netlist: {found} subckts named c$") as err:
+        checks.read_subckt(text, "c")
+    print(f"subckts {names}: {err.value}")
+
+
+def test_subckt_among_others_is_read():
+    text = SUBCKT.format(name="other") + SUBCKT.format(name="c").replace("X1", "X2")
+    subckt = checks.read_subckt(text, "c")
+    print(f"{subckt.name}: ports {subckt.ports}, devices {[dev.name for dev in subckt.mos]}")
+    assert subckt.ports == ["a", "vss"] and [dev.name for dev in subckt.mos] == ["X2"]
+
+
 # kit model files
 
 def test_static_sum_reads_the_kit():

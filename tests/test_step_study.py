@@ -167,3 +167,39 @@ def test_garbled_candidate_fails(text):
     with pytest.raises(bench.BenchError) as err:
         step_study.settings(text)
     print(f"{text!r}: {err.value}")
+
+
+# command, with the runs stubbed
+
+def fake_run_all(halved_figures):
+    """Runs that agree with the reference everywhere but in the halved run's figures."""
+    def run_all(pairs, every, root, count=None, workers=None):
+        print(f"run_all stub: {pairs}, {len(every)} settings besides the reference")
+        assert every[0] == step_study.HALVED and bench.SETTINGS in every
+        results = {}
+        for pair in pairs:
+            results[(*pair, bench.REFERENCE_SETTINGS)] = result(cpu=100.0, settings=bench.REFERENCE_SETTINGS)
+            for settings in every:
+                figures = halved_figures if settings == step_study.HALVED else {}
+                cpu = 10.0 if settings == bench.SETTINGS else 20.0
+                results[(*pair, settings)] = result(figures, cpu=cpu, settings=settings)
+        return results
+    return run_all
+
+
+@pytest.mark.parametrize("name", list(step_study.WITHIN_POINTS))
+@pytest.mark.parametrize("share, code", [(0.95, 0), (1.05, 1)])
+def test_command_on_a_reference_moved_by_halving(monkeypatch, capsys, tmp_path, name, share, code):
+    moved_by = share * step_study.WITHIN_POINTS[name]
+    monkeypatch.setattr(step_study, "run_all", fake_run_all({name: BASE[name] + moved_by}))
+    returned = step_study.main(["uf_dp2lp_or2_1", "--out", str(tmp_path)])
+    out, err = capsys.readouterr()
+    print(out + err)
+    print(f"{name} moved {moved_by:.5f} points at half the step: exit {returned}")
+    assert returned == code
+    if code:
+        assert f"not settled: at half its step limit, {name} moved" in out
+        assert "leaves the comparison undecided" in err
+    else:
+        assert "not settled" not in out and err == ""
+        assert "are the cheapest that meet every tolerance" in out

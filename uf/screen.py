@@ -30,8 +30,9 @@ def without(text, device):
     return "\n".join(kept) + "\n"
 
 
-def screen(cell, corner_name, step=STEP_S, drop=None):
-    """Balance bench on the committed schematic netlist, less one device if asked."""
+def screen(cell, corner_name, step=STEP_S, drop=None, count=None):
+    """Balance bench on the committed schematic netlist, less one device if asked, of every cycle
+    or of the first `count`."""
     source = ROOT / "spice" / f"{cell}.spice"
     if not source.is_file():
         raise bench.BenchError(f"no {source}")
@@ -48,8 +49,12 @@ def screen(cell, corner_name, step=STEP_S, drop=None):
     header = folder / "header.spice"
     header.write_text(bench.corner_header(corner_name))
 
-    print(f"screen: {name} at {corner_name}, step limit {step * 1e12:g} ps, in {folder}", flush=True)
-    return bench.run(cell, folder, float(bench.corner(corner_name)["vdd"]), header, netlist, step=step)
+    # The screen keeps ngspice's own tolerances, so the step limit alone sets its accuracy.
+    settings = bench.Settings(step_s=step)
+    cycles = f", first {count} cycles" if count is not None else ""
+    print(f"screen: {name} at {corner_name}, step limit {step * 1e12:g} ps{cycles}, in {folder}", flush=True)
+    return bench.run(cell, folder, float(bench.corner(corner_name)["vdd"]), header, netlist,
+                     settings=settings, count=count)
 
 
 def main(argv=None):
@@ -62,9 +67,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ_1p20V_25C")
     parser.add_argument("--step", type=float, default=STEP_S, help="step limit in s")
     parser.add_argument("--drop", metavar="DEVICE", help="leave this device out of the netlist")
+    parser.add_argument("--count", type=int, metavar="N", help="run only the first N cycles of the bench")
     args = parser.parse_args(argv)
     try:
-        result = screen(args.cell, args.corner, args.step, args.drop)
+        result = screen(args.cell, args.corner, args.step, args.drop, args.count)
     except (bench.BenchError, metrics.MetricsError) as err:
         print(f"uf.screen: {err}", file=sys.stderr)
         return 1
