@@ -19,6 +19,16 @@ PRECHARGE = "!A & !A_N & !B & !B_N"
 # X with m5 (a=1) or m11 (a=0) where X_N falls with m11_N.
 INNER_PAIRS = [("X", "X_N"), ("Y1", "Y1_N"), ("Y2", "Y2_N"),
                ("m1", "m7"), ("m9", "m3_N"), ("m5", "m11"), ("m11", "m11_N")]
+# Each net and the net in its place in the other half. The NOR half takes the other B rail at
+# the sources of N1 to N4 while the gates keep theirs, so the halves are no exact mirror and
+# coupling_mirror_ff reads large. The map follows the source rails.
+MIRROR = {
+    "A": "A", "A_N": "A_N", "B": "B_N", "B_N": "B", "Q": "Q_N", "Q_N": "Q",
+    "VDD": "VDD", "VSS": "VSS",
+    "X": "X_N", "X_N": "X", "Y1": "Y1_N", "Y1_N": "Y1", "Y2": "Y2_N", "Y2_N": "Y2",
+    "m1": "m1_N", "m1_N": "m1", "m3": "m3_N", "m3_N": "m3", "m5": "m5_N", "m5_N": "m5",
+    "m7": "m7_N", "m7_N": "m7", "m9": "m9_N", "m9_N": "m9", "m11": "m11_N", "m11_N": "m11",
+}
 # (W um, L um, fingers): one size for every NMOS and one for every PMOS, the inverters
 # included. An entry under a device name ("N1", "P7_N") overrides its kind's size.
 # The channel is the shortest lv length. 0.50 um is the published OR's width, so the two ORs

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tech.rules import kit_file
-from uf import bench, metrics
+from uf import bench, coupling, metrics
 from uf.netlist import devices, load_cell
 
 ROOT = bench.ROOT
@@ -602,8 +602,14 @@ def size_report(schematic, extracted):
 def run(name, folder, vdd, header, netlist):
     """Every figure of the layout bench of one cell, as printed lines."""
     spec_ = spec(name)
+    try:
+        images = coupling.mirror_map(getattr(load_cell(name), "MIRROR", None))
+        inputs = coupling.input_pairs(spec_.inputs)
+    except coupling.CouplingError as err:
+        raise CheckError(f"{name}: {err}") from None
     print(f"checks: {name}: small-signal C by ngspice, {settings()}", flush=True)
-    result = measure(spec_, netlist, folder, vdd, header)
+    rails = [net.lower() for pair in inputs for net in pair]
+    result = measure(spec_, netlist, folder, vdd, header, measured_nets(spec_) + rails)
     lines = capacitance_report(spec_, result)
 
     print(f"checks: {name}: size classes of the schematic and {netlist}", flush=True)
@@ -611,8 +617,15 @@ def run(name, folder, vdd, header, netlist):
         schematic = schematic_sizes(devices(load_cell(name)))
     except (TypeError, ValueError) as err:
         raise CheckError(f"{name}: schematic devices: {err}") from None
-    extracted = extracted_sizes(read_subckt(Path(netlist).read_text(), name, str(netlist)))
-    lines += size_report(schematic, extracted)
+    subckt = read_subckt(Path(netlist).read_text(), name, str(netlist))
+    lines += size_report(schematic, extracted_sizes(subckt))
+
+    print(f"checks: {name}: coupling against the cell file's MIRROR, and C of the input pairs", flush=True)
+    try:
+        lines += coupling.mirror_lines(coupling.mirror_coupling(subckt, images))
+        lines += coupling.input_pair_lines(inputs, result.caps)
+    except coupling.CouplingError as err:
+        raise CheckError(f"{name}: {err}") from None
     lines.append(f"checks: ngspice took {result.wall_s:.1f} s wall and {result.cpu_s:.1f} s CPU")
     return lines
 

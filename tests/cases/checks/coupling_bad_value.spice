@@ -1,0 +1,5 @@
+* a capacitor value with a unit the check does not read
+.subckt hand A A_N B B_N X X_N VDD VSS
+Cbnx B_N X 0.67ff
+Cbxn B X_N 0.09f
+.ends hand

@@ -2,6 +2,8 @@
 
 The layout bench measures two properties of a cell on the netlist that `signoff extract` writes: how closely the capacitances of each complementary pair of nets match (cap_ratio), and how many transistor sizes the cell uses (pmos_sizes, nmos_sizes). uf/checks.py computes both. signoff runs it as the bench `layout_<cell>` once at each corner of the specification, and the rows `<cell>.cap_ratio`, `<cell>.pmos_sizes` and `<cell>.nmos_sizes` read its figures.
 
+The bench also reports two figures that no row bounds, computed by uf/coupling.py: how evenly the two halves couple to their neighbours (coupling_mirror_ff) and how closely the rails of each input pair match (input_pair_diff_ff).
+
 ## Capacitance ratio
 
 C of a net is its total small-signal capacitance in the extracted netlist, measured by ngspice. The pairs are (Q, Q_N) and every pair in the cell file's INNER_PAIRS. The deck holds the extracted subckt's transistors and capacitors at its top level twice, so that inner nets can be driven:
@@ -43,6 +45,28 @@ The requirement gives the figure as the count in the schematic and in the extrac
 | published OR | published OR | 1 and 1 | 1 |
 | no PMOS (or NMOS) | published OR | | fails |
 | published OR | short netlist without PMOS (or NMOS) | | fails |
+
+## Mirror coupling and input pairs
+
+cap_ratio compares each net's total capacitance, so it cannot see an input rail that couples unequally to the two halves. On the published OR, B_N couples 0.67 fF to X where B couples 0.09 fF to X_N, and the totals of X and X_N still agree within 0.4 %.
+
+Every dual-rail cell file declares MIRROR, a dict from each net of the cell (every port and every inner net of the schematic, spelled as in the cell file) to the net that takes its place in the other half. The map must be an involution, and a net may be its own image. In uf_dp2li_xor2_1 the halves are exchanged by the B pair alone, so A, A_N, VDD and VSS are their own images and B maps to B_N. The ORs map B to B_N, every inner net to its twin (X to X_N, m7 to m7_N) and A, A_N, VDD and VSS to themselves. Their halves are not exact mirrors, because the NOR half takes the other B rail at the sources of N1 to N4 while the gates keep theirs. The ORs' maps follow the source rails, and their gate wiring therefore shows up in the figure.
+
+coupling_mirror_ff is computed from the extracted netlist alone. The capacitors between each unordered pair of distinct nets are summed, and a capacitor to node 0 counts to net 0, which is its own image. Each pair {a, b} is then compared with its mirrored pair {M(a), M(b)}, whose coupling is 0 where no capacitor joins the mirrored nets. A pair that maps onto itself compares with itself. The figure is the largest absolute difference, and the line below it names the heavier pair first. Names are matched without regard to case.
+
+input_pair_diff_ff is the largest difference in total C between the two rails of an input pair (A and A_N, B and B_N, and C and C_N on a three-input cell). Mirroring cannot balance a pair that is its own image, and the difference enters the drivers' energy: 0.17 fF more on A than on A_N is 0.24 fJ between a = 1 and a = 0, 1 % of a 25 fJ cycle. The input rails are measured in the same ngspice session as the nets of cap_ratio, at 0 V and at VDD with every other net at its precharge level, and the two rails of a pair are compared at the same level. Where both levels give the same difference, the line names 0v.
+
+| line | meaning |
+|---|---|
+| coupling_mirror_ff | the largest difference between the coupling of a pair of nets and that of its mirrored pair, in fF |
+| `  coupling_mirror: b_n-x 0.66785 fF against b-x_n 0.09062 fF` | the two pairs, heavier first, with their couplings |
+| input_pair_diff_ff | the largest difference in C between the two rails of an input pair, in fF |
+| `  input_pair_diff: B/B_N at 0v, B 9.06003 fF against B_N 9.52904 fF` | the pair and the level, with each rail's C |
+| c_<rail>_<level>_ff | C of each input rail at 0v and at vdd, in fF |
+
+The map is checked before ngspice runs. The run prints a message and exits 1 when the cell file has no MIRROR, when a net has two images (two keys that differ only in case), when an image is not a net of the map, or when an image does not map back (M(M(n)) is not n). It also fails when a net of the extracted subckt is missing from the map, which catches a net that Magic could only give an internal name (a_36_12#), and when a net of the map is missing from the netlist, because the extraction lost it. A capacitor that is not positive, a netlist without a capacitor between two nets, an input rail without its twin and a rail whose C is missing or not positive fail as well.
+
+tests/test_coupling.py checks both figures against a second computation. It sums the capacitor lines of both ORs' extracted netlists over every pair of nets and reaches the printed coupling_mirror_ff and pairs. For input_pair_diff_ff it runs the bench on uf_dp2li_or2_1 at typ_1p20V_25C and measures A and A_N again with a transient deck that holds every net at its precharge level and ramps the rail by 1 mV in 1 ns, so C is the charge drawn over 1 mV once the rail's own leakage is taken off. Each C must agree with ngspice's AC figure within 0.05 % and the difference of A over A_N within 0.001 fF. On the netlist below, the ramp gives 7.69933 fF for A at 0 V against 7.69921 fF, and 0.05809 fF for A over A_N at both levels, as the bench prints.
 
 ## Running it
 
@@ -135,3 +159,21 @@ Figures of uf_dp2li_or2_1, from `.venv/bin/python -m uf.checks uf_dp2li_or2_1 --
 | fast_1p32V_m40C | 1.001511 | Y2/Y2_N at VDD | 1.000034 | 1.000007 | 1.001284 | 1.001511 | 1.000000 | 1.000831 | 1.000000 | 1.000000 | 1 | 1 |
 
 At typical, Y2_N is 0.005 fF heavier than Y2 (3.6766 against 3.6714 fF at 0 V) and Y1 is 0.005 fF heavier than Y1_N (4.4655 against 4.4601 fF). The halves differ only where the gates and sources of B and B_N meet the bus on the other slot, and in the middle, where the input rails change over.
+
+### Mirror coupling and input pairs
+
+Both ORs at typ_1p20V_25C, from `.venv/bin/python -m uf.checks <cell> --corner typ_1p20V_25C`, run on the netlists in build/extracted/ of a working tree at commit be81077 with uncommitted changes. They are the netlists of the static sum and of the improved OR's results above (SHA-256 a67892dea9b887f6722bfdb591cf73cffac193ac5078272f45c1663b8f7ca53c for uf_dp2lp_or2_1 and 99e5f6dcc3c46c74af84351b05ef1a0e280ffbc59df5d6b425c66b6adc1ef426 for uf_dp2li_or2_1).
+
+| cell | coupling_mirror_ff | heavier pair | mirrored pair | input_pair_diff_ff | worst pair |
+|---|---|---|---|---|---|
+| uf_dp2lp_or2_1 | 0.57723 | B_N to X, 0.66785 fF | B to X_N, 0.09062 fF | 0.46901 | B/B_N, equal at 0 V and VDD |
+| uf_dp2li_or2_1 | 0.09354 | B to VSS, 1.34983 fF | B_N to VSS, 1.25629 fF | 0.05809 | A/A_N, equal at 0 V and VDD |
+
+C of each input rail in fF:
+
+| cell | A 0 V | A VDD | A_N 0 V | A_N VDD | B 0 V | B VDD | B_N 0 V | B_N VDD |
+|---|---|---|---|---|---|---|---|---|
+| uf_dp2lp_or2_1 | 4.33773 | 4.15633 | 4.07811 | 3.89671 | 9.06003 | 8.62123 | 9.52904 | 9.09024 |
+| uf_dp2li_or2_1 | 7.69921 | 7.25037 | 7.64112 | 7.19228 | 15.09751 | 14.02088 | 15.14589 | 14.06926 |
+
+On the published OR the next differences are also B rails against inner nets: B_N couples 0.623 fF to X_N against 0.060 fF from B to X, and B 0.488 fF to Y1 against 0.088 fF from B_N to Y1_N. Its A pair differs by 0.26 fF at both levels. On the improved OR the largest differences are the B rails' couplings to the supplies, and the largest one between signal nets is 0.034 fF (A_N couples 0.060 fF to Y1 and 0.026 fF to Y1_N). Its A pair differs by 0.058 fF and its B pair by 0.048 fF, both at each level.
