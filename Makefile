@@ -29,7 +29,8 @@ KIT_REFERENCES = sg13g2_xor2_1 sg13g2_xnor2_1
 # Add each new dual-rail cell at typical and its worst corner, for example
 # make step-study STEP_STUDY="uf_dp2li_or2_1:typ_1p20V_25C,fast_1p32V_m40C"
 STEP_STUDY = uf_dp2lp_or2_1:typ_1p20V_25C,fast_1p32V_m40C sg13g2_xor2_1:typ_1p20V_25C \
-    uf_dp2li_or2_1:typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C
+    uf_dp2li_or2_1:typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C \
+    uf_dp2li_xor2_1:typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C
 
 GENERATORS := $(wildcard uf/*.py uf/layout/*.py uf/styles/*.py tech/*.py)
 # Generators write to build/; `make views` copies the small text views to the committed spice/
@@ -99,7 +100,7 @@ signoff: cells
 study: $(VENV_STAMP)
 	$(PY) -m uf.study
 
-# The bench's settings against a 0.625 ps run, outside CI: about 35 CPU-minutes for the default list.
+# The bench's settings against a 0.625 ps run, outside CI: about 50 CPU-minutes for the default list.
 step-study: $(VENV_STAMP) extract
 	$(PY) -m uf.step_study $(STEP_STUDY)
 

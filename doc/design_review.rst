@@ -2,9 +2,10 @@ Design review
 =============
 
 This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR11 from the first
-review of the architecture, C1 to C4 from the second review, and R1 to R7 from the review of the
-changes after the first cell, and S1 to S9 from the review of the change after the balance bench.
-F1 to F10 are findings of the project's own runs. Each row gives the failing case, its severity,
+review of the architecture, C1 to C4 from the second review, R1 to R7 from the review of the
+changes after the first cell, S1 to S9 from the review of the change after the balance bench, and
+T1 to T5 from the review of the change after the improved OR. F1 to F12 are findings of the
+project's own runs. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
@@ -432,4 +433,83 @@ signoff/pending).
        to its printed lines: the figures, E of cycle 2 both ways and ngspice's time.
      - tests/test_screen.py::test_command_prints_the_figures. An early ``return 0`` and a dropped
        figure print, applied again, fail it.
+     - answered
+   * - T1
+     - signoff's arcs check cannot re-simulate the register's setup, hold or CLK-high pulse width,
+       because both rails of uf_dr_dff_1 are 0 after CLK falls whichever of D and CLK came first.
+       A setup off by a factor of 2 would reach the block's timing unchallenged.
+     - wrong figure
+     - The project's own constraint test: D at the stated setup (hold), then CLK falling and
+       rising, must show the new (old) value on the rail, and 30 % short of it the other value;
+       likewise for the high pulse.
+     - the register's issue (step 6) and characterisation part 2 (step 7)
+     - open
+   * - T2
+     - The XOR's halves are exchanged by the B pair alone, so A, A_N, VDD and VSS are their own
+       images. A mirror map that refused a net named twice would refuse every real cell, and
+       mirroring cannot balance A against A_N: 0.17 fF more on A than on A_N is 0.24 fJ between
+       a = 1 and a = 0, 1 % of a 25 fJ cycle.
+     - wrong figure
+     - Each dual-rail cell file declares MIRROR, an involution in which a net may map to itself.
+       The layout bench prints coupling_mirror_ff, the largest difference between a coupling of
+       the extracted netlist and that of the mirrored pair, and input_pair_diff_ff, the largest
+       difference in ngspice's C between the two rails of an input pair. A net missing from the
+       map or from the netlist, a net with two images and an image that does not map back fail.
+     - tests/test_coupling.py (closed-form case, the larger difference on either side of the map,
+       parallel capacitors, the failing maps, and a second computation of one rail's C by a
+       transient deck); layout_<cell> at three corners for the three dual-rail cells
+     - answered: uf_dp2li_xor2_1 reads 0.0419 fF and 0.0969 fF at every corner (F11 explains the
+       second)
+   * - T3
+     - The characteriser would know only positive arcs from a cell file, so it could not
+       characterise the kit cells it is checked against, and positive arcs alone cannot catch a
+       swapped sense.
+     - wrong figure
+     - Arcs from the function in either sense. The kit's sg13g2_inv_1 and sg13g2_xor2_1, described
+       by their Liberty functions, are characterised and judged by a kind-models configuration's
+       reference check.
+     - characterisation part 1 (step 7)
+     - open
+   * - T4
+     - The cost table converted wall minutes into CPU minutes wrongly and left out signoff's
+       routed check, so milestone 1 was estimated at 47 minutes on 2 cores where 54 to 58 follow
+       from the rehearsal.
+     - budget
+     - The plan counts 2-core wall minutes a stage from rehearsals, with a line for the routed
+       check. Characterisation part 1 holds itself to 1 CPU-minute a cell and corner.
+     - .ci/run's budget line and each issue's 2-core rehearsal; characterisation part 1
+     - partly answered: the budget line and the rehearsals exist; the characterisation cost is
+       step 7
+   * - T5
+     - A fixed-count bisection returns an end of its bracket when the bracket holds no change of
+       outcome, so a negative hold would be reported as a small positive one.
+     - wrong figure
+     - Both ends are simulated first and must differ; the bracket reaches before the clock edge;
+       a search whose outcome never changes fails.
+     - the register's search tests (step 6)
+     - open
+   * - F11
+     - On uf_dp2li_xor2_1, input_pair_diff_ff does not predict the input drivers' energy. With the
+       lanes drawn to bring A's and A_N's total C within 0.018 fF (input_pair_diff_ff 0.054 fF, on
+       the B pair), NED at typ_1p20V_25C rose from 0.27 % to 0.75 % and NSD to 0.29 %. A rising
+       rail pays twice for its coupling to an inner net that falls as it rises, and A_N couples
+       0.096 fF to Y1 where A couples 0.026 fF, while A couples 0.060 fF to Y2 against 0.002 fF.
+     - wrong figure
+     - The cell is drawn to the balance bench's rows. input_pair_diff_ff stays a reported figure,
+       at 0.0969 fF (A over A_N) in the drawn cell, over the 0.07 fF the issue set as a drawing
+       goal.
+     - bal_uf_dp2li_xor2_1 and layout_uf_dp2li_xor2_1 at three corners; doc/bench.md, "Results of
+       uf_dp2li_xor2_1"
+     - answered; the 0.07 fF goal is not met and is named in the closing note of the XOR's issue
+   * - F12
+     - A mirror-image XOR keeps each rail of the A pair on its own lane, because A and A_N are
+       their own images. Drawn so (A above the PMOS row, A_N below the NMOS row), the XOR met
+       NED and NSD but read NCD 12.6 % (typ_1p20V_25C), 10.1 % and 15.0 %, because A coupled
+       2.25 fF to VDD through the n-well under its lane and A_N 0.49 fF, and a falling A rail
+       draws that charge from the cell's supply.
+     - wrong figure
+     - The A pair changes lanes in each half at N5, P12 and P11, whose gates carry A across and
+       whose empty NMOS column lets A_N cross on slot 3, so each rail runs about half its length
+       on each lane. A's slot-3 loop beside X matches A_N's crossing in its coupling to X.
+     - bal_uf_dp2li_xor2_1 at three corners: NCD 2.87, 1.33 and 3.86 %
      - answered

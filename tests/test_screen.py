@@ -112,14 +112,16 @@ def test_cycle_count_out_of_range_fails(capsys, count):
 
 # command, in ngspice
 
-def test_command_on_the_first_cycles(capsys):
+# doc/topology.md runs the screen on both improved cells; each draws 24.943 fJ in cycle 2 (AB 00)
+@pytest.mark.parametrize("cell", [CELL, "uf_dp2li_xor2_1"])
+def test_command_on_the_first_cycles(capsys, cell):
     count = bench.CHECKED_CYCLE
-    code = screen.main([CELL, "--count", str(count)])
+    code = screen.main([cell, "--count", str(count)])
     out = capsys.readouterr().out
     print(out)
     lines = out.splitlines()
     assert code == 0
-    assert lines[0].startswith(f"screen: {CELL} at typ_1p20V_25C, step limit 0.625 ps, first {count} cycles, in ")
+    assert lines[0].startswith(f"screen: {cell} at typ_1p20V_25C, step limit 0.625 ps, first {count} cycles, in ")
 
     # figures of the two together cycles of AB 00
     matches = (re.fullmatch(r"(\w+) = (\S+)", line) for line in lines)
@@ -135,6 +137,6 @@ def test_command_on_the_first_cycles(capsys):
     assert waves == pytest.approx(integral, abs=0.0005)
 
     # check the deck kept ngspice's tolerances
-    deck = (ROOT / "build" / "screen" / CELL / "typ_1p20V_25C" / "bench.cir").read_text()
+    deck = (ROOT / "build" / "screen" / cell / "typ_1p20V_25C" / "bench.cir").read_text()
     assert bench.Settings(step_s=0.625e-12).options() in deck.splitlines()
     assert re.search(r"^tran 1p \S+ 0 6\.250e-13$", deck, re.M)

@@ -59,3 +59,39 @@ def test_missing_figure_reads_not_available():
     found = {key: 1.0 for key in KEYS if key != "vmax_inner_v"}
     assert study.entry(found, ("vmin_inner_v", "vmax_inner_v"), "{:.4g} to {:.4g}") == "n/a"
     assert study.entry(found, "ned_pct", "{:.4g}") == "1"
+
+
+# layout bench table
+
+def fake_layout_runs(root, drop=None):
+    for cell in study.CELLS:
+        if cell.startswith("sg13g2_"):
+            continue
+        for corner in [row["name"] for row in bench.corners()]:
+            folder = root / f"layout_{cell}" / corner
+            folder.mkdir(parents=True)
+            lines = ["checks: fake", "cap_ratio = 1.000632", "  cap_ratio: Q/Q_N at 0v",
+                     "coupling_mirror_ff = 0.04188", "input_pair_diff_ff = 0.09693"]
+            if drop:
+                lines = [line for line in lines if not line.startswith(drop)]
+            (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_layout_table_reads_every_dual_rail_cell(tmp_path):
+    fake_layout_runs(tmp_path)
+    lines = study.layout_table(tmp_path)
+    print("\n".join(lines))
+    dual = [cell for cell in study.CELLS if not cell.startswith("sg13g2_")]
+    assert len(lines) == 2 + 3 * len(dual)
+    assert lines[2].split(" | ")[2:] == ["1.0006", "0.0419", "0.0969 |"]
+
+
+def test_layout_table_without_a_run_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no run log"):
+        study.layout_table(tmp_path)
+
+
+def test_layout_table_without_cap_ratio_fails(tmp_path):
+    fake_layout_runs(tmp_path, drop="cap_ratio")
+    with pytest.raises(study.StudyError, match="no cap_ratio line"):
+        study.layout_table(tmp_path)

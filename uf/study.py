@@ -21,6 +21,7 @@ END = "<!-- figures: end -->"
 CELLS = {
     "uf_dp2lp_or2_1": "dp2lp",
     "uf_dp2li_or2_1": "dp2li",
+    "uf_dp2li_xor2_1": "dp2li",
     "sg13g2_xor2_1": "cmos",
     "sg13g2_xnor2_1": "cmos",
 }
@@ -41,6 +42,12 @@ COLUMNS = [
     ("skew pre (ps)", "skew_pre", "{:+.4g}"),
     ("inner node range (V)", ("vmin_inner_v", "vmax_inner_v"), "{:.4g} to {:.4g}"),
 ]
+# layout bench figures of the dual-rail cells
+LAYOUT_COLUMNS = [
+    ("cap_ratio", "cap_ratio", "{:.4f}"),
+    ("coupling_mirror_ff", "coupling_mirror_ff", "{:.4f}"),
+    ("input_pair_diff_ff", "input_pair_diff_ff", "{:.4f}"),
+]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
@@ -48,7 +55,7 @@ class StudyError(RuntimeError):
     """A run whose figures cannot be read."""
 
 
-def figures(log):
+def figures(log, needed="e_mean_fj"):
     """name = value lines of a bench's printed output."""
     if not log.is_file():
         raise StudyError(f"no run log {log}: run make signoff first")
@@ -57,8 +64,8 @@ def figures(log):
         m = FIGURE.match(line.strip())
         if m:
             found[m.group(1)] = float(m.group(2))
-    if "e_mean_fj" not in found:
-        raise StudyError(f"{log}: no e_mean_fj line; the bench did not finish")
+    if needed not in found:
+        raise StudyError(f"{log}: no {needed} line; the bench did not finish")
     return found
 
 
@@ -93,6 +100,20 @@ def cell_table(runs=RUNS):
         for corner in [row["name"] for row in bench.corners()]:
             found = figures(runs / f"bal_{cell}" / corner / "command.log")
             row = [cell, corner, f"{area:.2f}"] + [entry(found, key, fmt) for _, key, fmt in COLUMNS]
+            lines.append("| " + " | ".join(row) + " |")
+    return lines
+
+
+def layout_table(runs=RUNS):
+    """cap_ratio and the mirror figures of each dual-rail cell, from its layout bench."""
+    header = ["cell", "corner"] + [c[0] for c in LAYOUT_COLUMNS]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for cell in CELLS:
+        if cell.startswith("sg13g2_"):
+            continue
+        for corner in [row["name"] for row in bench.corners()]:
+            found = figures(runs / f"layout_{cell}" / corner / "command.log", "cap_ratio")
+            row = [cell, corner] + [entry(found, key, fmt) for _, key, fmt in LAYOUT_COLUMNS]
             lines.append("| " + " | ".join(row) + " |")
     return lines
 
@@ -173,6 +194,10 @@ def block(runs=RUNS):
         f"`make signoff` (signoff run signoff/uf_r1.toml) at {commit()}; do not edit between the markers.",
         "",
         *cell_table(runs),
+        "",
+        "Layout bench of the dual-rail cells (doc/checks.md), from the same run:",
+        "",
+        *layout_table(runs),
         "",
         "Area, from each cell's LEF and its schematic's transistors (lv MOS instances times m):",
         "",

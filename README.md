@@ -9,7 +9,7 @@ On a fresh machine you run two commands from the project's root:
     make         # the venv, then every view built so far
     make test    # the unit tests (pytest); a run that collects no test fails
 
-Other targets: `make cells` (schematics, GDS and LEF under build/), `make extract` (signoff extract's netlists of the cells and the kit references, for benches run outside signoff), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make study` (the study's figure table from the last signoff run), `make step-study` (the bench's simulator settings against a 0.625 ps reference, outside CI, about ten minutes on eight cores), `make clean`. `make test` builds and extracts the cells first, because the bench tests simulate the extracted netlists; it takes about two minutes on two cores. `make lib` and `make block-ned` are not built yet and say so. CI runs `bash .ci/run`, which installs what is missing, runs `make test`, builds the cells, runs signoff (with the balance and layout benches of both ORs, the balance benches of the kit references, at three corners, and the planted faults), prints the study table and signoff/pending, and ends with signoff's verdict line.
+Other targets: `make cells` (schematics, GDS and LEF under build/), `make extract` (signoff extract's netlists of the cells and the kit references, for benches run outside signoff), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make study` (the study's figure table from the last signoff run), `make step-study` (the bench's simulator settings against a 0.625 ps reference, outside CI, about ten minutes on eight cores), `make clean`. `make test` builds and extracts the cells first, because the bench tests simulate the extracted netlists; it takes about two minutes on two cores. `make lib` and `make block-ned` are not built yet and say so. CI runs `bash .ci/run`, which installs what is missing, runs `make test`, builds the cells, runs signoff (with the balance and layout benches of the three dual-rail cells, the balance benches of the kit references, at three corners, and the planted faults), prints the study table and signoff/pending, and ends with signoff's verdict line.
 
 ## Tools
 
@@ -48,10 +48,10 @@ Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place w
 | document | holds |
 |---|---|
 | doc/stick.md | the stick file format |
-| doc/topology.md | the published and the improved DP2L OR, device by device, derived from the DP2L study's text, with the topology test and the schematic screen |
+| doc/topology.md | the published and the improved DP2L OR and the improved XOR, device by device, derived from the DP2L study's text, with the topology tests and the schematic screen |
 | doc/metrics.md | the balance figures (NED, NSD, NCD, delays, skews, spreads, rail invariants), their units and definitions, and `python -m uf.metrics` |
 | doc/bench.md | the balance bench: testbench, how to run it, the simulator settings and their study |
-| doc/checks.md | the layout bench: cap_ratio from small-signal capacitance, size classes, the static sum |
+| doc/checks.md | the layout bench: cap_ratio from small-signal capacitance, size classes, the static sum, coupling_mirror_ff and input_pair_diff_ff |
 | doc/study.md | the study's figures per cell and corner, beside the documents' own |
 | doc/design_review.rst | the review findings, each with its severity, fix, covering test or run, and state |
 
@@ -61,7 +61,7 @@ Each cell is two files. cells/<cell>.py holds the Hdl21 module (the only place w
 |---|---|
 | uf_dp2lp_or2_1 | built |
 | uf_dp2li_or2_1 | built |
-| uf_dp2li_xor2_1 | not built yet |
+| uf_dp2li_xor2_1 | built |
 | uf_dr_dff_1 | not built yet |
 
 signoff/pending lists every open item: each unmet figure and failing check, and each cell, block and row of later releases not built yet. CI (`bash .ci/run`) prints it and ends with signoff's verdict line.

@@ -1,4 +1,4 @@
-# Topology of the DP2L ORs (uf_dp2lp_or2_1, uf_dp2li_or2_1)
+# Topology of the DP2L cells (uf_dp2lp_or2_1, uf_dp2li_or2_1, uf_dp2li_xor2_1)
 
 Source: the DP2L study, *Improved Design of Constant Power Consumption Circuit Based on Differential Pass-transistor Precharge Logic* (Yao Maoqun, Li Conghui; Journal of Electronics & Information Technology, 2021), sections 2 to 5, read in the original. The published cell comes first, then the improved cell of section 4, which keeps every NMOS and the inverter of the published one. Its figures 1, 2 and 4 are not in the copy, so every terminal below comes from the text or is a choice, and each is marked as one or the other. The text is cited in English translation.
 
@@ -75,7 +75,7 @@ Output Q_N = NOT X_N, X_N = a+b once both pairs have evaluated. The same fourtee
 | N3_N | Y2_N | B_N | B | 0 at b=0 |
 | N4_N | Y2_N | B | B | 1 at b=1 (diode-connected) |
 
-uf/styles/dp2l.py holds these terminals for both halves (_LOGIC, _INVERTER, _PUBLISHED_STACKS, _PUBLISHED_PASS_OR, _PUBLISHED_PASS_NOR). Read against the two tables here, every device agrees, and tests/test_netlist.py compares the netlist with them.
+uf/styles/dp2l.py holds these terminals for both halves (_LOGIC, _INVERTER, _PUBLISHED_STACKS) and applies the pass rule to the half's function (pass_devices), so the OR half and the NOR half differ only in the four sources it gives. Read against the two tables here, every device agrees, and tests/test_netlist.py compares the netlist with them.
 
 T9 names the two halves and their outputs; the text says nothing else about the NOR half. Swapping Q and Q_N gives the NOR cell (T9's next sentence); swapping input and output rails gives the AND used in the milestone-1 block.
 
@@ -186,7 +186,7 @@ Choices the text leaves open:
 4. **Names, not circuit.** Choice 1 fixes the circuit up to names: every node has one stack with the true rail at VDD and one with the true rail at the node. The numbering above keeps the published order of P1, P2, P5 and P6 (choice 5 of the published cell) and puts every PMOS that T13 names at the VDD side. The mirror numbering, with the two devices of every stack exchanged, meets T13 equally and puts them all at the node side, where P3 and P11 would carry a middle node's charge at a=b=1. Applied to the published cell as well, it is the other order of its choice 5, which T10's clause on P1 and P5 favours. It was not taken, because it renames the published cell's PMOS, whose netlist, stick and tests use the present names.
 5. **Sizes.** The published 0.50 µm by 0.13 µm, one finger, for every PMOS and every NMOS, the inverter included. Nothing in the balance argument needs another size, and the screen below shows a 167 ps mean evaluation delay in a 1.15 ns evaluation half.
 
-The NOR half holds the same twenty devices with suffix _N, the same gates and the published N1_N to N4_N. uf/styles/dp2l.py builds it from _IMPROVED_STACKS with the published cell's lists, and cells/uf_dp2li_or2_1.py holds the sizes. A size entry under a device name ("N1", "P7_N") overrides the size of its type for that device alone.
+The NOR half holds the same twenty devices with suffix _N, the same gates and the published N1_N to N4_N. uf/styles/dp2l.py builds it from _IMPROVED_STACKS and the pass rule for NOR, and cells/uf_dp2li_or2_1.py holds the sizes. A size entry under a device name ("N1", "P7_N") overrides the size of its type for that device alone.
 
 ### Node states in evaluation
 
@@ -281,6 +281,133 @@ uf/screen.py joins the continuation lines of spice/<cell>.spice into build/scree
 NED, NSD and NCD are the worst within an arrival condition. The improved cell draws 24.943 fJ together, 24.420 fJ with A leading and 25.740 fJ with B leading, the same at every value to within 0.0005 fJ. In every run, E of cycle 2 from the waves agrees with ngspice's own integral to 0.0001 fJ. Each run took about 220 s of ngspice time on one thread (190 s for the published cell).
 
 Without P7, the values with b=1 draw about 0.87 fJ more than those with b=0, because m7 floats at b=1 and is coupled to 1.48 V by B. Without P8, they draw about 1.2 fJ more, because m7 no longer falls with Y1 at b=0.
+
+## The improved XOR (uf_dp2li_xor2_1)
+
+Section 2 says that other functions need only replace the input signals of the leftmost column (T8). The XOR is built on that ground from the improved OR above: the same N5 and N6, the same twelve stack PMOS a half, the same inverter and the same gates, with the sources of N1 to N4 chosen by the pass rule (choice 2 of the published cell) for the new function. The XOR half drives Q = a XOR b, so X = NOT(a XOR b). The XNOR half drives Q_N, so X_N = a XOR b.
+
+### The pass rule for any function
+
+X reads Y1 through N5 when a=1 and Y2 through N6 when a=0. Once the B pair has evaluated, Y1 must therefore hold NOT f(1, b) and Y2 must hold NOT f(0, b), where f is the half's output. N1 and N3 (gate B_N) conduct at b=0 and N2 and N4 (gate B) at b=1. Each passes its own gate rail where its node must read 1 and the other rail where it must read 0. uf/styles/dp2l.py writes this rule once (pass_devices) and builds every DP2L cell from one description of a half, its function and its stacks. The half on Q_N takes the complement function, so every one of its four sources is the other rail of the half on Q.
+
+| half | Y1 must hold | Y2 must hold | N1 | N2 | N3 | N4 |
+|---|---|---|---|---|---|---|
+| OR | 0 | NOT b | B | B_N | B_N | B_N |
+| NOR | 1 | b | B_N | B | B | B |
+| XOR | b | NOT b | B | B | B_N | B_N |
+| XNOR | NOT b | b | B_N | B_N | B | B |
+
+Against the OR, only N2 and N2_N change source. tests/test_topology_xor.py checks the four rows of this table against pass_devices.
+
+### XOR half, device by device
+
+| device | d | g | s | role | ground |
+|---|---|---|---|---|---|
+| N1 | Y1 | B_N | B | passes 0 to Y1 when b=0 | pass rule, as in the OR |
+| N2 | Y1 | B | B | holds Y1 at 1 when b=1 (diode-connected) | pass rule: Y1 must read b |
+| N3 | Y2 | B_N | B_N | holds Y2 at 1 when b=0 (diode-connected) | pass rule, as in the OR |
+| N4 | Y2 | B | B_N | passes 0 to Y2 when b=1 | pass rule, as in the OR |
+| N5 | X | A | Y1 | logic: joins X to the a=1 branch | as in the OR (T2) |
+| N6 | X | A_N | Y2 | logic: joins X to the a=0 branch | as in the OR (T2) |
+| P1 | m1 | B | VDD | precharges Y1, VDD side | as in the improved OR |
+| P2 | Y1 | B_N | m1 | precharges Y1, node side | as in the improved OR |
+| P3 | m3 | B_N | VDD | precharges Y2, VDD side | as in the improved OR |
+| P4 | Y2 | B | m3 | precharges Y2, node side | as in the improved OR |
+| P5 | m5 | A | VDD | precharges X, VDD side | as in the improved OR |
+| P6 | X | A_N | m5 | precharges X, node side | as in the improved OR |
+| P7 | m7 | B_N | VDD | balances Y1, VDD side | as in the improved OR |
+| P8 | Y1 | B | m7 | balances Y1, node side | as in the improved OR |
+| P9 | m9 | B | VDD | balances Y2, VDD side | as in the improved OR |
+| P10 | Y2 | B_N | m9 | balances Y2, node side | as in the improved OR |
+| P11 | m11 | A_N | VDD | balances X, VDD side | as in the improved OR |
+| P12 | X | A | m11 | balances X, node side | as in the improved OR |
+| INV_P | Q | X | VDD | output driver | T4 |
+| INV_N | Q | X | VSS | output driver | T4 |
+
+### XNOR half, device by device
+
+The same twenty devices with suffix _N on X, Y1, Y2, Q and the middle nodes, the same gates, and the other rail at every pass source.
+
+| device | d | g | s | role |
+|---|---|---|---|---|
+| N1_N | Y1_N | B_N | B_N | holds Y1_N at 1 when b=0 (diode-connected) |
+| N2_N | Y1_N | B | B_N | passes 0 to Y1_N when b=1 |
+| N3_N | Y2_N | B_N | B | passes 0 to Y2_N when b=0 |
+| N4_N | Y2_N | B | B | holds Y2_N at 1 when b=1 (diode-connected) |
+| N5_N | X_N | A | Y1_N | logic: joins X_N to the a=1 branch |
+| N6_N | X_N | A_N | Y2_N | logic: joins X_N to the a=0 branch |
+| P1_N, P2_N | m1_N, Y1_N | B, B_N | VDD, m1_N | precharge Y1_N |
+| P3_N, P4_N | m3_N, Y2_N | B_N, B | VDD, m3_N | precharge Y2_N |
+| P5_N, P6_N | m5_N, X_N | A, A_N | VDD, m5_N | precharge X_N |
+| P7_N, P8_N | m7_N, Y1_N | B_N, B | VDD, m7_N | balance Y1_N |
+| P9_N, P10_N | m9_N, Y2_N | B, B_N | VDD, m9_N | balance Y2_N |
+| P11_N, P12_N | m11_N, X_N | A_N, A | VDD, m11_N | balance X_N |
+| INV_P_N, INV_N_N | Q_N | X_N | VDD, VSS | output driver |
+
+### The halves are mirror images
+
+Exchanging B and B_N at the pass sources alone turns the XOR half into the XNOR half device by device, as it turns the OR half into the NOR half. The XOR goes further. Because XNOR(a, b) = XOR(a, NOT b), exchanging B and B_N everywhere, at the gates of N1 to N4 and of the B stacks as well, also turns one half into the other, with the devices renamed as in the table below. The A pair, VDD and VSS are their own images. This is the map that cells/uf_dp2li_xor2_1.py declares as MIRROR and that the stick draws. The OR has no such map, because OR(a, NOT b) is not NOR(a, b).
+
+| XOR half | N1 | N2 | N3 | N4 | N5 | N6 | P1, P2 | P3, P4 | P5, P6 | P7, P8 | P9, P10 | P11, P12 | inverter |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XNOR half | N2_N | N1_N | N4_N | N3_N | N5_N | N6_N | P7_N, P8_N | P9_N, P10_N | P5_N, P6_N | P1_N, P2_N | P3_N, P4_N | P11_N, P12_N | inverter |
+
+The nets follow: m1 and m7_N, m7 and m1_N, m3 and m9_N, m9 and m3_N, m5 and m5_N, m11 and m11_N are images of each other. tests/test_stick_mirror.py finds every device's image in the module, and checks that the stick places every item of the XOR half at the mirrored column in the XNOR half.
+
+### Node states in evaluation
+
+After both pairs evaluate. "low" is a full discharge, and m nodes fall only to about one PMOS threshold.
+
+| a b | XOR half low | XNOR half low | Q | Q_N |
+|---|---|---|---|---|
+| 0 0 | Y1, m7 | X_N, Y2_N, m3_N, m11_N | 0 | 1 |
+| 0 1 | X, Y2, m9, m11 | Y1_N, m1_N | 1 | 0 |
+| 1 0 | X, Y1, m5, m7 | Y2_N, m3_N | 1 | 0 |
+| 1 1 | Y2, m9 | X_N, Y1_N, m1_N, m5_N | 0 | 1 |
+
+Every value discharges three full-swing nodes and three middle nodes: one of X and X_N, one of Y1 and Y1_N, one of Y2 and Y2_N, and one middle node of each. The mirror pairs the values (a, b) and (a, NOT b), so it balances b=0 against b=1 by itself. Between a=0 and a=1 the balance rests on the stand-ins of the A pair: X and X_N, and m5, m11, m5_N and m11_N. cells/uf_dp2li_xor2_1.py lists these pairs in INNER_PAIRS, beside the mirror twins. Y1 need not match Y2, because each value takes one of Y1 and Y1_N and one of Y2 and Y2_N.
+
+X falls only through N5 and N1 or through N6 and N4, and X_N only through N5_N and N2_N or through N6_N and N3_N. Each path holds a rail of each pair, so the XOR waits for both pairs without the extra terms of the OR's function:
+
+    Q   = A . B_N + A_N . B
+    Q_N = A . B + A_N . B_N
+
+While the B pair is at 00, the eight PMOS of Y1 and Y2 hold both nodes high. While the A pair is at 00, N5 and N6 are off and the four PMOS of X hold it high. Precharge does not wait, as in the OR.
+
+### What fits the XOR and what does not
+
+Every stack and gate of the OR fits. Four middle nodes never fall in the XOR: m1 and m3 (Y1 falls only at b=0, when P2 is off, and Y2 only at b=1, when P4 is off) and their images m7_N and m9_N. Their stacks still precharge their node and load it as in the OR, and the mirror keeps them equal in both halves, so they do not upset the balance. A 32-device XOR that keeps one stack on each of Y1, Y2, Y1_N and Y2_N (the one whose middle node follows) and both stacks on X and X_N would balance by the same count. It was not built, because the cell is derived from the OR's devices and stacks.
+
+The DP2L study gives no XOR. Sections 3 and 4 work their examples on the OR only, so no set of the text is checked for this cell.
+
+### Schematic screen of the XOR
+
+The screen was run on the XOR's schematic at typ_1p20V_25C, with a 0.625 ps step limit and ngspice's default tolerances, from the checkout at commit 9184576:
+
+    .venv/bin/python -m uf.screen uf_dp2li_xor2_1
+
+| netlist | NED (%) | NSD (%) | NCD (%) | E (fJ) | union NED (%) | precharge violations | one-rail violations |
+|---|---|---|---|---|---|---|---|
+| uf_dp2li_xor2_1 | 0.00003 | 0.000004 | 0.0000 | 24.421 to 25.740 | 5.1254 | 0 | 0 |
+
+NED and NCD lie far below 0.01 % within every arrival condition. The XOR draws the same 24.42, 24.94 and 25.74 fJ as the improved OR for A leading, together and B leading. Its delay spread and skews read below 1e-10 ps, because each value's path is the mirror or the A-swapped copy of another. E of cycle 2 is 24.9440 fJ both from the waves and from ngspice's own integral. ngspice took 128 s of CPU.
+
+### Topology test of the XOR
+
+tests/test_topology_xor.py simulates spice/uf_dp2li_xor2_1.spice at tt, 25 °C and 1.2 V, with the testbench of the OR's topology test (ideal rails with 50 ps edges, B leading A by 20 ps, kit inverters on Q and Q_N, 1 ps step limit). It enters each of the four values from precharge and reads every inner net at the end of the window. A net below VDD/2 is low. The low set must equal the table above, and Q and Q_N must be within 5 % of the XOR and XNOR. Run it from the checkout:
+
+    .venv/bin/python -m pytest -s tests/test_topology_xor.py
+
+Node voltages at the end of each window, from the run at commit 9184576 (6 passed):
+
+| a b | X | Y1 | Y2 | m1 | m3 | m5 | m7 | m9 | m11 | X_N | Y1_N | Y2_N | m1_N | m3_N | m5_N | m7_N | m9_N | m11_N |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 0 | 1.387 | 0.000 | 1.476 | 1.200 | 1.476 | 1.200 | 0.420 | 1.200 | 1.387 | 0.000 | 1.422 | 0.000 | 1.200 | 0.421 | 1.200 | 1.422 | 1.200 | 0.422 |
+| 0 1 | 0.000 | 1.422 | 0.000 | 1.422 | 1.200 | 1.200 | 1.200 | 0.421 | 0.422 | 1.387 | 0.000 | 1.476 | 0.420 | 1.200 | 1.200 | 1.200 | 1.476 | 1.387 |
+| 1 0 | 0.000 | 0.000 | 1.422 | 1.200 | 1.422 | 0.422 | 0.421 | 1.200 | 1.200 | 1.387 | 1.476 | 0.000 | 1.200 | 0.420 | 1.387 | 1.476 | 1.200 | 1.200 |
+| 1 1 | 1.387 | 1.476 | 0.000 | 1.476 | 1.200 | 1.387 | 1.200 | 0.420 | 1.200 | 0.000 | 0.000 | 1.422 | 0.421 | 1.200 | 0.422 | 1.200 | 1.422 | 1.200 |
+
+Floating nets that stay high are coupled above VDD by the rising rails, as in the OR, to 1.387 V (X), 1.422 V and 1.476 V (Y1 and Y2, with the middle node behind a gate-on PMOS).
 
 ## The topology test
 
