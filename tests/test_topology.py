@@ -16,6 +16,8 @@ LEAD_S = 20e-12
 HOLD_S = 1e-9
 PRECHARGE_S = 1e-9
 STEP_S = 1e-12
+# ngspice's own tolerances, stated in the deck; the 1 ps step limit sets the accuracy
+SETTINGS = bench.Settings(step_s=STEP_S)
 
 # worked examples, entered in this order
 STATES = {
@@ -104,6 +106,8 @@ def deck(cell, devices, windows, rails, stop):
     swing = pwl([(0.0, VDD), (first, VDD), (first + EDGE_S, 0.0)])
     lines = [
         f"* topology of {cell}",
+        f"* tolerances: {SETTINGS.text()}",
+        SETTINGS.options(),
         f".lib {kit_file('libs.tech/ngspice/models/cornerMOSlv.lib')} mos_tt",
         ".temp 25",
         f".include {kit_file('libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}",

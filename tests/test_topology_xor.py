@@ -16,6 +16,8 @@ LEAD_S = 20e-12
 HOLD_S = 1e-9
 PRECHARGE_S = 1e-9
 STEP_S = 1e-12
+# ngspice's own tolerances, stated in the deck; the 1 ps step limit sets the accuracy
+SETTINGS = bench.Settings(step_s=STEP_S)
 
 # Nets below VDD/2 at the end of each evaluation, from the node table of doc/topology.md
 # ("The improved XOR"); every other inner net stays above it.
@@ -72,6 +74,8 @@ def waves(tmp_path_factory):
     nets = INNER + ["Q", "Q_N"]
     deck = "\n".join([
         f"* topology of {CELL}",
+        f"* tolerances: {SETTINGS.text()}",
+        SETTINGS.options(),
         f".lib {kit_file('libs.tech/ngspice/models/cornerMOSlv.lib')} mos_tt",
         ".temp 25",
         f".include {kit_file('libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}",

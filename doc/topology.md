@@ -394,7 +394,7 @@ NED and NCD lie far below 0.01 % within every arrival condition. The XOR draws t
 
 ### Topology test of the XOR
 
-tests/test_topology_xor.py simulates spice/uf_dp2li_xor2_1.spice at tt, 25 °C and 1.2 V, with the testbench of the OR's topology test (ideal rails with 50 ps edges, B leading A by 20 ps, kit inverters on Q and Q_N, 1 ps step limit). It enters each of the four values from precharge and reads every inner net at the end of the window. A net below VDD/2 is low. The low set must equal the table above, and Q and Q_N must be within 5 % of the XOR and XNOR. Run it from the checkout:
+tests/test_topology_xor.py simulates spice/uf_dp2li_xor2_1.spice at tt, 25 °C and 1.2 V, with the testbench of the OR's topology test (ideal rails with 50 ps edges, B leading A by 20 ps, kit inverters on Q and Q_N, 1 ps step limit at ngspice's default tolerances). It enters each of the four values from precharge and reads every inner net at the end of the window. A net below VDD/2 is low. The low set must equal the table above, and Q and Q_N must be within 5 % of the XOR and XNOR. Run it from the checkout:
 
     .venv/bin/python -m pytest -s tests/test_topology_xor.py
 
@@ -428,6 +428,7 @@ The test writes a probe copy of the netlist into its run folder. It contains the
 | inputs | ideal PWL sources, 50 ps edges |
 | loads | one kit sg13g2_inv_1 on each of Q and Q_N |
 | step limit | 1 ps |
+| tolerances | ngspice's defaults (reltol 1e-3, chgtol 1e-14 C, trtol 7, abstol 1e-12 A, vntol 1e-6 V), stated in the deck's second line and its .options line |
 | sequence | 1 ns precharge, a=b=1, 1 ns precharge, a=b=0 |
 
 Each state is entered from precharge, with every rail at 0 and every inner node charged. The B pair rises first, the A pair 20 ps later, and both are held for 1 ns. The evaluation window runs from the B pair's rise to the start of the falling edges (1.07 ns).
