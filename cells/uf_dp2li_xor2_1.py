@@ -19,7 +19,7 @@ PRECHARGE = "!A & !A_N & !B & !B_N"
 # and one of m5, m11, m5_N and m11_N falls with X or X_N at each value.
 INNER_PAIRS = [("X", "X_N"), ("Y1", "Y1_N"), ("Y2", "Y2_N"),
                ("m7", "m1_N"), ("m9", "m3_N"), ("m5", "m5_N"), ("m11", "m11_N"),
-               ("m5", "m11_N"), ("m11", "m5_N")]
+               ("m11_N", "m5"), ("m5_N", "m11")]
 # Each net and the net in its place in the other half. The halves are exchanged by the B pair
 # alone, so the A pair and the supplies are their own images, and a middle node maps to the one
 # whose stack takes the other B rail first.

@@ -381,3 +381,24 @@ def test_gate_edge_on_its_own_gate_net():
           f"{joined['gate edge d'] * 1e15:.4f} fF on the gate's net")
     assert joined["junction d"] == apart["junction d"]
     assert 0 < joined["gate edge d"] < apart["gate edge d"] / 3
+
+
+# ratio names
+
+def test_pairs_with_one_leading_net_fail():
+    pairs = [("Q", "Q_N"), ("m5", "m5_N"), ("m5", "m11_N")]
+    with pytest.raises(checks.CheckError, match="both print as ratio_m5_"):
+        checks.check_pair_names("cell", pairs)
+
+
+def test_pairs_with_distinct_leading_nets_pass():
+    pairs = [("Q", "Q_N"), ("m5", "m5_N"), ("m11_N", "m5")]
+    checks.check_pair_names("cell", pairs)
+    print(f"accepted {pairs}")
+
+
+@pytest.mark.parametrize("cell", ["uf_dp2lp_or2_1", "uf_dp2li_or2_1", "uf_dp2li_xor2_1"])
+def test_every_cell_prints_each_ratio_once(cell):
+    pairs = checks.spec(cell).pairs
+    print(f"{cell}: {pairs}")
+    assert len({pair[0].lower() for pair in pairs}) == len(pairs)

@@ -183,7 +183,19 @@ def spec(name):
     inputs = [p for p in cell.PORTS if p not in cell.FUNCTIONS and p not in SUPPLIES]
     outputs = [p for p in cell.FUNCTIONS if not p.endswith("_N")]
     pairs = [(p, f"{p}_N") for p in outputs] + [tuple(pair) for pair in cell.INNER_PAIRS]
+    check_pair_names(name, pairs)
     return Spec(name, list(SUPPLIES), inputs, pairs, precharge_inputs(cell.PRECHARGE, inputs))
+
+
+def check_pair_names(name, pairs):
+    """Refuse two pairs led by one net, whose ratio lines would print under one figure name."""
+    seen = {}
+    for pair in pairs:
+        first = pair[0].lower()
+        if first in seen:
+            raise CheckError(f"{name}: pairs {seen[first]} and {pair} both print as ratio_{first}_*; "
+                             f"put another net of one of them first")
+        seen[first] = pair
 
 
 def precharge_inputs(condition, inputs):

@@ -130,6 +130,49 @@ At that commit the bench ran at reltol 1e-6. Of the settings studied, two meet e
 
 An earlier run of the same command at commit 9c156ea, without the improved OR, had chosen reltol 3e-6. The kit XOR's NED is near 197 % because one of its cycles returns charge to VDD, so 0.002 points there is a relative change of 1e-5.
 
+### The improved XOR
+
+The XOR was studied at all three corners before its rows were read, on its 58-site layout of commit 42478ad, whose extracted netlist has SHA-256 8c9c343b624da2ea67c96938fd8c1d1a9959870da5e20c6395495eed70dae09e:
+
+    make step-study STEP_STUDY="uf_dp2li_xor2_1:typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C"
+
+The 21 runs took 36.4 CPU-minutes, eight at a time, in about 7 minutes of wall time.
+
+| cell | corner | settings | ned_pct | nsd_pct | ncd_pct | largest abs dE (fJ) | time points | CPU (s) | within |
+|---|---|---|---|---|---|---|---|---|---|
+| uf_dp2li_xor2_1 | typ_1p20V_25C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.2652 | 0.1144 | 2.8659 | | 170493 | 153.7 | |
+| uf_dp2li_xor2_1 | typ_1p20V_25C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 0.2652 (0.0000) | 0.1144 (0.0000) | 2.8654 (0.0004) | 0.00009 (cycle 23) | 314727 | 260.5 | yes |
+| uf_dp2li_xor2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.2653 (0.0000) | 0.1144 (0.0000) | 2.8656 (0.0003) | 0.00034 (cycle 11) | 51326 | 64.7 | yes |
+| uf_dp2li_xor2_1 | typ_1p20V_25C | 100 ps, reltol 2e-06, chgtol 1e-18 | 0.2650 (0.0002) | 0.1145 (0.0001) | 2.8647 (0.0012) | 0.00034 (cycle 23) | 51019 | 69.3 | yes |
+| uf_dp2li_xor2_1 | typ_1p20V_25C | 50 ps, reltol 1e-06, chgtol 1e-18 | 0.2652 (0.0000) | 0.1144 (0.0000) | 2.8658 (0.0001) | 0.00020 (cycle 17) | 63519 | 68.2 | yes |
+| uf_dp2li_xor2_1 | typ_1p20V_25C | 50 ps, reltol 3e-06, chgtol 1e-18 | 0.2654 (0.0002) | 0.1143 (0.0001) | 2.8657 (0.0001) | 0.00044 (cycle 5) | 45231 | 51.3 | yes |
+| uf_dp2li_xor2_1 | typ_1p20V_25C | 50 ps, reltol 2e-06, chgtol 1e-17 | 0.2651 (0.0001) | 0.1144 (0.0000) | 2.8660 (0.0002) | 0.00038 (cycle 23) | 41656 | 54.3 | yes |
+| uf_dp2li_xor2_1 | slow_1p08V_125C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.3001 | 0.1162 | 1.3254 | | 163551 | 156.5 | |
+| uf_dp2li_xor2_1 | slow_1p08V_125C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 0.3001 (0.0000) | 0.1162 (0.0000) | 1.3254 (0.0000) | 0.00003 (cycle 31) | 313368 | 275.1 | yes |
+| uf_dp2li_xor2_1 | slow_1p08V_125C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.3001 (0.0000) | 0.1162 (0.0000) | 1.3288 (0.0035) | 0.00016 (cycle 16) | 48707 | 59.2 | yes |
+| uf_dp2li_xor2_1 | slow_1p08V_125C | 100 ps, reltol 2e-06, chgtol 1e-18 | 0.3000 (0.0001) | 0.1162 (0.0001) | 1.3291 (0.0038) | 0.00018 (cycle 14) | 48553 | 55.3 | yes |
+| uf_dp2li_xor2_1 | slow_1p08V_125C | 50 ps, reltol 1e-06, chgtol 1e-18 | 0.3001 (0.0001) | 0.1162 (0.0000) | 1.3243 (0.0011) | 0.00012 (cycle 34) | 59996 | 64.5 | yes |
+| uf_dp2li_xor2_1 | slow_1p08V_125C | 50 ps, reltol 3e-06, chgtol 1e-18 | 0.3001 (0.0000) | 0.1162 (0.0000) | 1.3143 (0.0110) | 0.00019 (cycle 35) | 42986 | 51.1 | ncd_pct moved 0.0110 points |
+| uf_dp2li_xor2_1 | slow_1p08V_125C | 50 ps, reltol 2e-06, chgtol 1e-17 | 0.3001 (0.0000) | 0.1162 (0.0000) | 1.3305 (0.0052) | 0.00022 (cycle 13) | 39969 | 56.7 | ncd_pct moved 0.0052 points |
+| uf_dp2li_xor2_1 | fast_1p32V_m40C | 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 0.2896 | 0.1196 | 3.8549 | | 178556 | 162.7 | |
+| uf_dp2li_xor2_1 | fast_1p32V_m40C | 0.3125 ps, reltol 1e-06, chgtol 1e-18 (reference halved) | 0.2896 (0.0000) | 0.1196 (0.0000) | 3.8578 (0.0030) | 0.00017 (cycle 11) | 317067 | 252.7 | yes |
+| uf_dp2li_xor2_1 | fast_1p32V_m40C | 50 ps, reltol 2e-06, chgtol 1e-18 | 0.2896 (0.0000) | 0.1196 (0.0000) | 3.8571 (0.0023) | 0.00044 (cycle 29) | 52403 | 66.2 | yes |
+| uf_dp2li_xor2_1 | fast_1p32V_m40C | 100 ps, reltol 2e-06, chgtol 1e-18 | 0.2898 (0.0002) | 0.1196 (0.0001) | 3.8670 (0.0122) | 0.00041 (cycle 12) | 52002 | 61.6 | ncd_pct moved 0.0122 points |
+| uf_dp2li_xor2_1 | fast_1p32V_m40C | 50 ps, reltol 1e-06, chgtol 1e-18 | 0.2894 (0.0001) | 0.1196 (0.0000) | 3.8561 (0.0013) | 0.00018 (cycle 20) | 65243 | 72.5 | yes |
+| uf_dp2li_xor2_1 | fast_1p32V_m40C | 50 ps, reltol 3e-06, chgtol 1e-18 | 0.2896 (0.0000) | 0.1196 (0.0000) | 3.8480 (0.0069) | 0.00056 (cycle 23) | 46080 | 65.4 | ncd_pct moved 0.0069 points |
+| uf_dp2li_xor2_1 | fast_1p32V_m40C | 50 ps, reltol 2e-06, chgtol 1e-17 | 0.2895 (0.0001) | 0.1194 (0.0001) | 3.8576 (0.0027) | 0.00046 (cycle 5) | 42609 | 61.7 | yes |
+
+| settings | CPU (s), every run | share of the reference's | within everywhere |
+|---|---|---|---|
+| 0.625 ps, reltol 1e-06, chgtol 1e-18 (reference) | 473.0 | 1.00 | |
+| 50 ps, reltol 2e-06, chgtol 1e-18 | 190.1 | 0.40 | yes |
+| 100 ps, reltol 2e-06, chgtol 1e-18 | 186.2 | 0.39 | no |
+| 50 ps, reltol 1e-06, chgtol 1e-18 | 205.2 | 0.43 | yes |
+| 50 ps, reltol 3e-06, chgtol 1e-18 | 167.8 | 0.35 | no |
+| 50 ps, reltol 2e-06, chgtol 1e-17 | 172.7 | 0.37 | no |
+
+The bench's settings meet every tolerance on the XOR at every corner and are the cheapest that do. Their largest move is 0.0035 points of NCD at slow_1p08V_125C. As on the improved OR, NCD is the figure that settles last: reltol 3e-6 moves it by 0.0110 points at slow_1p08V_125C, and a 100 ps step limit by 0.0122 points at fast_1p32V_m40C.
+
 ### Against the old step limit
 
 The bench used a 1.25 ps step limit at ngspice's default tolerances before these settings (project finding F1). That setting was held to the same reference with
@@ -206,6 +249,8 @@ ngspice's time for one bench run at the bench's settings, from the command logs 
 | sg13g2_xor2_1 | 41 | 9844 | 8.5 | 7.8 | 8.0 |
 | sg13g2_xnor2_1 | 41 | 9624 | 8.4 | 7.8 | 8.1 |
 
+The improved XOR, from the command logs of `make signoff` at commit bd0c7cc, with the fifteen benches side by side on eight cores, took 79.0, 71.7 and 71.2 s of CPU at typical, slow and fast for 51326, 48707 and 52403 time points. It costs less than the improved OR although it has the same devices and nodes, because that run shared the cores with fewer other jobs.
+
 Wall time ran 10 to 30 % above CPU time there, because the runs shared the cores with signoff's other work. At the 1.25 ps step limit of F1 the published OR took about 100 s of CPU a corner on the 54-site layout, and each kit reference about 38 s. So the dual-rail benches cost about what they did at 1.25 ps, not half: the settings that would halve them (reltol 1e-5, or 3e-6 before the improved OR was studied) miss the tolerances at fast_1p32V_m40C, and the tolerances are now 0.002 points where F1 allowed 0.02. The kit references cost a fifth of what they did, because a static CMOS gate lets the step control take long steps wherever its inputs hold.
 
 ## Results of uf_dp2li_or2_1
@@ -251,3 +296,56 @@ With B leading, the values with b = 0 cost 0.13 fJ more than those with b = 1, a
 - The X to Y1 and X to Y2 couplings above add about 0.03 fJ to AB 00 and to AB 10.
 
 To reach 0.40 %, the buses should change slots inside each Y group, so that both lone gates of a group meet their vias on one slot. A_N should also couple to the buses as A does in the middle, without more coupling to the rails. A trial on the stick of commit 79e8a7f with A_N's two slot-4 tracks one column longer (`track 4 A_N 8 10` and `track 4 A_N 50 52`), extracted and benched at typical as above, raised A_N's driver by 0.19 fJ and NED to 1.07 %. The added metal must therefore take the place of lane rather than add to it.
+
+## Results of uf_dp2li_xor2_1
+
+The improved XOR was benched by `make signoff` at commit bd0c7cc, on its 58-site layout (extracted netlist SHA-256 8c9c343b624da2ea67c96938fd8c1d1a9959870da5e20c6395495eed70dae09e), at the bench's settings (step limit 50 ps, reltol 2e-6, chgtol 1e-18 C, trtol 7, abstol 1e-12 A, vntol 1e-6 V). The figures are those of build/signoff/uf_r1/spec/bal_uf_dp2li_xor2_1/<corner>/command.log, and `.venv/bin/python -m uf.bench uf_dp2li_xor2_1 --corner <corner>` on the same netlist printed the same figures.
+
+| figure | limit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|---|
+| ned_pct | 1 | 0.2653 | 0.3001 | 0.2896 |
+| nsd_pct | 0.3 | 0.1144 | 0.1162 | 0.1196 |
+| ncd_pct | 5 | 2.8656 | 1.3288 | 3.8571 |
+| delay_spread_pct | 10 | 2.1591 | 2.1540 | 2.0550 |
+| precharge_spread_pct | 10 | 0.3303 | 0.2653 | 0.6897 |
+| skew_eval_ps | 15 | 0.1395 | 0.2302 | 0.0913 |
+| skew_pre_ps | 15 | 0.0085 | 0.0130 | 0.0053 |
+| precharge_violations | 0 | 0 | 0 | 0 |
+| one_rail_violations | 0 | 0 | 0 | 0 |
+| ned_own_pct | | 0.0772 | 0.0847 | 0.0544 |
+| ned_union_pct | | 3.4522 | 3.0707 | 3.3342 |
+| ncd_union_pct | | 14.8592 | 14.7143 | 20.0457 |
+| arrival_pct | | 3.4251 | 3.0446 | 3.2969 |
+| e_mean_fj | | 33.4079 | 27.3242 | 40.4832 |
+| delay_mean_ps | | 233.11 | 392.94 | 151.12 |
+
+Every row of the specification is met at every corner, and so is the stretch goal of 0.40 % NED. NED is worst with B leading, between AB 00 and AB 11 at typical and slow and between AB 10 and AB 01 at fast.
+
+The table below gives the energies at typ_1p20V_25C, from uf/metrics.py's cycle windows on the waves of that run, in fJ. E_in is the sum of the four drivers.
+
+| AB | E, together | E_in, together | E, A leading | E + E_in, A leading | E, B leading | E + E_in, B leading |
+|---|---|---|---|---|---|---|
+| 00 | 33.4206 | 58.6069 | 32.7673 | 91.9091 | 33.9294 | 92.9357 |
+| 01 | 33.4247 | 58.5300 | 32.7695 | 91.8344 | 33.9302 | 92.8602 |
+| 10 | 33.4240 | 58.5966 | 32.7588 | 91.9056 | 33.9040 | 92.9213 |
+| 11 | 33.4280 | 58.5194 | 32.7609 | 91.8306 | 33.9047 | 92.8457 |
+
+The cell's own energy varies by less than 0.01 fJ between values with the pairs together, and by 0.03 fJ with one pair leading. Almost all of the remaining spread is in the drivers:
+
+- The values with b = 0 cost 0.077 fJ more than those with b = 1. B_N's driver draws 34.177 fJ where B's draws 34.099 fJ at a = 0. The halves mirror each other everywhere but in columns 28 to 30, where B_N crosses under B's jog on Metal1 and B stays on Metal2, so B_N carries 0.054 fF more than B (15.025 against 14.971 fF at 0 V), and 0.054 fF at 1.44 V2 is the 0.078 fJ seen. The same crossing gives the layout bench's coupling_mirror_ff of 0.042 fF (B_N to VDD against B to VDD).
+- The A pair is not mirrored. A's driver draws 0.06 fJ more than A_N's, and the B drivers draw 0.07 fJ more at a = 0 than at a = 1, so the two nearly cancel. The lanes were set so that they do (design review F11 and F12).
+
+### Drawing the A pair
+
+A mirror-image XOR keeps each rail of the A pair on its own lane, because A and A_N are their own images. The first drawing (the stick of commit 2c4ee91) put A above the PMOS row and A_N below the NMOS row over the whole width. Benched as above, it met NED (0.67 % at typical) but read NCD 12.6, 10.1 and 15.0 % at typical, slow and fast, because A coupled 2.25 fF to VDD through the n-well under its lane and A_N 0.49 fF, and a falling A rail draws that charge from the cell's supply in precharge.
+
+The drawn cell changes the A pair's lanes in each half at N5, P12 and P11. A crosses through its own gates (N5 below, P12 above, joined on slot 4), and A_N crosses on slot 3 between a riser in the empty column 16 and P11's gate. A runs below the NMOS row in the outer columns 8 to 18 and above the PMOS row in the middle, and A_N the other way round, so each rail runs about half its length on each lane. A_N's crossing passes X's contacts, so A has a slot-3 loop on the far side of X (columns 8 to 12) that matches its coupling to X (0.145 fF against 0.155 fF for A_N).
+
+Two drawings of the lanes were compared at typical with the same bench:
+
+| lanes | input_pair_diff_ff | ned_pct | nsd_pct | ncd_pct |
+|---|---|---|---|---|
+| A_N above from column 9, as drawn | 0.0969 (A over A_N) | 0.2653 | 0.1144 | 2.8656 |
+| A_N above from column 8 | 0.0541 (B over B_N; A and A_N within 0.018) | 0.7515 | 0.2908 | 3.0867 |
+
+With A's and A_N's total C brought within 0.018 fF, NED rose to 0.75 %, because a rising rail pays twice for its coupling to an inner net that falls as it rises, and A_N couples 0.096 fF to Y1 where A couples 0.026 fF (A couples 0.060 fF to Y2 where A_N couples 0.002 fF). The XOR is therefore drawn to the bench's NED, and input_pair_diff_ff stays at 0.097 fF, over the 0.07 fF set as its drawing goal (signoff/pending, m1:input_pair_diff_xor).

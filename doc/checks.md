@@ -160,6 +160,26 @@ Figures of uf_dp2li_or2_1, from `.venv/bin/python -m uf.checks uf_dp2li_or2_1 --
 
 At typical, Y2_N is 0.005 fF heavier than Y2 (3.6766 against 3.6714 fF at 0 V) and Y1 is 0.005 fF heavier than Y1_N (4.4655 against 4.4601 fF). The halves differ only where the gates and sources of B and B_N meet the bus on the other slot, and in the middle, where the input rails change over.
 
+### Improved XOR
+
+Figures of uf_dp2li_xor2_1 on its 58-site layout, from the command logs of `make signoff` at commit bd0c7cc (build/signoff/uf_r1/spec/layout_uf_dp2li_xor2_1/<corner>/command.log, extracted netlist SHA-256 8c9c343b624da2ea67c96938fd8c1d1a9959870da5e20c6395495eed70dae09e). Each ratio is the worse of its two levels. The pairs are the mirror twins and the middle nodes that stand in for each other between values of a (cells/uf_dp2li_xor2_1.py).
+
+| corner | cap_ratio | worst | Q, X, Y1, Y2 | m7/m1_N, m9/m3_N, m5/m5_N, m11/m11_N | m11_N/m5, m5_N/m11 | pmos_sizes | nmos_sizes |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.000632 | m5/m11_N at 0 V | 1.000002 or less | 1.000000 | 1.000632 | 1 | 1 |
+| slow_1p08V_125C | 1.000624 | m5/m11_N at 0 V | 1.000002 or less | 1.000000 | 1.000624 | 1 | 1 |
+| fast_1p32V_m40C | 1.000634 | m5/m11_N at 0 V | 1.000002 or less | 1.000000 | 1.000634 | 1 | 1 |
+
+The mirror twins agree to the extraction's last digit, because the XNOR half is drawn as the mirror of the XOR half. m5 and m11_N stand in for each other between AB 10 and AB 00. m11_N is the image of m11, and m5 and m11 are the middle nodes of X's two stacks, which the mirror does not exchange, so theirs is the one ratio that the mirror does not make 1.
+
+| corner | coupling_mirror_ff | heavier pair | mirrored pair | input_pair_diff_ff | worst pair |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 0.04188 | B_N to VDD, 1.16049 fF | B to VDD, 1.11861 fF | 0.09693 | A/A_N at VDD, A 8.02210 fF against A_N 7.92517 fF |
+| slow_1p08V_125C | 0.04188 | B_N to VDD, 1.16049 fF | B to VDD, 1.11861 fF | 0.09693 | A/A_N at 0 V, A 8.38652 fF against A_N 8.28959 fF |
+| fast_1p32V_m40C | 0.04188 | B_N to VDD, 1.16049 fF | B to VDD, 1.11861 fF | 0.09693 | A/A_N at 0 V, A 8.54857 fF against A_N 8.45164 fF |
+
+coupling_mirror_ff does not depend on the corner, because it is read from the extracted capacitors alone. Its largest difference lies at the one place that cannot mirror: in columns 28 to 30, B_N crosses under B's jog on Metal1, nearer the n-well than B's Metal2. The same crossing leaves B_N 0.054 fF heavier than B (15.025 against 14.971 fF at 0 V, typical). input_pair_diff_ff is over the 0.07 fF drawing goal of the XOR's issue; doc/bench.md ("Drawing the A pair") shows why the cell is drawn to the balance bench's NED instead.
+
 ### Mirror coupling and input pairs
 
 Both ORs at typ_1p20V_25C, from `.venv/bin/python -m uf.checks <cell> --corner typ_1p20V_25C`, run on the netlists in build/extracted/ of a working tree at commit be81077 with uncommitted changes. They are the netlists of the static sum and of the improved OR's results above (SHA-256 a67892dea9b887f6722bfdb591cf73cffac193ac5078272f45c1663b8f7ca53c for uf_dp2lp_or2_1 and 99e5f6dcc3c46c74af84351b05ef1a0e280ffbc59df5d6b425c66b6adc1ef426 for uf_dp2li_or2_1).
