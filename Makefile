@@ -100,7 +100,7 @@ signoff: cells
 study: $(VENV_STAMP)
 	$(PY) -m uf.study
 
-# The bench's settings against a 0.625 ps run, outside CI: about 50 CPU-minutes for the default list.
+# The bench's settings against a 0.625 ps run, outside CI: about 170 CPU-minutes for the default list.
 step-study: $(VENV_STAMP) extract
 	$(PY) -m uf.step_study $(STEP_STUDY)
 

@@ -9,7 +9,7 @@ On a fresh machine you run two commands from the project's root:
     make         # the venv, then every view built so far
     make test    # the unit tests (pytest); a run that collects no test fails
 
-Other targets: `make cells` (schematics, GDS and LEF under build/), `make extract` (signoff extract's netlists of the cells and the kit references, for benches run outside signoff), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make study` (the study's figure table from the last signoff run), `make step-study` (the bench's simulator settings against a 0.625 ps reference, outside CI, about ten minutes on eight cores), `make clean`. `make test` builds and extracts the cells first, because the bench tests simulate the extracted netlists; it takes about two minutes on two cores. `make lib` and `make block-ned` are not built yet and say so. CI runs `bash .ci/run`, which installs what is missing, runs `make test`, builds the cells, runs signoff (with the balance and layout benches of the three dual-rail cells, the balance benches of the kit references, at three corners, and the planted faults), prints the study table and signoff/pending, and ends with signoff's verdict line.
+Other targets: `make cells` (schematics, GDS and LEF under build/), `make extract` (signoff extract's netlists of the cells and the kit references, for benches run outside signoff), `make views` (copies the built spice and LEF to the committed spice/ and lef/), `make signoff`, `make study` (the study's figure table from the last signoff run), `make step-study` (the bench's simulator settings against a 0.625 ps reference, outside CI, about 170 CPU-minutes, 25 minutes on eight cores), `make clean`. `make test` builds and extracts the cells first, because the bench tests simulate the extracted netlists; it takes about two minutes on two cores. `make lib` and `make block-ned` are not built yet and say so. CI runs `bash .ci/run`, which installs what is missing, runs `make test`, builds the cells, runs signoff (with the balance and layout benches of the three dual-rail cells, the balance benches of the kit references, at three corners, and the planted faults), prints the study table and signoff/pending, and ends with signoff's verdict line.
 
 ## Tools
 
