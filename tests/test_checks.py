@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+import helpers
+from helpers import figures
 from uf import bench, checks
 from uf.netlist import devices, load_cell
 
@@ -56,18 +58,7 @@ def measure_case(case, folder, header=bare_header):
 
 
 def extracted():
-    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    assert path.is_file(), f"no {path}: run make extract first"
-    return path
-
-
-def figures(lines):
-    out = {}
-    for line in lines:
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return helpers.extracted(CELL)
 
 
 # capacitors only

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import extracted, figures
 from uf import bench, checks, coupling
 from uf.netlist import load_cell
 
@@ -40,21 +41,6 @@ def hand_figure(case, mirror=HAND_MIRROR):
     for line in coupling.mirror_lines(worst):
         print(f"{case}: {line.strip()}")
     return worst
-
-
-def extracted(cell):
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert path.is_file(), f"no {path}: run make extract first"
-    return path
-
-
-def figures(lines):
-    out = {}
-    for line in lines:
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
 
 
 # mirror coupling on hand cases

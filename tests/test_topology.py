@@ -4,18 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import EDGE_S, HOLD_S, LEAD_S, PRECHARGE_S, STEP_S, VDD, pwl
 from tech.rules import kit_file
 from uf import bench
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["A", "A_N", "B", "B_N", "Q", "Q_N", "VDD", "VSS"]
-VDD = 1.2
-EDGE_S = 50e-12
-# B rises this long before A, as a slower A pair would arrive.
-LEAD_S = 20e-12
-HOLD_S = 1e-9
-PRECHARGE_S = 1e-9
-STEP_S = 1e-12
 # ngspice's own tolerances, stated in the deck; the 1 ps step limit sets the accuracy
 SETTINGS = bench.Settings(step_s=STEP_S)
 
@@ -91,10 +85,6 @@ def schedule():
                 rails[rail] += [(rise, 0.0), (rise + EDGE_S, VDD), (end, VDD), (end + EDGE_S, 0.0)]
         start = end + EDGE_S + PRECHARGE_S
     return windows, rails, start
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
 
 
 def deck(cell, devices, windows, rails, stop):

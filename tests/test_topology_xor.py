@@ -4,18 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import EDGE_S, HOLD_S, LEAD_S, PRECHARGE_S, STEP_S, VDD, pwl
 from tech.rules import kit_file
 from uf import bench
 from uf.styles import dp2l
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "uf_dp2li_xor2_1"
-VDD = 1.2
-EDGE_S = 50e-12
-LEAD_S = 20e-12
-HOLD_S = 1e-9
-PRECHARGE_S = 1e-9
-STEP_S = 1e-12
 # ngspice's own tolerances, stated in the deck; the 1 ps step limit sets the accuracy
 SETTINGS = bench.Settings(step_s=STEP_S)
 
@@ -46,10 +41,6 @@ def test_pass_rule_gives_the_xor():
     print(f"XOR half {got}, XNOR half {got_n}")
     assert got == {"N1": "B", "N2": "B", "N3": "B_N", "N4": "B_N"}
     assert got_n == {"N1": "B_N", "N2": "B_N", "N3": "B", "N4": "B"}
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
 
 
 def schedule():

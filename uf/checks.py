@@ -367,14 +367,10 @@ def worst_ratio(pairs, caps):
     worst = None
     for pair in pairs:
         for level in LEVELS:
-            values = []
-            for net in pair:
-                c = caps.get((net.lower(), level))
-                if c is None:
-                    raise CheckError(f"no C of {net} at {level}")
-                if not c > 0:
-                    raise CheckError(f"C of {net} at {level} is {c * 1e15:.4g} fF, not positive")
-                values.append(c)
+            try:
+                values = coupling.pair_caps(pair, level, caps)
+            except coupling.CouplingError as err:
+                raise CheckError(str(err)) from None
             ratio = max(values) / min(values)
             if worst is None or ratio > worst.value:
                 worst = Ratio(ratio, tuple(pair), level)

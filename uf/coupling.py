@@ -133,19 +133,25 @@ def input_pairs(inputs):
     return pairs
 
 
+def pair_caps(pair, level, caps, what=""):
+    """C of each net of a pair at one level; a missing or non-positive C fails."""
+    values = []
+    for net in pair:
+        c = caps.get((net.lower(), level))
+        if c is None:
+            raise CouplingError(f"no C of {what}{net} at {level}")
+        if not c > 0:
+            raise CouplingError(f"C of {what}{net} at {level} is {c * 1e15:.4g} fF, not positive")
+        values.append(c)
+    return values
+
+
 def input_pair_difference(pairs, caps):
     """The largest |C(true) - C(complement)| over the input pairs and both levels."""
     worst = None
     for pair in pairs:
         for level in LEVELS:
-            values = []
-            for net in pair:
-                c = caps.get((net.lower(), level))
-                if c is None:
-                    raise CouplingError(f"no C of input {net} at {level}")
-                if not c > 0:
-                    raise CouplingError(f"C of input {net} at {level} is {c * 1e15:.4g} fF, not positive")
-                values.append(c)
+            values = pair_caps(pair, level, caps, "input ")
             difference = abs(values[0] - values[1])
             if worst is None or difference > worst.value:
                 worst = PairDifference(difference, tuple(pair), level, *values)
