@@ -157,7 +157,7 @@ def test_bench_refuses_the_map(tmp_path, monkeypatch, broken, message):
 # second computation on the extracted ORs
 
 def plain_mirror_figure(text, mirror):
-    """Every unordered pair of nets against its image, summed from the capacitor lines by hand."""
+    """Every unordered pair of nets against its image, summed straight from the capacitor lines, apart from uf.coupling."""
     images = {net.lower(): image.lower() for net, image in mirror.items()}
     found = {}
     for line in text.splitlines():

@@ -1,4 +1,4 @@
-* mirror coupling by hand: B_N-X 0.67f against B-X_N 0.09f is the largest difference, 0.58f
+* mirror coupling in closed form: B_N-X 0.67f against B-X_N 0.09f is the largest difference, 0.58f
 .subckt hand A A_N B B_N X X_N VDD VSS
 Cbnx B_N X 0.67f
 Cbxn B X_N 0.09f
