@@ -610,8 +610,9 @@ def size_report(schematic, extracted):
 def run(name, folder, vdd, header, netlist):
     """Every figure of the layout bench of one cell, as printed lines."""
     spec_ = spec(name)
+    cell = load_cell(name)
     try:
-        images = coupling.mirror_map(getattr(load_cell(name), "MIRROR", None))
+        images = coupling.mirror_map(getattr(cell, "MIRROR", None))
         inputs = coupling.input_pairs(spec_.inputs)
     except coupling.CouplingError as err:
         raise CheckError(f"{name}: {err}") from None
@@ -622,7 +623,7 @@ def run(name, folder, vdd, header, netlist):
 
     print(f"checks: {name}: size classes of the schematic and {netlist}", flush=True)
     try:
-        schematic = schematic_sizes(devices(load_cell(name)))
+        schematic = schematic_sizes(devices(cell))
     except (TypeError, ValueError) as err:
         raise CheckError(f"{name}: schematic devices: {err}") from None
     subckt = read_subckt(Path(netlist).read_text(), name, str(netlist))
