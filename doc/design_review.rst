@@ -5,7 +5,7 @@ This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR
 review of the architecture, C1 to C4 from the second review, R1 to R7 from the review of the
 changes after the first cell, S1 to S9 from the review of the change after the balance bench, and
 T1 to T5 from the review of the change after the improved OR. F1 to F12 are findings of the
-project's own runs. Each row gives the failing case, its severity,
+project's own runs, and F13 is a finding on its documents. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
@@ -513,3 +513,9 @@ signoff/pending).
        on each lane. A's slot-3 loop beside X matches A_N's crossing in its coupling to X.
      - bal_uf_dp2li_xor2_1 at three corners: NCD 2.87, 1.33 and 3.86 %
      - answered
+   * - F13
+     - Precharge was said not to wait for the A pair, and delays and balance figures named no load.
+     - wrong figure
+     - doc/topology.md and doc/study.md corrected, with uf_r1:routed's pending row
+     - cases run outside the project's benches
+     - answered in documents only

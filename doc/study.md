@@ -70,6 +70,10 @@ The documents' figures come from other nodes and, for the PRESENT-80 paper, from
 
 Every cell is run in the balance bench of doc/bench.md ("Testbench", "Simulator settings") on signoff extract's netlist with its wiring capacitance, through the cycles of doc/metrics.md ("Cycles").
 
+The delays hold for one kit sg13g2_inv_1 on each output rail. A DP2L input loads a rail far more than that. A B pair is the heaviest, because its rails are the sources of pass transistors as well as gates, and the driving cell's one-finger output inverter must charge them. At slow_1p08V_125C a path of two of these cells driving DP2L inputs does not complete within the 1.15 ns evaluation half of the 2.3 ns cycle. You must therefore plan a block's clock for the inputs each cell drives, not from the delays in the table.
+
+The balance figures assume equal loads on Q and Q_N. The cap_ratio row bounds the cell's own nets only. Adding 1 fF to one output rail and not to the other takes the improved cells' NED past the specification's 1 %, while heavier loads that are equal on both rails do not. A block must therefore route each output pair with matched capacitance.
+
 The single-rail references are driven alike, except that their inputs hold their value from one cycle to the next, as in a CMOS datapath. A cycle whose value repeats therefore draws almost nothing, and a cycle in which both inputs rise while the output stays low can return charge to VDD (E below zero), because the PMOS channels give their charge back to the supply.
 
 ## The published OR before and after its redraw

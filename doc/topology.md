@@ -130,7 +130,7 @@ An earlier B pair does move inner nodes. Y1 always falls; Y2, m1 and m3 fall if 
 
 In precharge every input rail is 0, so every PMOS of both halves is on (T5). X, Y1, Y2 and X_N, Y1_N, Y2_N charge to VDD; N1 to N6 of both halves are off. Both inverters drive 0: Q = Q_N = 0. Both functions are positive in every rail, so all rails at 0 give 0 on both outputs.
 
-Precharge does not wait. If the B pair falls first while A is still 1, P1 and P2 recharge Y1, and X follows through N5 to about VDD less one NMOS threshold, so Q falls before the A pair falls. A=0 goes the same way through N6 and Y2. This is what the function says (a pair at 00 gives Q = 0). It does mean that the precharge delay depends on which pair falls first and on the data, and that X sits one threshold below VDD until its own stack turns on. The logic check (step 7) and the balance bench's cycles with one pair leading (doc/design_review.rst, case C2) can reach this state. It has not been simulated.
+Precharge waits for the A pair. If the B pair falls first while A is still 1, P1 and P2 recharge Y1, and X follows Y1 up through N5 only to about VDD less one NMOS threshold. Q therefore stays partly high, with the output inverter conducting, until the A pair falls and P5 and P6 pull X to VDD. A=0 goes the same way through N6 and Y2. The function gives Q = 0 as soon as one pair is at 00, but the cell reaches it only once the A pair has fallen too. The precharge invariant still holds, because every rail is low once every pair is at 00. The precharge delay depends on which pair falls first and on the data. The logic check (step 7) and the balance bench's cycles with one pair leading (doc/design_review.rst, case C2) can reach this state.
 
 ## Exactly one half discharges X
 
@@ -243,7 +243,7 @@ Every balancing stack is gated by the pair of the NMOS that discharge its node. 
 
 ### Every rail is 0 in precharge
 
-In precharge every input rail is 0, so all 24 stack PMOS of the cell are on and charge X, Y1, Y2 and every middle node of both halves to VDD. Both inverters drive 0. Precharge does not wait, as in the published cell: if the B pair falls first while A is 1, X follows Y1 up through N5 to about VDD less one NMOS threshold, and Q falls before the A pair does.
+In precharge every input rail is 0, so all 24 stack PMOS of the cell are on and charge X, Y1, Y2 and every middle node of both halves to VDD. Both inverters drive 0. Precharge waits for the A pair, as in the published cell. If the B pair falls first while A is 1, X follows Y1 up through N5 only to about VDD less one NMOS threshold, so Q stays partly high, with the output inverter conducting, until the A pair falls.
 
 ### Dropping one balancing PMOS
 
@@ -372,7 +372,7 @@ X falls only through N5 and N1 or through N6 and N4, and X_N only through N5_N a
     Q   = A . B_N + A_N . B
     Q_N = A . B + A_N . B_N
 
-While the B pair is at 00, the eight PMOS of Y1 and Y2 hold both nodes high. While the A pair is at 00, N5 and N6 are off and the four PMOS of X hold it high. Precharge does not wait, as in the OR.
+While the B pair is at 00, the eight PMOS of Y1 and Y2 hold both nodes high. While the A pair is at 00, N5 and N6 are off and the four PMOS of X hold it high. Precharge waits for the A pair, as in the OR. If the B pair falls first, whichever of X and X_N fell follows its Y node up through N5, N6, N5_N or N6_N only to about VDD less one NMOS threshold, so the output rail that was high stays partly high, with its inverter conducting, until the A pair falls.
 
 ### What fits the XOR and what does not
 
