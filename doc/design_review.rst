@@ -5,8 +5,8 @@ This table keeps the result of the design reviews of ultraflat-supply: DR1 to DR
 review of the architecture, C1 to C4 from the second review, R1 to R7 from the review of the
 changes after the first cell, S1 to S9 from the review of the change after the balance bench, and
 T1 to T5 from the review of the change after the improved OR. F1 to F12 are findings of the
-project's own runs, and F13 is a finding on its documents. Each row gives the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it.
+project's own runs, and F13 is a finding on its documents. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
 
 The severities are the project's reading of each finding. *Blocks milestone 1* means no
 configuration could pass. *Wrong figure* means a cell is passed or failed on a figure that does
